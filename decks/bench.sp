@@ -1,0 +1,26 @@
+* hidrift bench ${cell} at ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+.option ${options}
+
+* SUPPLIES
+${supplies}
+
+* INPUTS
+${inputs}
+
+* LOAD
+cload ${output} 0 1f
+
+xdut ${ports} ${cell}
+
+.control
+* PLAN OF THIS CELL
+set pins = ( ${pins} )
+set output = ${output}
+set arcs = ( ${arcs} )
+setplot const
+${plan}
+.endc
+.end

@@ -1,0 +1,151 @@
+Design review
+=============
+
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the build of the first two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_clkbufkapwr_8, at tt_025C_1v80. A test marked "no" under exists is planned and not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 27 27 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R1
+     - With all six cells in one circuit, every transient evaluates every device, so a session would run for about an hour.
+     - high
+     - One session per corner sources each cell's own bench and removes it with ``remcirc`` after that cell's points.
+     - tests/test_deck.py (``num_threads=1``, each bench sourced and followed by ``remcirc``). CI prints the wall time, model-load time and transient count of the session.
+     - yes
+   * - R2
+     - Latch setup and hold are bisected on an enable-to-Q delay that the closing edge never produces, so the window shrinks to one bisection step.
+     - high
+     - Not built yet (release 2b). Setup will pass on the D to Q delay within its degradation limit, and hold on an excursion under 10% of VDD.
+     - Pass-rule tests on synthetic curves with a case on each side of the limit, setup + hold > 0 at every point, signoff arcs on the latch.
+     - no
+   * - R3
+     - The periodic R-D solve runs long enough for much of the hydrogen to pass the end of the oxide at x = 40, so r(S) belongs to a truncated problem.
+     - high
+     - Not built yet (release 3). Periodic and long solves will use a graded mesh that reaches L ≥ 5√(t_end).
+     - Doubling L moves Nit(t_end) and r(S) by less than 1e-4, and DC Nit stays within 0.5% of a·t^(1/4).
+     - no
+   * - R4
+     - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
+     - high
+     - Not built yet. Derates will be per-point factor tables, scale will take any finite factor, and summaries will use only points with a fresh delay of at least 20 ps.
+     - A scale test whose factor table holds a negative entry, and the unseen-point check on that arc.
+     - no
+   * - R5
+     - A garbled number inside a table passes, because table rows stay text and a statement token carries only its first line.
+     - high
+     - The lexer checks number syntax in index_*, values and numeric attributes and names the line of the offending character.
+     - tests/test_liberty_parse.py on the garbled files in tests/cases/liberty/, each raising LibertyError with the file and line.
+     - yes
+   * - R6
+     - signoff/aged.toml would have no locked limits file to include, which signoff requires of every configuration.
+     - high
+     - There is no aged configuration yet. aged.limits.toml joins the lock when the aged library is built.
+     - ``signoff lock`` and ``signoff run signoff/aged.toml --only lock`` in CI.
+     - no
+   * - R7
+     - The planted fault has no build of its own, so the derate check reads results from before the patch, and a full aged rebuild would stop at the Id-Vg gate as a crash.
+     - medium
+     - Not built yet (release 3). The derate check will be one self-contained command with no Id-Vg gate on its path.
+     - ``signoff run`` catches shift_on_nmos and names both arcs, and the same check passes on a clean copy.
+     - no
+   * - R8
+     - The hand estimate takes α from the linear region while the output PMOS works in saturation, and its band of 0.5 to 2 lets a factor of 2 through.
+     - medium
+     - Not built yet (release 3). α and \|Vth\| will come from a saturation sweep, and the band will be 0.67 to 1.5 times the estimate.
+     - The check prints measured and estimated excess for both arcs, and a copy with ΔVth doubled must fail it.
+     - no
+   * - R9
+     - Merge compares only part of the header, so per-cell files of two corners that differ in temperature or default_arc_mode would be joined silently.
+     - medium
+     - The whole-header comparison belongs to the merge operation of release 1. The build joins its own per-cell files under one header that it writes itself.
+     - Pairs in tests/cases differing only in temperature and only in default_arc_mode, each refused in both orders, added with the merge operation.
+     - no
+   * - R10
+     - The pin-capacitance bound is tighter than the gap between two integration windows, so a second method with another window would miss it.
+     - medium
+     - One definition is built. Charge is taken over the input ramp (0% to 100%) at the smallest slew and load index, largest over side states, and capacitance is the mean of rise and fall.
+     - The second simulation (decks/pincap.sp, release 2a) prints both values and the settled charge for every pin, and a changed window must fail it.
+     - partly
+   * - R11
+     - The kit ships 18 sky130_fd_sc_hd Liberty files, not the 17 that the plan counted.
+     - low
+     - Not built yet (release 1). The round trip will take every .lib of the kit by glob and print the count.
+     - The round-trip run lists 18 files.
+     - no
+   * - R12
+     - One fixed timed path through five cells cannot be timed once any of its cells leaves the library.
+     - low
+     - Not built yet (release 2b). Timed paths will be built from the cells present.
+     - The timed-path run prints the paths it timed and the cells it left out.
+     - no
+   * - R13
+     - The recovery fraction at tr/ts = 0.1 sits just inside its bound, and the start time or step placement can move it by about the whole bound.
+     - low
+     - Not built yet (release 3). rd.py will fix its start time and land a step exactly on ts.
+     - A regression test in the R-D test module pins the solver's fractions to 1e-4.
+     - no
+   * - R14
+     - ngspice simulates at 27 C by default, not at the 25 C of the tt corner.
+     - medium
+     - Every deck sets ``.temp`` from its corner.
+     - tests/test_deck.py renders the bench for tt_025C_1v80 and finds its title line and ``.temp 25``.
+     - yes
+   * - R15
+     - The kit's 7×7 grids are too coarse for 5% or 2 ps between points, and clkinvkapwr_2 cell_fall missed by 1.7 times the bound in the last slew interval.
+     - high
+     - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml.
+     - tests/test_grid.py and tests/test_points.py. CI runs ``hidrift check points`` on the session's fixed midpoints and seeded unseen points.
+     - yes
+   * - S1
+     - No check covers the stress duty or the size of the threshold shift, so a swapped stress sense or a factor of 2 would pass.
+     - high
+     - Not built yet. A CI row will compare the duty and shift of clkinvkapwr_2 at P(A) = 0.9, with lifetime and temperature off their reference values, against figures worked by hand in the test.
+     - Pending row hidrift:release3:stress:hand-duty.
+     - no
+   * - S2
+     - r(S) tends to √S over many cycles, the probe's 0.66 had not settled, and the planned cycle count cannot meet the 0.001 settling test.
+     - high
+     - Not built yet. Lifetime shifts will use r(S) = √S, and the cycled solve stays as a check whose end-of-stress ratio, extrapolated against 1/√n, must land within 1% of √S.
+     - Pending row hidrift:release3:solver:cycled-ratio.
+     - no
+   * - S3
+     - derates.tcl holds only late derates, so a path that gets faster with age passes hold.
+     - high
+     - Not built yet. derates.tcl will also write ``-early`` with each cell's smallest delay derate, and CI will require setup and hold slack with it to be no better than with the aged library.
+     - Pending row hidrift:release3:aged:early-derates.
+     - no
+   * - S4
+     - Minimum pulse width accepts a pulse after which Q arrives far later than its table says.
+     - medium
+     - Not built yet. A pulse will pass only if the SLEEP_B to Q delay stays within the setup degradation limit, the larger width over D = 0 and D = 1 is kept, and a bench written apart from the session compares it.
+     - Pending row hidrift:release2:constraints:pulse-width.
+     - no
+   * - S5
+     - The second setup and hold bisection repeats the edge mapping of the session, so swapped rise and fall constraints pass.
+     - high
+     - Not built yet. Both D edges will be measured in a bench written apart from the session and compared with rise_constraint and fall_constraint of the written library at a point where they differ.
+     - Pending row hidrift:release2:constraints:edge-bench.
+     - no
+   * - S6
+     - The unseen points were the midpoints on which the grid study stopped, so the gate passed by construction.
+     - high
+     - The session also runs seeded points at 0.15 to 0.38 and 0.62 to 0.85 of an interval in both axes, the first in the last interval of both axes. Midpoints are reported apart as "midpoint".
+     - tests/test_points.py, and ``hidrift check points`` in CI.
+     - yes
+
+Second review
+-------------
+
+- S1, the hand check of stress duty and threshold shift, is not built yet.
+- S2, lifetime shifts from r(S) = √S with the cycled solve as a check, is not built yet.
+- S3, early derates in derates.tcl and the slack comparison, is not built yet.
+- S4, the minimum pulse width held to the setup degradation limit, is not built yet.
+- S5, the edge bench for rise_constraint and fall_constraint, is not built yet.
+- S6, seeded unseen points away from interval midpoints, is fixed.

@@ -1,0 +1,162 @@
+import csv
+import json
+from pathlib import Path
+
+from hidrift.characterize.cells import kit_view, lef_area, load_cells
+from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
+from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_grids, split,
+                                       write_grids)
+from hidrift.characterize.header import read_kit
+from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
+from hidrift.characterize.measure import TABLE_KINDS, cell_result
+from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
+from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, run_session
+from hidrift.liberty.tree import Group
+from hidrift.liberty.writer import write_file
+from hidrift.spice.netlist import subckt_text
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS_FILE = ROOT / "cells" / "lpflow.toml"
+GRIDS_FILE = ROOT / "cells" / "grids.toml"
+DEFAULT_CORNER = "tt_025C_1v80"
+BUILT_CELLS = (
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+)
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+class Inputs:
+    def __init__(self, corner_name, names):
+        self.corner = parse_corner(corner_name)
+        self.names = list(names)
+        self.paths = kit_paths()
+        self.header, self.kit_grids = read_kit(kit_liberty(corner_name), self.names)
+        cells = load_cells(CELLS_FILE)
+        unknown = [name for name in self.names if name not in cells]
+        if unknown:
+            raise FlowError(f"{CELLS_FILE}: no description of {', '.join(unknown)}")
+        self.cells = {name: cells[name] for name in self.names}
+        self.netlists = {}
+        texts = {}
+        for name, cell in self.cells.items():
+            if cell.netlist != "spice":
+                raise FlowError(f"{name}: netlist {cell.netlist} is not characterised yet")
+            if cell.netlist not in texts:
+                texts[cell.netlist] = kit_view(cell.netlist).read_text()
+            self.netlists[name] = subckt_text(texts[cell.netlist], name, str(kit_view(cell.netlist)))
+
+    def session(self, grids, checks, step_cut=1):
+        plans = []
+        for index, name in enumerate(self.names):
+            plan = CellPlan(self.cells[name], name.lower(), self.netlists[name])
+            plan.variants = make_variants(self.cells[name], grids[name], checks[name], f"c{index}a")
+            plans.append(plan)
+        return SessionPlan(self.corner, self.header, plans, str(self.paths["models"]), step_cut)
+
+
+def measure(inputs, session, folder):
+    summary = run_session(session, folder)
+    results = [cell_result(summary.values, plan, inputs.header) for plan in session.cells]
+    return summary, results
+
+
+# GRID STUDY
+
+def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hidrift grid", log=print):
+    inputs = Inputs(corner_name, names)
+    grids = {name: {key: (list(s), list(c)) for key, (s, c) in inputs.kit_grids[name].items()}
+             for name in names}
+    studies = {name: {key: ArcStudy(*grids[name][key]) for key in grids[name]} for name in names}
+    for round_number in range(1, max_rounds + 1):
+        checks = {name: {key: study_midpoints(*grids[name][key]) for key in grids[name]} for name in names}
+        session = inputs.session(grids, checks)
+        summary, results = measure(inputs, session, Path(run_root) / f"grid-{corner_name}-{round_number}")
+        log(f"round {round_number}: {summary.transients} transients in {summary.wall_seconds:.0f} s")
+        added = False
+        for name, result in zip(names, results):
+            for key, arc in result.arcs.items():
+                direct = {kind: {(s, c): v for s, c, v in arc.checks[kind]} for kind in TABLE_KINDS}
+                split_1, split_2, worst, missed = flagged_intervals(arc.slews, arc.loads, arc.tables, direct)
+                slews, loads = grids[name][key]
+                studies[name][key].history.append((f"{len(slews)}x{len(loads)}", worst, missed))
+                log(f"  {name} {key[0]}->{key[1]} {len(slews)}x{len(loads)}: worst midpoint "
+                    f"{worst:.2f} of the bound, {missed} missed half the bound")
+                if split_1 and len(slews) + len(split_1) <= MAX_POINTS_PER_AXIS:
+                    slews = split(slews, split_1)
+                    added = True
+                if split_2 and len(loads) + len(split_2) <= MAX_POINTS_PER_AXIS:
+                    loads = split(loads, split_2)
+                    added = True
+                grids[name][key] = (slews, loads)
+        if not added:
+            break
+    write_grids(out_path, corner_name, grids, studies, command)
+    return grids, studies
+
+
+# CHARACTERISATION
+
+def check_points(grids):
+    points = {}
+    for name, arcs in grids.items():
+        points[name] = {}
+        for key, (slews, loads) in arcs.items():
+            label = f"{name} {key[0]}->{key[1]}"
+            points[name][key] = session_midpoints(slews, loads) + unseen_points(slews, loads, label)
+    return points
+
+
+def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
+    inputs = Inputs(corner_name, names)
+    grids_all = read_grids(grids_path, corner_name)
+    missing = [name for name in names if name not in grids_all]
+    if missing:
+        raise FlowError(f"{grids_path}: no grids for {', '.join(missing)}; run hidrift grid")
+    grids = {name: grids_all[name] for name in names}
+    for name in names:
+        kit_arcs, ours = set(inputs.kit_grids[name]), set(grids[name])
+        if {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs} != ours:
+            raise FlowError(f"{grids_path}: the grids of {name} do not cover its arcs exactly")
+    checks = check_points(grids)
+    session = inputs.session(grids, checks)
+    folder = Path(run_root) / corner_name
+    summary, results = measure(inputs, session, folder)
+
+    out = Path(lib_root) / corner_name
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    header = library_header(inputs.header, inputs.corner, results, f"build/runs/{corner_name}")
+    cell_groups = []
+    for name, result in zip(names, results):
+        group = cell_group(inputs.cells[name], result, lef_area(kit_view("lef"), name))
+        cell_groups.append(group)
+        single = Group(header.type, list(header.names), header.children + [group], header.line)
+        single.preamble = header.preamble
+        write_file(single, out / "cells" / f"{name}.lib")
+    library = Group(header.type, list(header.names), header.children + cell_groups, header.line)
+    library.preamble = header.preamble
+    library_path = out / f"{LIBRARY_PREFIX}_{corner_name}.lib"
+    write_file(library, library_path)
+
+    midpoint_sets = {name: {key: set(session_midpoints(*grids[name][key])) for key in grids[name]} for name in names}
+    rows = []
+    for name, result in zip(names, results):
+        for key, arc in result.arcs.items():
+            for kind in TABLE_KINDS:
+                for slew, load, value in arc.checks[kind]:
+                    origin = "midpoint" if (slew, load) in midpoint_sets[name][key] else "unseen"
+                    rows.append([name, key[0], key[1], kind, origin, f"{slew:.6g}", f"{load:.6g}", f"{value:.6g}"])
+    with open(out / "checkpoints.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "related_pin", "pin", "table", "origin", "slew_ns", "load_pf", "ngspice_ns"])
+        writer.writerows(rows)
+    facts = {"corner": corner_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
+             "load_seconds": round(summary.load_seconds, 1), "transients": summary.transients,
+             "library": str(library_path.relative_to(Path(lib_root).parent))}
+    (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
+    log(f"session {corner_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
+        f"model load {summary.load_seconds:.1f} s")
+    return library_path, summary

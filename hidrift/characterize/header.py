@@ -1,0 +1,120 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from hidrift.liberty.parser import parse_file
+from hidrift.liberty.tables import Table
+from hidrift.liberty.tree import Attribute, Group
+
+
+class HeaderError(ValueError):
+    pass
+
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+
+
+@dataclass
+class Header:
+    source: str
+    library: Group                   # the library group without its cells
+    thresholds: dict = field(default_factory=dict)
+    slew_derate: float = 1.0
+    voltages: dict = field(default_factory=dict)
+    temperature: float = 0.0
+    voltage: float = 0.0
+    time_unit: str = ""
+    capacitance_unit: tuple = ()
+
+    def share(self, key):
+        return self.thresholds[key] / 100.0
+
+    @property
+    def ramp_share(self):
+        # Share of the full swing that one library slew spans, as the "ramp" driver waveform has it
+        return self.slew_derate * (self.share("slew_upper_threshold_pct_rise")
+                                   - self.share("slew_lower_threshold_pct_rise"))
+
+
+def _number(group, name, source):
+    text = group.value(name)
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise HeaderError(f"{source}: {name} is not a number: {text!r}") from None
+
+
+def read_header(library, source):
+    """Header facts of a parsed library: thresholds, derate, voltage maps, PVT, units."""
+    header = Header(source=str(source), library=without_cells(library))
+    for key in THRESHOLDS:
+        header.thresholds[key] = _number(library, key, source)
+    header.slew_derate = _number(library, "slew_derate_from_library", source)
+    for edge in ("rise", "fall"):
+        if header.thresholds[f"slew_upper_threshold_pct_{edge}"] <= header.thresholds[f"slew_lower_threshold_pct_{edge}"]:
+            raise HeaderError(f"{source}: slew thresholds of {edge} are not ordered")
+    for child in library.children:
+        if isinstance(child, Attribute) and child.name == "voltage_map":
+            if len(child.values) != 2:
+                raise HeaderError(f"{source}:{child.line}: voltage_map wants a name and a voltage")
+            name = child.values[0].strip().strip('"')
+            try:
+                header.voltages[name] = float(child.values[1])
+            except ValueError:
+                raise HeaderError(f"{source}:{child.line}: voltage_map {name} is not a number") from None
+    if not header.voltages:
+        raise HeaderError(f"{source}: no voltage_map")
+    header.temperature = _number(library, "nom_temperature", source)
+    header.voltage = _number(library, "nom_voltage", source)
+    header.time_unit = library.value("time_unit")
+    unit = library.attribute("capacitive_load_unit")
+    if unit is None:
+        raise HeaderError(f"{source}: no capacitive_load_unit")
+    header.capacitance_unit = tuple(value.strip().strip('"') for value in unit.values)
+    if header.time_unit != "1ns" or header.capacitance_unit[1].lower() != "pf" or float(header.capacitance_unit[0]) != 1.0:
+        raise HeaderError(f"{source}: units {header.time_unit} and {header.capacitance_unit} are not 1ns and 1pf")
+    return header
+
+
+def without_cells(library):
+    return Group(library.type, list(library.names),
+                 [child for child in library.children if not (isinstance(child, Group) and child.type == "cell")],
+                 library.line)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kit_grids(library, cells):
+    """Index grids of each delay arc of the named cells: {cell: {(related_pin, pin): (index_1, index_2)}}."""
+    grids = {}
+    for name in cells:
+        try:
+            cell = library.group("cell", name)
+        except KeyError:
+            raise HeaderError(f"the kit's library has no cell {name}") from None
+        arcs = {}
+        for pin in cell.groups("pin"):
+            for timing in pin.groups("timing"):
+                related = timing.value("related_pin")
+                for table_group in timing.groups():
+                    if table_group.type not in DELAY_TABLES:
+                        continue
+                    table = Table.from_group(table_group)
+                    grid = (tuple(np.round(table.index_1, 12)), tuple(np.round(table.index_2, 12)))
+                    key = (related, pin.names[0])
+                    if key in arcs and arcs[key] != grid:
+                        raise HeaderError(f"{name} {related}->{pin.names[0]}: tables of one arc differ in grid")
+                    arcs[key] = grid
+        grids[name] = arcs
+    return grids
+
+
+def read_kit(path, cells):
+    library = parse_file(path)
+    return read_header(library, path), kit_grids(library, cells)

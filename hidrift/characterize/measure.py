@@ -1,0 +1,135 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from hidrift.characterize.session import number_text, spice_name
+from hidrift.spice.results import Key
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SETTLED_SHARE = 0.02          # an output within 2% of the swing of its rail has settled
+SECONDS_PER_NS = 1e-9
+FARADS_PER_PF = 1e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass
+class ArcTables:
+    related_pin: str
+    pin: str
+    sense: str
+    when: str | None
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict = field(default_factory=dict)        # kind -> 2-D array, ns
+    checks: dict = field(default_factory=dict)        # kind -> list of (slew, load, ns)
+
+
+@dataclass
+class CellResult:
+    cell: str
+    arcs: dict = field(default_factory=dict)          # (related_pin, pin) -> ArcTables
+    capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
+
+
+def slowest(values):
+    """The slowest of a point's side states: the largest value, and which state gave it."""
+    if not values:
+        raise MeasureError("no side state to pick from")
+    best = None
+    for index, value in enumerate(values):
+        if not np.isfinite(value):
+            raise MeasureError(f"side state {index} has no finite value")
+        if best is None or value > values[best]:
+            best = index
+    return values[best], best
+
+
+def _value(values, plan_key, variant, group, slew, load, quantity):
+    key = Key(plan_key, variant.key, group, number_text(slew), number_text(load), quantity)
+    try:
+        return values[key]
+    except KeyError:
+        raise MeasureError(f"{key.point()} {quantity}: no value") from None
+
+
+def point_tables(values, plan_key, variant, group, slew, load, swing):
+    """Delays and transitions of one point of one variant, in ns, after checking the output settled."""
+    get = lambda quantity: _value(values, plan_key, variant, group, slew, load, quantity)
+    positive = variant.sense == "positive_unate"
+    start, middle = (0.0, swing) if positive else (swing, 0.0)
+    where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {group} slew {slew:g} load {load:g}"
+    for quantity, rail in (("v_edge1", start), ("v_edge2", middle), ("v_end", start)):
+        level = get(quantity)
+        if abs(level - rail) > SETTLED_SHARE * swing:
+            raise MeasureError(f"{where}: output at {level:.4g} V for {quantity}, not settled at {rail:g} V")
+    if positive:
+        rise, fall = get("rise_from_rise"), get("fall_from_fall")
+    else:
+        rise, fall = get("rise_from_fall"), get("fall_from_rise")
+    result = {
+        "cell_rise": rise / SECONDS_PER_NS,
+        "cell_fall": fall / SECONDS_PER_NS,
+        "rise_transition": get("rise_transition") / SECONDS_PER_NS,
+        "fall_transition": get("fall_transition") / SECONDS_PER_NS,
+    }
+    for kind in ("rise_transition", "fall_transition"):
+        if result[kind] <= 0:
+            raise MeasureError(f"{where}: {kind} {result[kind]:g} ns is not positive")
+    return result
+
+
+def pin_charge(values, plan_key, variant, slew, load, pin, level):
+    """Rise and fall capacitance in pF from the charge the pin's source delivers over the ramp."""
+    get = lambda quantity: _value(values, plan_key, variant, "grid", slew, load, quantity)
+    # ngspice counts a source's current positive into its + node, so a rising pin draws negative charge
+    rise = -get(f"charge_rise_{spice_name(pin)}") / level / FARADS_PER_PF
+    fall = get(f"charge_fall_{spice_name(pin)}") / level / FARADS_PER_PF
+    if rise <= 0 or fall <= 0:
+        raise MeasureError(f"{variant.cell} pin {pin}: charge gives capacitance {rise:g} pF rising and "
+                           f"{fall:g} pF falling; both must be positive")
+    return rise, fall
+
+
+def cell_result(values, plan, header):
+    cell = plan.cell
+    result = CellResult(cell.name)
+    swing_of = lambda pin: header.voltages[cell.pg_pins[cell.pins[pin].related_power_pin].voltage_name]
+    by_arc = {}
+    for variant in plan.variants:
+        by_arc.setdefault((variant.related_pin, variant.pin), []).append(variant)
+
+    charges = {}
+    for (related, pin), variants in by_arc.items():
+        first = variants[0]
+        slews, loads = np.array(first.slews), np.array(first.loads)
+        arc = ArcTables(related, pin, first.sense, first.when, slews, loads)
+        swing = swing_of(pin)
+        for kind in TABLE_KINDS:
+            arc.tables[kind] = np.zeros((len(slews), len(loads)))
+            arc.checks[kind] = []
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                states = [point_tables(values, plan.key, v, "grid", slew, load, swing) for v in variants]
+                for kind in TABLE_KINDS:
+                    arc.tables[kind][i, j] = slowest([state[kind] for state in states])[0]
+        for slew, load in first.checks:
+            states = [point_tables(values, plan.key, v, "check", slew, load, swing) for v in variants]
+            for kind in TABLE_KINDS:
+                arc.checks[kind].append((slew, load, slowest([state[kind] for state in states])[0]))
+        result.arcs[(related, pin)] = arc
+
+        level = swing_of(related)
+        for variant in variants:
+            rise, fall = pin_charge(values, plan.key, variant, slews[0], loads[0], related, level)
+            charges.setdefault(related, []).append((rise, fall))
+
+    for pin in cell.inputs:
+        if pin not in charges:
+            raise MeasureError(f"{cell.name}: input {pin} is the related pin of no arc, so it has no capacitance")
+        rises = [rise for rise, _ in charges[pin]]
+        falls = [fall for _, fall in charges[pin]]
+        result.capacitance[pin] = (slowest(rises)[0], slowest(falls)[0])
+    return result

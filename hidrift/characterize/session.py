@@ -1,0 +1,249 @@
+import os
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from hidrift.characterize.logic import side_states
+from hidrift.spice.netlist import subckt_text
+from hidrift.spice.results import Key, read_session
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+
+POINT_QUANTITIES = (
+    "rise_from_rise", "rise_from_fall", "fall_from_rise", "fall_from_fall",
+    "rise_transition", "fall_transition", "v_edge1", "v_edge2", "v_end",
+)
+MODE_LOW, MODE_HIGH, MODE_ACTIVE = 0, 1, 2
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+class DeckTemplate(Template):
+    # Only ${name} is a placeholder, because ngspice's own $name and $&name stand in the decks
+    pattern = r"\$\{(?P<braced>[a-z_][a-z0-9_]*)\}|(?P<escaped>(?!))|(?P<named>(?!))|(?P<invalid>(?!))"
+
+
+def render(deck, **values):
+    return DeckTemplate((DECKS / deck).read_text()).substitute(**values)
+
+
+@dataclass
+class Variant:
+    """One arc under one side state, as the session runs it."""
+    key: str
+    cell: str
+    related_pin: str
+    pin: str
+    sense: str
+    when: str | None
+    state: dict
+    slews: tuple
+    loads: tuple
+    checks: tuple = ()
+
+    def points(self):
+        grid = [("grid", s, c) for s in self.slews for c in self.loads]
+        return grid + [("check", s, c) for s, c in self.checks]
+
+
+@dataclass
+class CellPlan:
+    cell: object
+    key: str
+    netlist_text: str
+    variants: list = field(default_factory=list)
+
+
+@dataclass
+class SessionPlan:
+    corner: object
+    header: object
+    cells: list
+    models: str
+    step_cut: int = 1
+
+    def expected(self):
+        keys = []
+        for plan in self.cells:
+            pins = [pin.lower() for pin in plan.cell.inputs]
+            for variant in plan.variants:
+                for group, slew, load in variant.points():
+                    names = list(POINT_QUANTITIES)
+                    names += [f"charge_{edge}_{pin}" for pin in pins for edge in ("rise", "fall")]
+                    for quantity in names:
+                        keys.append(Key(plan.key, variant.key, group, number_text(slew), number_text(load), quantity))
+        return keys
+
+
+def number_text(value):
+    # Six significant digits, as ngspice's echo prints a vector
+    return f"{float(value):.6g}"
+
+
+def spice_name(text):
+    return text.lower()
+
+
+def make_variants(cell, grids, checks, prefix):
+    """Variants of every delay arc of a cell: one per side state that its when allows."""
+    variants = []
+    for arc in cell.arcs:
+        if arc.timing_type != "combinational":
+            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin} of type {arc.timing_type} "
+                               "is not characterised yet")
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin}: sense {arc.timing_sense}")
+        try:
+            slews, loads = grids[(arc.related_pin, arc.pin)]
+        except KeyError:
+            raise SessionError(f"{cell.name}: no grid for arc {arc.related_pin}->{arc.pin}") from None
+        arc_checks = tuple(checks.get((arc.related_pin, arc.pin), ()))
+        for state in side_states(cell.inputs, arc.related_pin, arc.when):
+            key = f"{prefix}{len(variants)}"
+            variants.append(Variant(key, cell.name, arc.related_pin, arc.pin, arc.timing_sense, arc.when,
+                                    state, tuple(slews), tuple(loads), arc_checks))
+    return variants
+
+
+def _compose(name, values):
+    return f"compose {name} values " + " ".join(number_text(v) for v in values)
+
+
+def render_bench(plan, session, netlist_file):
+    cell = plan.cell
+    header = session.header
+    corner = session.corner
+    outputs = cell.outputs
+    if len(outputs) != 1:
+        raise SessionError(f"{cell.name}: the bench drives one output, the cell has {outputs}")
+    output = outputs[0]
+
+    supplies = []
+    for pg in cell.pg_pins.values():
+        if pg.voltage_name not in header.voltages:
+            raise SessionError(f"{cell.name}: pg pin {pg.name}: no voltage_map {pg.voltage_name} in the header")
+        supplies.append(f"v{spice_name(pg.name)} {spice_name(pg.name)} 0 {header.voltages[pg.voltage_name]:g}")
+
+    def level(pin):
+        power = cell.pins[pin].related_power_pin
+        return header.voltages[cell.pg_pins[power].voltage_name]
+
+    inputs = [f"v{spice_name(pin)} {spice_name(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    swing = level(output)
+    lines = []
+    for pin in cell.inputs:
+        lines.append(_compose(f"vhigh_{spice_name(pin)}", [level(pin)]))
+    share = header.share
+    lines.append(_compose("out_rise_mid", [swing * share("output_threshold_pct_rise")]))
+    lines.append(_compose("out_fall_mid", [swing * share("output_threshold_pct_fall")]))
+    lines.append(_compose("out_rise_low", [swing * share("slew_lower_threshold_pct_rise")]))
+    lines.append(_compose("out_rise_high", [swing * share("slew_upper_threshold_pct_rise")]))
+    lines.append(_compose("out_fall_low", [swing * share("slew_lower_threshold_pct_fall")]))
+    lines.append(_compose("out_fall_high", [swing * share("slew_upper_threshold_pct_fall")]))
+    for variant in plan.variants:
+        lines.append(_compose(f"slews_{variant.key}", variant.slews))
+        lines.append(_compose(f"loads_{variant.key}", variant.loads))
+        checks = variant.checks
+        if not checks:
+            raise SessionError(f"{cell.name}: arc {variant.related_pin}->{variant.pin} has no check points")
+        lines.append(_compose(f"points_{variant.key}", range(len(checks))))
+        # ngspice will not index a one-element vector, so a spare entry ends each list
+        lines.append(_compose(f"check_slews_{variant.key}", [s for s, _ in checks] + [0]))
+        lines.append(_compose(f"check_loads_{variant.key}", [c for _, c in checks] + [0]))
+        for pin in cell.inputs:
+            if pin == variant.related_pin:
+                mode = MODE_ACTIVE
+            else:
+                mode = MODE_HIGH if variant.state[pin] else MODE_LOW
+            lines.append(_compose(f"mode_{variant.key}_{spice_name(pin)}", [mode]))
+
+    return render("bench.sp",
+        cell=cell.name, corner=corner.name, models=session.models, process=corner.process,
+        netlist=netlist_file, temp=f"{corner.temp:g}", options=OPTIONS,
+        supplies="\n".join(supplies), inputs="\n".join(inputs), output=spice_name(output),
+        ports=" ".join(spice_name(port) for port in cell.ports),
+        pins=" ".join(spice_name(pin) for pin in cell.inputs),
+        arcs=" ".join(variant.key for variant in plan.variants),
+        plan="\n".join(lines),
+    )
+
+
+OPTIONS = "reltol=1e-4"
+
+
+def render_session(session):
+    header = session.header
+    point = render("char_point.sp",
+        ramp_share=repr(header.ramp_share),
+        in_rise_share=repr(header.share("input_threshold_pct_rise")),
+        in_fall_share=repr(header.share("input_threshold_pct_fall")),
+        slew_derate=repr(header.slew_derate),
+        step_cut=str(session.step_cut),
+    )
+    point = "\n".join("        " + line if line else line for line in point.splitlines())
+    return render("char_session.sp",
+        corner=session.corner.name,
+        cells=" ".join(plan.key for plan in session.cells),
+        point=point,
+    )
+
+
+def write_run(session, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*"):
+        if stale.is_file():
+            stale.unlink()
+    for plan in session.cells:
+        netlist = folder / f"{plan.key}.subckt.sp"
+        netlist.write_text(f"* {plan.cell.name} from the kit's {plan.cell.netlist} netlist\n" + plan.netlist_text)
+        (folder / f"bench_{plan.key}.sp").write_text(render_bench(plan, session, netlist.name))
+    (folder / "session.sp").write_text(render_session(session))
+    return folder / "session.sp"
+
+
+@dataclass
+class RunSummary:
+    folder: Path
+    wall_seconds: float
+    load_seconds: float
+    transients: int
+    values: dict
+
+
+def run_session(session, folder):
+    deck = write_run(session, folder)
+    log_path = deck.parent / "session.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                 stderr=subprocess.STDOUT, env=environment)
+    wall = time.monotonic() - start
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SessionError(f"ngspice exited with {process.returncode} in {deck.parent}; the log ends:\n{tail}")
+    result = read_session(text, session.expected(), str(log_path))
+    if not any(mark == "session-done" for mark, _, _ in result.marks):
+        raise SessionError(f"{log_path}: the session did not reach its end")
+    return RunSummary(deck.parent, wall, load_seconds(result.marks), result.transients, result.values)
+
+
+def load_seconds(marks):
+    total = 0.0
+    started = {}
+    for mark, argument, elapsed in marks:
+        if mark == "source-start":
+            started[argument] = elapsed
+        elif mark == "source-done":
+            if argument not in started:
+                raise SessionError(f"source of {argument} ended without a start mark")
+            total += elapsed - started.pop(argument)
+    return total

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from hidrift.characterize.measure import MeasureError, pin_charge, point_tables, slowest
+from hidrift.characterize.session import POINT_QUANTITIES, Variant, number_text
+from hidrift.spice.results import Key
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+def test_slowest_side_state_in_both_orders():
+    assert slowest([41.0, 57.5]) == (57.5, 1)
+    assert slowest([57.5, 41.0]) == (57.5, 0)
+
+
+def test_slowest_keeps_a_negative_delay_order():
+    assert slowest([-0.012, -0.003]) == (-0.003, 1)
+    assert slowest([-0.003, -0.012]) == (-0.003, 0)
+
+
+def test_slowest_refuses_missing_or_garbled_values():
+    with pytest.raises(MeasureError):
+        slowest([])
+    with pytest.raises(MeasureError, match="state 1"):
+        slowest([1.0, float("nan")])
+
+
+def variant(sense="negative_unate"):
+    return Variant("c0a0", CELL, "A", "Y", sense, None, {}, (0.01,), (0.0005,))
+
+
+def values(**overrides):
+    numbers = {"rise_from_rise": 5e-11, "rise_from_fall": 2e-11, "fall_from_rise": 3e-11, "fall_from_fall": 7e-11,
+               "rise_transition": 1.5e-11, "fall_transition": 1.2e-11,
+               "v_edge1": 1.8, "v_edge2": 0.0, "v_end": 1.8,
+               "charge_rise_a": -9e-15, "charge_fall_a": 8.1e-15}
+    numbers.update(overrides)
+    return {Key(CELL, "c0a0", "grid", number_text(0.01), number_text(0.0005), name): value
+            for name, value in numbers.items()}
+
+
+def test_negative_unate_takes_the_output_edge_from_the_opposite_input_edge():
+    tables = point_tables(values(), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+    assert tables["cell_rise"] == pytest.approx(0.020)
+    assert tables["cell_fall"] == pytest.approx(0.030)
+    assert tables["rise_transition"] == pytest.approx(0.015)
+
+
+def test_positive_unate_takes_the_same_edge():
+    settled = values(v_edge1=0.0, v_edge2=1.8, v_end=0.0)
+    tables = point_tables(settled, CELL, variant("positive_unate"), "grid", 0.01, 0.0005, 1.8)
+    assert tables["cell_rise"] == pytest.approx(0.050)
+    assert tables["cell_fall"] == pytest.approx(0.070)
+
+
+def test_output_that_has_not_settled_fails():
+    # 2% of 1.8 V is 36 mV: 35 mV off the rail passes, 37 mV fails
+    point_tables(values(v_edge2=0.035), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+    with pytest.raises(MeasureError, match="v_edge2"):
+        point_tables(values(v_edge2=0.037), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+
+
+def test_missing_quantity_fails():
+    partial = {key: value for key, value in values().items() if key.quantity != "fall_transition"}
+    with pytest.raises(MeasureError, match="fall_transition"):
+        point_tables(partial, CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+
+
+def test_pin_capacitance_is_charge_over_swing():
+    rise, fall = pin_charge(values(), CELL, variant(), 0.01, 0.0005, "A", 1.8)
+    assert rise == pytest.approx(0.005)    # 9 fC over 1.8 V
+    assert fall == pytest.approx(0.0045)
+
+
+def test_pin_charge_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="positive"):
+        pin_charge(values(charge_rise_a=9e-15), CELL, variant(), 0.01, 0.0005, "A", 1.8)
+
+
+def test_every_point_quantity_is_known():
+    assert set(POINT_QUANTITIES) <= {key.quantity for key in values()}

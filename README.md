@@ -1,0 +1,46 @@
+# hidrift
+
+hidrift is a Python Liberty toolkit for library and timing engineers. It characterises the low-power
+(lpflow) cells of sky130_fd_sc_hd in ngspice, on the kit's own device models and netlists, and writes
+Liberty that OpenSTA and Yosys read. Its later stages age the same cells by NBTI with the
+reaction-diffusion model and write an aged library, because the open PDK ships no ageing data.
+
+Every table value comes from hidrift's own ngspice runs. The kit's shipped Liberty is read only for its
+header (units, thresholds, slew derate, voltage maps, operating conditions), its index grids and as the
+reference that the results are compared against.
+
+## Set-up and use
+
+On a fresh machine with the tools below on the path and `PDK_ROOT` set, two commands do all the set-up:
+
+    make          # builds the fresh library at the default corner, tt_025C_1v80
+    make test     # runs the tests
+
+Both create the virtual environment `.venv` and install hidrift into it first. Other targets:
+
+| target | what it does |
+|---|---|
+| `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
+| `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
+| `make signoff` | `signoff run signoff/fresh.toml` |
+
+The library is written to build/lib/tt_025C_1v80/hidrift_lpflow_tt_025C_1v80.lib, with one file for
+each cell in build/lib/tt_025C_1v80/cells/. Each session runs in its own folder under build/runs/.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice | every simulation (one thread a run) |
+| OpenSTA | reading the libraries and timing paths |
+| Yosys | reading and mapping onto the libraries |
+| signoff | the project's sign-off of the written libraries |
+
+Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that every failing
+item stands on signoff/pending, which CI prints.
+
+## Documents
+
+- doc/method.md: the characterisation method as built
+- doc/results.md: figures, each with the run that made it
+- doc/design_review.rst: the findings of the design reviews and the tests that cover them
