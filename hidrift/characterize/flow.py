@@ -64,6 +64,11 @@ def measure(inputs, session, folder):
     return summary, results
 
 
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
+
+
 # GRID STUDY
 
 def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hidrift grid", log=print):
@@ -118,8 +123,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         raise FlowError(f"{grids_path}: no grids for {', '.join(missing)}; run hidrift grid")
     grids = {name: grids_all[name] for name in names}
     for name in names:
-        kit_arcs, ours = set(inputs.kit_grids[name]), set(grids[name])
-        if {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs} != ours:
+        if {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs} != set(grids[name]):
             raise FlowError(f"{grids_path}: the grids of {name} do not cover its arcs exactly")
     checks = check_points(grids)
     session = inputs.session(grids, checks)
@@ -128,7 +132,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
 
     out = Path(lib_root) / corner_name
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    header = library_header(inputs.header, inputs.corner, results, f"build/runs/{corner_name}")
+    header = library_header(inputs.header, inputs.corner, results, _shown(folder))
     cell_groups = []
     for name, result in zip(names, results):
         group = cell_group(inputs.cells[name], result, lef_area(kit_view("lef"), name))
