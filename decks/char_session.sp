@@ -1,4 +1,5 @@
 * hidrift characterisation session ${corner}
+.temp ${temp}
 .control
 set num_threads=1
 set noaskquit

@@ -1,6 +1,8 @@
 import re
 
-from hidrift.characterize.session import render_bench, render_session
+import pytest
+
+from hidrift.characterize.session import SessionError, load_seconds, render_bench, render_session
 from tests.conftest import inverter_session
 
 
@@ -29,6 +31,7 @@ def test_bench_drives_every_supply_and_input():
 def test_session_sources_each_bench_and_removes_it():
     text = render_session(inverter_session())
     assert text.splitlines()[0] == "* hidrift characterisation session tt_025C_1v80"
+    assert re.search(r"^\.temp 25$", text, re.MULTILINE)
     assert "set num_threads=1" in text
     source = text.index("source bench_{$cell}.sp")
     assert source < text.index("remcirc")
@@ -36,3 +39,11 @@ def test_session_sources_each_bench_and_removes_it():
     assert "foreach slew $&arc_slews" in text and "foreach load $&arc_loads" in text
     assert "alter cload = $&cval" in text and "alter @v{$pin}[pwl]" in text
     assert "${" not in text
+
+
+def test_load_time_comes_from_the_source_marks():
+    marks = [("source-start", "a", 1.0), ("source-done", "a", 7.5), ("source-start", "b", 20.0),
+             ("source-done", "b", 26.0), ("session-done", None, 90.0)]
+    assert load_seconds(marks) == 12.5
+    with pytest.raises(SessionError, match="without a start"):
+        load_seconds([("source-done", "a", 7.5)])

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "lpflow.toml"
 GRIDS_FILE = ROOT / "cells" / "grids.toml"
 DEFAULT_CORNER = "tt_025C_1v80"
+CELL_FILE_LIMIT = 50_000        # bytes; the specification's 50 KB for one cell's file
 BUILT_CELLS = (
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
@@ -105,6 +106,23 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
 
 # CHARACTERISATION
 
+def check_cell_file(path, limit=CELL_FILE_LIMIT):
+    """Refuse, and remove, a cell's file of the limit's size or more."""
+    size = Path(path).stat().st_size
+    if size >= limit:
+        Path(path).unlink()
+        raise FlowError(f"{path}: {size} bytes, at or over the limit of {limit} for one cell's file")
+    return size
+
+
+def kit_points_lost(kit_axes, axes):
+    """The kit's index values that a grid leaves out (the reference comparison is exact on them)."""
+    lost = []
+    for kit_axis, axis in zip(kit_axes, axes):
+        lost += [value for value in kit_axis if not any(abs(value - ours) <= 1e-9 * abs(value) for ours in axis)]
+    return lost
+
+
 def check_points(grids):
     points = {}
     for name, arcs in grids.items():
@@ -125,6 +143,10 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
     for name in names:
         if {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs} != set(grids[name]):
             raise FlowError(f"{grids_path}: the grids of {name} do not cover its arcs exactly")
+        for key, axes in grids[name].items():
+            lost = kit_points_lost(inputs.kit_grids[name][key], axes)
+            if lost:
+                raise FlowError(f"{grids_path}: {name} {key[0]}->{key[1]} lacks the kit's index points {lost}")
     checks = check_points(grids)
     session = inputs.session(grids, checks)
     folder = Path(run_root) / corner_name
@@ -139,7 +161,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         cell_groups.append(group)
         single = Group(header.type, list(header.names), header.children + [group], header.line)
         single.preamble = header.preamble
-        write_file(single, out / "cells" / f"{name}.lib")
+        check_cell_file(write_file(single, out / "cells" / f"{name}.lib"))
     library = Group(header.type, list(header.names), header.children + cell_groups, header.line)
     library.preamble = header.preamble
     library_path = out / f"{LIBRARY_PREFIX}_{corner_name}.lib"

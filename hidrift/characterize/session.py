@@ -189,6 +189,7 @@ def render_session(session):
     point = "\n".join("        " + line if line else line for line in point.splitlines())
     return render("char_session.sp",
         corner=session.corner.name,
+        temp=f"{session.corner.temp:g}",
         cells=" ".join(plan.key for plan in session.cells),
         point=point,
     )
