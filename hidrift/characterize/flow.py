@@ -11,6 +11,7 @@ from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, librar
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, run_session
+from hidrift.liberty.operations import merge
 from hidrift.liberty.tree import Group
 from hidrift.liberty.writer import write_file
 from hidrift.spice.netlist import subckt_text
@@ -36,6 +37,10 @@ class Inputs:
         self.names = list(names)
         self.paths = kit_paths()
         self.header, self.kit_grids = read_kit(kit_liberty(corner_name), self.names)
+        if (abs(self.header.temperature - self.corner.temp) > 1e-9
+                or abs(self.header.voltage - self.corner.vdd) > 1e-9):
+            raise FlowError(f"corner {corner_name} is not the kit header's nominal "
+                            f"{self.header.voltage:g} V and {self.header.temperature:g} C")
         cells = load_cells(CELLS_FILE)
         unknown = [name for name in self.names if name not in cells]
         if unknown:
@@ -150,22 +155,22 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
     checks = check_points(grids)
     session = inputs.session(grids, checks)
     folder = Path(run_root) / corner_name
-    summary, results = measure(inputs, session, folder)
 
+    # A failed run must leave no library of an earlier run behind for signoff to judge
     out = Path(lib_root) / corner_name
+    for stale in [*out.glob("*.lib"), *out.glob("cells/*.lib"), out / "checkpoints.csv", out / "session.json"]:
+        stale.unlink(missing_ok=True)
+    summary, results = measure(inputs, session, folder)
     (out / "cells").mkdir(parents=True, exist_ok=True)
     header = library_header(inputs.header, inputs.corner, results, _shown(folder))
-    cell_groups = []
+    cell_files = []
     for name, result in zip(names, results):
         group = cell_group(inputs.cells[name], result, lef_area(kit_view("lef"), name))
-        cell_groups.append(group)
         single = Group(header.type, list(header.names), header.children + [group], header.line)
         single.preamble = header.preamble
-        check_cell_file(write_file(single, out / "cells" / f"{name}.lib"))
-    library = Group(header.type, list(header.names), header.children + cell_groups, header.line)
-    library.preamble = header.preamble
-    library_path = out / f"{LIBRARY_PREFIX}_{corner_name}.lib"
-    write_file(library, library_path)
+        cell_files.append(write_file(single, out / "cells" / f"{name}.lib"))
+        check_cell_file(cell_files[-1])
+    library_path = merge(cell_files, out / f"{LIBRARY_PREFIX}_{corner_name}.lib")
 
     midpoint_sets = {name: {key: set(session_midpoints(*grids[name][key])) for key in grids[name]} for name in names}
     rows = []
