@@ -64,9 +64,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R9
      - Merge compares only part of the header, so per-cell files of two corners that differ in temperature or default_arc_mode would be joined silently.
      - medium
-     - The whole-header comparison belongs to the merge operation of release 1. The build joins its own per-cell files under one header that it writes itself.
-     - Pairs in tests/cases differing only in temperature and only in default_arc_mode, each refused in both orders, added with the merge operation.
-     - no
+     - Merge (hidrift/liberty/operations.py) compares every library-level attribute and group but the cells, and refuses a difference naming the attribute and both files, and a cell given twice. The build joins its per-cell files with it.
+     - tests/test_merge.py on tests/cases/merge/: files differing only in temperature and only in default_arc_mode, each refused in both orders, and a cell given twice.
+     - yes
    * - R10
      - The pin-capacitance bound is tighter than the gap between two integration windows, so a second method with another window would miss it.
      - medium
@@ -95,7 +95,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - ngspice simulates at 27 C by default, not at the 25 C of the tt corner.
      - medium
      - Every deck sets ``.temp`` from its corner.
-     - tests/test_deck.py renders the bench for tt_025C_1v80 and finds its title line and ``.temp 25``.
+     - tests/test_deck.py renders the bench and the session deck for tt_025C_1v80 and finds each title line and ``.temp 25``, and ``.temp -40`` for ss_n40C_1v60.
      - yes
    * - R15
      - The kit's 7×7 grids are too coarse for 5% or 2 ps between points, and clkinvkapwr_2 cell_fall missed by 1.7 times the bound in the last slew interval.

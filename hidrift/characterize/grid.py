@@ -84,7 +84,7 @@ def write_grids(path, corner, grids, studies, command):
             lines.append(f'pin = "{pin}"')
             lines.append("index_1 = [" + ", ".join(f"{v:.6g}" for v in slews) + "]")
             lines.append("index_2 = [" + ", ".join(f"{v:.6g}" for v in loads) + "]")
-            rounds = ", ".join(f'"{shape} worst {worst:.2f} of the bound, {count} missed"'
+            rounds = ", ".join(f'"{shape} worst {worst:.2f} of the bound, {count} over half the bound"'
                                for shape, worst, count in study.history)
             lines.append(f"rounds = [{rounds}]")
             lines.append("")

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from hidrift.liberty.operations import header_of
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
 from hidrift.liberty.tree import Attribute, Group
@@ -51,7 +52,7 @@ def _number(group, name, source):
 
 def read_header(library, source):
     """Header facts of a parsed library: thresholds, derate, voltage maps, PVT, units."""
-    header = Header(source=str(source), library=without_cells(library))
+    header = Header(source=str(source), library=header_of(library))
     for key in THRESHOLDS:
         header.thresholds[key] = _number(library, key, source)
     header.slew_derate = _number(library, "slew_derate_from_library", source)
@@ -79,12 +80,6 @@ def read_header(library, source):
     if header.time_unit != "1ns" or header.capacitance_unit[1].lower() != "pf" or float(header.capacitance_unit[0]) != 1.0:
         raise HeaderError(f"{source}: units {header.time_unit} and {header.capacitance_unit} are not 1ns and 1pf")
     return header
-
-
-def without_cells(library):
-    return Group(library.type, list(library.names),
-                 [child for child in library.children if not (isinstance(child, Group) and child.type == "cell")],
-                 library.line)
 
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
