@@ -186,7 +186,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         writer.writerows(rows)
     facts = {"corner": corner_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "transients": summary.transients,
-             "library": str(library_path.relative_to(Path(lib_root).parent))}
+             "library": _shown(library_path)}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {corner_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s")

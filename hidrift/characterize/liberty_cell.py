@@ -20,8 +20,8 @@ def template_name(n1, n2):
 
 def template_group(n1, n2):
     return Group("lu_table_template", [template_name(n1, n2)], [
-        Attribute("variable_1", "input_net_transition"),
-        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("variable_1", _q("input_net_transition")),
+        Attribute("variable_2", _q("total_output_net_capacitance")),
         Attribute("index_1", [_q(_numbers(range(1, n1 + 1)))], complex=True),
         Attribute("index_2", [_q(_numbers(range(1, n2 + 1)))], complex=True),
     ])
