@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from hidrift.characterize import flow
+from hidrift.characterize.check import check_points_file
 
 
 def _cells(value):
@@ -21,7 +22,6 @@ def command_characterize(args):
 
 
 def command_check_points(args):
-    from hidrift.characterize.check import check_points_file
     return check_points_file(args.library, args.points, args.report)
 
 

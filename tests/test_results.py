@@ -71,3 +71,9 @@ def test_unexpected_and_repeated_lines_fail():
 def test_cut_result_line_fails():
     with pytest.raises(ResultError, match="is not 'RESULT"):
         read_session(log(*GOOD, f"RESULT {CELL} c0a0 grid"), expected())
+
+
+def test_warning_and_step_failure_lines_fail():
+    for line in ("Warning: singular matrix:  check nodes y and y", "doAnalyses: TRAN:  Timestep too small"):
+        with pytest.raises(ResultError):
+            read_session(log(*GOOD, line), expected())

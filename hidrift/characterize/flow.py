@@ -3,6 +3,7 @@ import json
 from pathlib import Path
 
 from hidrift.characterize.cells import kit_view, lef_area, load_cells
+from hidrift.characterize.check import POINT_COLUMNS
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_grids, split,
                                        write_grids)
@@ -128,7 +129,7 @@ def kit_points_lost(kit_axes, axes):
     return lost
 
 
-def check_points(grids):
+def session_points(grids):
     points = {}
     for name, arcs in grids.items():
         points[name] = {}
@@ -152,7 +153,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
             lost = kit_points_lost(inputs.kit_grids[name][key], axes)
             if lost:
                 raise FlowError(f"{grids_path}: {name} {key[0]}->{key[1]} lacks the kit's index points {lost}")
-    checks = check_points(grids)
+    checks = session_points(grids)
     session = inputs.session(grids, checks)
     folder = Path(run_root) / corner_name
 
@@ -182,7 +183,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
                     rows.append([name, key[0], key[1], kind, origin, f"{slew:.6g}", f"{load:.6g}", f"{value:.6g}"])
     with open(out / "checkpoints.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "related_pin", "pin", "table", "origin", "slew_ns", "load_pf", "ngspice_ns"])
+        writer.writerow(POINT_COLUMNS)
         writer.writerows(rows)
     facts = {"corner": corner_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "transients": summary.transients,

@@ -7,7 +7,9 @@ class ResultError(RuntimeError):
     pass
 
 
-ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\bfatal\b|no such (vector|variable|device)|\babort", re.IGNORECASE)
+# A clean session prints none of these, so each one fails the run
+ERROR_LINE = re.compile(r"\berror\b|\bfailed\b|\bfatal\b|\bwarning\b|no such (vector|variable|device)|\babort"
+                        r"|singular|too small", re.IGNORECASE)
 MARK = re.compile(r"^MARK (\S+)(?: (\S+))?\s*$")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
