@@ -32,6 +32,10 @@ Run: `make library` (build/runs/tt_025C_1v80).
 | wall time | 127 s |
 | sourcing the two benches (model load) | 17.1 s |
 
+A run of `.ci/run` in a clean clone, held to two cores with taskset and with an empty HOME, gave the
+same 393 transients in 132.6 s (18.6 s of model load), the same check-point figures and the same kit
+median, and took 185 s from install to the end of signoff.
+
 ## Check points
 
 Run: `make check-points` on the library of the session above. Each point's table value, interpolated
