@@ -41,6 +41,7 @@ ${point}
 
   remcirc
   echo MARK removed $cell
+  rusage all
 end
 echo MARK session-done
 rusage all

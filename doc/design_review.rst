@@ -98,7 +98,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - tests/test_deck.py renders the bench and the session deck for tt_025C_1v80 and finds each title line and ``.temp 25``, and ``.temp -40`` for ss_n40C_1v60.
      - yes
    * - R15
-     - The kit's 7×7 grids are too coarse for 5% or 2 ps between points, and clkinvkapwr_2 cell_fall missed by 1.7 times the bound in the last slew interval.
+     - The kit's 7×7 grids are too coarse for 5% or 2 ps between points. On them a midpoint of clkinvkapwr_2 missed by 1.71 times the bound in the first round of our grid study (doc/results.md).
      - high
      - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml.
      - tests/test_grid.py and tests/test_points.py. CI runs ``hidrift check points`` on the session's fixed midpoints and seeded unseen points.

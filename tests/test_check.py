@@ -66,6 +66,12 @@ def test_no_unseen_point_fails(tmp_path):
         check_points_file(LIBRARY, points, tmp_path / "report.csv", out=lambda _: None)
 
 
+def test_no_midpoint_fails(tmp_path):
+    points = write_points(tmp_path / "points.csv", [row("0.225")])
+    with pytest.raises(CheckError, match="no midpoint points"):
+        check_points_file(LIBRARY, points, tmp_path / "report.csv", out=lambda _: None)
+
+
 def test_no_points_fail(tmp_path):
     points = write_points(tmp_path / "points.csv", [])
     with pytest.raises(CheckError, match="no points"):

@@ -47,3 +47,5 @@ def test_load_time_comes_from_the_source_marks():
     assert load_seconds(marks) == 12.5
     with pytest.raises(SessionError, match="without a start"):
         load_seconds([("source-done", "a", 7.5)])
+    with pytest.raises(SessionError, match="no end mark"):
+        load_seconds([("source-start", "a", 1.0), ("session-done", None, 9.0)])

@@ -28,3 +28,13 @@ def test_grid_that_keeps_the_kit_points_loses_none():
     kit = ((0.01, 0.05, 0.2), (0.001, 0.01))
     assert kit_points_lost(kit, ([0.01, 0.03, 0.05, 0.2], [0.001, 0.004, 0.01])) == []
     assert kit_points_lost(kit, ([0.01, 0.03, 0.2], [0.001, 0.0101])) == [0.05, 0.01]
+
+
+def test_session_points_carry_their_origin():
+    from hidrift.characterize.flow import session_points
+    grids = {"cellx": {("A", "Y"): ([0.01, 0.05, 0.2], [0.001, 0.004, 0.02])}}
+    points, origins = session_points(grids)
+    chosen = points["cellx"][("A", "Y")]
+    kinds = [origins["cellx"][("A", "Y")][point] for point in chosen]
+    assert kinds.count("unseen") == 12 and kinds.count("midpoint") == 4
+    assert (0.125, 0.012) in chosen and origins["cellx"][("A", "Y")][(0.125, 0.012)] == "midpoint"

@@ -77,3 +77,10 @@ def test_warning_and_step_failure_lines_fail():
     for line in ("Warning: singular matrix:  check nodes y and y", "doAnalyses: TRAN:  Timestep too small"):
         with pytest.raises(ResultError):
             read_session(log(*GOOD, line), expected())
+
+
+def test_mark_without_its_elapsed_time_fails():
+    lines = log(*GOOD).splitlines()
+    lines.remove("Total elapsed time (seconds) = 8.25")
+    with pytest.raises(ResultError, match="mark source-done .* has no elapsed time"):
+        read_session("\n".join(lines), expected())

@@ -82,6 +82,7 @@ def check_points_file(library_path, points_path, report_path, out=print):
         out(f"MISS {row['cell']} {row['related_pin']}->{row['pin']} {row['table']} {row['origin']} "
             f"slew {row['slew_ns']} load {row['load_pf']}: table {row['table_ns']} ns, "
             f"ngspice {row['ngspice_ns']} ns, {row['error_of_bound']} of the bound")
-    if not any(row["origin"] == "unseen" for row in results):
-        raise CheckError(f"{points_path}: no unseen points")
+    for origin in ORIGINS:
+        if not any(row["origin"] == origin for row in results):
+            raise CheckError(f"{points_path}: no {origin} points")
     return 1 if failed else 0

@@ -130,13 +130,20 @@ def kit_points_lost(kit_axes, axes):
 
 
 def session_points(grids):
-    points = {}
+    """Check points of every arc, and the origin of each point: midpoint or unseen."""
+    points, origins = {}, {}
     for name, arcs in grids.items():
-        points[name] = {}
+        points[name], origins[name] = {}, {}
         for key, (slews, loads) in arcs.items():
             label = f"{name} {key[0]}->{key[1]}"
-            points[name][key] = session_midpoints(slews, loads) + unseen_points(slews, loads, label)
-    return points
+            chosen = {point: "midpoint" for point in session_midpoints(slews, loads)}
+            for point in unseen_points(slews, loads, label):
+                if point in chosen:
+                    raise FlowError(f"{label}: unseen point {point} is also a midpoint")
+                chosen[point] = "unseen"
+            points[name][key] = list(chosen)
+            origins[name][key] = chosen
+    return points, origins
 
 
 def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
@@ -153,7 +160,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
             lost = kit_points_lost(inputs.kit_grids[name][key], axes)
             if lost:
                 raise FlowError(f"{grids_path}: {name} {key[0]}->{key[1]} lacks the kit's index points {lost}")
-    checks = session_points(grids)
+    checks, origins = session_points(grids)
     session = inputs.session(grids, checks)
     folder = Path(run_root) / corner_name
 
@@ -165,21 +172,26 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
     (out / "cells").mkdir(parents=True, exist_ok=True)
     header = library_header(inputs.header, inputs.corner, results, _shown(folder))
     cell_files = []
-    for name, result in zip(names, results):
-        group = cell_group(inputs.cells[name], result, lef_area(kit_view("lef"), name))
-        single = Group(header.type, list(header.names), header.children + [group], header.line)
-        single.preamble = header.preamble
-        cell_files.append(write_file(single, out / "cells" / f"{name}.lib"))
-        check_cell_file(cell_files[-1])
-    library_path = merge(cell_files, out / f"{LIBRARY_PREFIX}_{corner_name}.lib")
+    try:
+        for name, result in zip(names, results):
+            group = cell_group(inputs.cells[name], result, lef_area(kit_view("lef"), name))
+            single = Group(header.type, list(header.names), header.children + [group], header.line)
+            single.preamble = header.preamble
+            cell_files.append(write_file(single, out / "cells" / f"{name}.lib"))
+            check_cell_file(cell_files[-1])
+        library_path = merge(cell_files, out / f"{LIBRARY_PREFIX}_{corner_name}.lib")
+    except Exception:
+        # Leave no part of a library behind
+        for path in cell_files:
+            path.unlink(missing_ok=True)
+        raise
 
-    midpoint_sets = {name: {key: set(session_midpoints(*grids[name][key])) for key in grids[name]} for name in names}
     rows = []
     for name, result in zip(names, results):
         for key, arc in result.arcs.items():
             for kind in TABLE_KINDS:
                 for slew, load, value in arc.checks[kind]:
-                    origin = "midpoint" if (slew, load) in midpoint_sets[name][key] else "unseen"
+                    origin = origins[name][key][(slew, load)]
                     rows.append([name, key[0], key[1], kind, origin, f"{slew:.6g}", f"{load:.6g}", f"{value:.6g}"])
     with open(out / "checkpoints.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

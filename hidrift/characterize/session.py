@@ -247,4 +247,6 @@ def load_seconds(marks):
             if argument not in started:
                 raise SessionError(f"source of {argument} ended without a start mark")
             total += elapsed - started.pop(argument)
+    if started:
+        raise SessionError(f"source of {', '.join(started)} has no end mark")
     return total

@@ -93,6 +93,8 @@ def read_session(log_text, expected, source="session.log"):
             continue
         mark = MARK.match(stripped)
         if mark:
+            if pending_mark is not None:
+                problems.append(f"{where}: mark {' '.join(filter(None, pending_mark))} has no elapsed time")
             pending_mark = (mark.group(1), mark.group(2))
             continue
         elapsed = ELAPSED.match(stripped)
@@ -105,6 +107,8 @@ def read_session(log_text, expected, source="session.log"):
         if ERROR_LINE.search(stripped):
             problems.append(f"{where}: ngspice: {stripped}")
 
+    if pending_mark is not None:
+        problems.append(f"{source}: mark {' '.join(filter(None, pending_mark))} has no elapsed time")
     for key in expected:
         if key not in values and not any(f"{key.point()} {key.quantity}:" in p for p in problems):
             problems.append(f"{source}: {key.point()} {key.quantity}: no result line")
