@@ -3,8 +3,9 @@ VENV ?= .venv
 CORNER ?= tt_025C_1v80
 HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library check-points test grid signoff clean
+.PHONY: all library check-points test grid roundtrip report-checks bench signoff clean
 
 all: library
 
@@ -23,6 +24,21 @@ check-points: $(VENV)/installed
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
+
+roundtrip: $(VENV)/installed
+	$(HIDRIFT) roundtrip $(KIT_LIB) --out build/roundtrip --jobs 2 --report build/roundtrip.csv
+
+# reads the copy that `make roundtrip` leaves in build/roundtrip
+report-checks: $(VENV)/installed
+	$(HIDRIFT) check report-checks --original $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib \
+		--roundtrip build/roundtrip/sky130_fd_sc_hd__$(CORNER).lib --out build/report_checks
+
+$(VENV)/bench-installed: $(VENV)/installed
+	$(VENV)/bin/pip install --quiet -e '.[test,bench]'
+	touch $@
+
+bench: $(VENV)/bench-installed
+	$(VENV)/bin/python bench/roundtrip.py
 
 grid: $(VENV)/installed
 	$(HIDRIFT) grid --corner $(CORNER)

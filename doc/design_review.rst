@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the build of the first two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_clkbufkapwr_8, at tt_025C_1v80. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of the first two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_clkbufkapwr_8, at tt_025C_1v80. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -34,14 +34,14 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R4
      - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
      - high
-     - Not built yet. Derates will be per-point factor tables, scale will take any finite factor, and summaries will use only points with a fresh delay of at least 20 ps.
-     - A scale test whose factor table holds a negative entry, and the unseen-point check on that arc.
-     - no
+     - The scale operation (hidrift/liberty/operations.py) multiplies each table by a per-point factor table on its own grid and accepts any finite factor, negative ones included. The per-point derates and the 20 ps rule of the summaries are not built yet (release 3).
+     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The unseen-point check on isobufsrc_4 SLEEP to X is not built yet.
+     - partly
    * - R5
      - A garbled number inside a table passes, because table rows stay text and a statement token carries only its first line.
      - high
      - The lexer checks number syntax in index_*, values and numeric attributes and names the line of the offending character.
-     - tests/test_liberty_parse.py on the garbled files in tests/cases/liberty/, each raising LibertyError with the file and line.
+     - tests/test_liberty_parse.py on the garbled files in tests/cases/liberty/ (a bad digit in row 3, a missing quote in row 5 and a cut in row 6 of a 7×7 table, an unbalanced brace and a bad attribute statement), each raising LibertyError with the file and the row's own line, and tests/test_roundtrip.py, which also requires that no copy is left behind.
      - yes
    * - R6
      - signoff/aged.toml would have no locked limits file to include, which signoff requires of every configuration.
@@ -76,9 +76,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R11
      - The kit ships 18 sky130_fd_sc_hd Liberty files, not the 17 that the plan counted.
      - low
-     - Not built yet (release 1). The round trip will take every .lib of the kit by glob and print the count.
-     - The round-trip run lists 18 files.
-     - no
+     - ``hidrift roundtrip`` takes every .lib of the kit's folder by glob and prints the count.
+     - ``make roundtrip`` in CI, which prints "round trip of 18 files" and a line for each file.
+     - yes
    * - R12
      - One fixed timed path through five cells cannot be timed once any of its cells leaves the library.
      - low

@@ -1,9 +1,16 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from hidrift.characterize import flow
 from hidrift.characterize.check import check_points_file
+from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
+                                        subset)
+from hidrift.liberty.parser import ITEM, parse_file
+from hidrift.liberty import report_checks
+from hidrift.liberty.roundtrip import library_files, round_trip_all
+from hidrift.liberty.writer import write_file
 
 
 def _cells(value):
@@ -21,8 +28,99 @@ def command_characterize(args):
     print(f"library written to {library}")
 
 
+def command_roundtrip(args):
+    files = library_files(args.files)
+    _, failed = round_trip_all(files, args.out, args.jobs, args.report)
+    return 1 if failed else 0
+
+
+# LIBERTY OPERATIONS
+
+_COMPLEX_VALUE = re.compile(rf"\(\s*({ITEM}(?:\s*,\s*{ITEM})*)\s*\)")
+
+
+def _edit_set(text):
+    depth = 0
+    for position, char in enumerate(text):
+        if char == "(":
+            depth += 1
+        elif char == ")":
+            depth -= 1
+        elif char == "=" and depth == 0:
+            break
+    else:
+        raise argparse.ArgumentTypeError(f"{text!r} is not PATH=VALUE")
+    path, value = text[:position], text[position + 1:].strip()
+
+    if value.startswith("("):
+        items = _COMPLEX_VALUE.fullmatch(value)
+        if items is None:
+            raise argparse.ArgumentTypeError(f"{value!r} is not a list of values such as (1.0, \"pf\")")
+        value = re.findall(ITEM, items.group(1))
+    return ("set", path, value)
+
+
+def _edit_remove(text):
+    return ("remove", text, None)
+
+
+def _refuse_overwrite(out, inputs):
+    out = Path(out)
+    for source in inputs:
+        if out.resolve() == Path(source).resolve() or (out.exists() and out.samefile(source)):
+            raise OperationError(f"{out} is an input; give another output file")
+
+
+def command_subset(args):
+    _refuse_overwrite(args.output, [args.input])
+    library = subset(parse_file(args.input), args.cells)
+    write_file(library, args.output)
+    print(f"{len(library.groups('cell'))} cells written to {args.output}")
+
+
+def command_split(args):
+    paths = split(parse_file(args.input), args.outdir)
+    print(f"{len(paths) - 1} cell files and {paths[-1].name} written to {args.outdir}")
+
+
+def command_merge(args):
+    _refuse_overwrite(args.output, args.inputs)
+    merge(args.inputs, args.output)
+    print(f"{len(args.inputs)} files merged into {args.output}")
+
+
+def command_scale(args):
+    _refuse_overwrite(args.output, [args.input] + ([args.factor_table] if args.factor_table else []))
+    factor = args.factor if args.factor_table is None else read_factor_table(args.factor_table)
+    library = parse_file(args.input)
+    places = scale(library, args.kind, factor, args.cell, args.pin, args.related_pin)
+    write_file(library, args.output)
+    print(f"{len(places)} {args.kind} tables scaled, written to {args.output}")
+
+
+def command_edit(args):
+    if not args.edits:
+        raise OperationError("give at least one --set PATH=VALUE or --remove PATH")
+    _refuse_overwrite(args.output, [args.input])
+    library = parse_file(args.input)
+    for action, path, value in args.edits:
+        if action == "remove":
+            edit(library, path, remove=True)
+        else:
+            edit(library, path, value)
+    write_file(library, args.output)
+    print(f"{len(args.edits)} edits written to {args.output}")
+
+
 def command_check_points(args):
     return check_points_file(args.library, args.points, args.report)
+
+
+def command_check_report_checks(args):
+    summary = report_checks.run(args.original, args.roundtrip, args.out)
+    for line in summary.lines():
+        print(line)
+    print(f"report_checks identical for {args.original} and {args.roundtrip}")
 
 
 def main(argv=None):
@@ -45,6 +143,49 @@ def main(argv=None):
     build.add_argument("--runs", type=Path, default=Path("build/runs"))
     build.set_defaults(run=command_characterize)
 
+    roundtrip = commands.add_parser("roundtrip", help="parse, write, parse again and compare Liberty files")
+    roundtrip.add_argument("files", nargs="+", type=Path, help="Liberty files, or folders standing for their .lib files")
+    roundtrip.add_argument("--out", type=Path, default=Path("build/roundtrip"))
+    roundtrip.add_argument("--jobs", type=int, default=2)
+    roundtrip.add_argument("--report", type=Path, help="CSV of each file's times, peak memory and differences")
+    roundtrip.set_defaults(run=command_roundtrip)
+
+    cut = commands.add_parser("subset", help="keep the named cells and the whole header")
+    cut.add_argument("input", type=Path)
+    cut.add_argument("output", type=Path)
+    cut.add_argument("--cells", type=_cells, required=True, help="cell names separated by commas")
+    cut.set_defaults(run=command_subset)
+
+    parts = commands.add_parser("split", help="one library file per cell, and the header alone")
+    parts.add_argument("input", type=Path)
+    parts.add_argument("outdir", type=Path, help="a folder that holds no .lib file yet")
+    parts.set_defaults(run=command_split)
+
+    join = commands.add_parser("merge", help="join per-cell library files with equal headers")
+    join.add_argument("output", type=Path)
+    join.add_argument("inputs", type=Path, nargs="+")
+    join.set_defaults(run=command_merge)
+
+    factor = commands.add_parser("scale", help="multiply the tables of one kind by a number or a factor table")
+    factor.add_argument("input", type=Path)
+    factor.add_argument("output", type=Path)
+    factor.add_argument("--kind", choices=list(SCALE_KINDS), required=True)
+    by = factor.add_mutually_exclusive_group(required=True)
+    by.add_argument("--factor", type=float)
+    by.add_argument("--factor-table", type=Path, help="Liberty file whose library holds one table group")
+    factor.add_argument("--cell")
+    factor.add_argument("--pin")
+    factor.add_argument("--related-pin")
+    factor.set_defaults(run=command_scale)
+
+    change = commands.add_parser("edit", help="set or remove attributes by path, in the order given")
+    change.add_argument("input", type=Path)
+    change.add_argument("output", type=Path)
+    change.add_argument("--set", dest="edits", action="append", type=_edit_set, metavar="PATH=VALUE",
+                        help="VALUE is Liberty text as written, or (a, b) for a complex attribute")
+    change.add_argument("--remove", dest="edits", action="append", type=_edit_remove, metavar="PATH")
+    change.set_defaults(run=command_edit)
+
     check = commands.add_parser("check", help="our own checks of a written library")
     checks = check.add_subparsers(dest="check", required=True)
     points = checks.add_parser("points", help="midpoints and unseen points against the written tables")
@@ -52,11 +193,17 @@ def main(argv=None):
     points.add_argument("--points", type=Path, required=True)
     points.add_argument("--report", type=Path, required=True)
     points.set_defaults(run=command_check_points)
+    checks_text = checks.add_parser("report-checks",
+                                    help="report_checks of a mapped design, original library against its round trip")
+    checks_text.add_argument("--original", type=Path, required=True)
+    checks_text.add_argument("--roundtrip", type=Path, required=True)
+    checks_text.add_argument("--out", type=Path, default=Path("build/report_checks"))
+    checks_text.set_defaults(run=command_check_report_checks)
 
     args = parser.parse_args(argv)
     try:
         status = args.run(args)
-    except Exception as error:  # every failure ends the command with its message and a non-zero status
+    except (ValueError, RuntimeError, LookupError, OSError) as error:  # a refused input or a failed run; a bug keeps its traceback
         print(f"hidrift {args.command}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return int(status or 0)

@@ -12,7 +12,7 @@ from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, librar
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, run_session
-from hidrift.liberty.operations import merge
+from hidrift.liberty.operations import CELL_FILE_LIMIT, merge
 from hidrift.liberty.tree import Group
 from hidrift.liberty.writer import write_file
 from hidrift.spice.netlist import subckt_text
@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "lpflow.toml"
 GRIDS_FILE = ROOT / "cells" / "grids.toml"
 DEFAULT_CORNER = "tt_025C_1v80"
-CELL_FILE_LIMIT = 50_000        # bytes; the specification's 50 KB for one cell's file
 BUILT_CELLS = (
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",

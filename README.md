@@ -22,10 +22,27 @@ Both create the virtual environment `.venv` and install hidrift into it first. O
 |---|---|
 | `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
+| `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
+| `make report-checks` | maps synth/small.v onto the kit's tt file with Yosys and requires identical OpenSTA report_checks for the original and its round-tripped copy (run `make roundtrip` first) |
+| `make bench` | times the round trip of the tt corner against liberty-parser, which it installs as the optional dependency `bench` |
 | `make signoff` | `signoff run signoff/fresh.toml` |
 
 The library is written to build/lib/tt_025C_1v80/hidrift_lpflow_tt_025C_1v80.lib, with one file for
 each cell in build/lib/tt_025C_1v80/cells/. Each session runs in its own folder under build/runs/.
+
+## Liberty commands
+
+The `hidrift` command also works on any Liberty file. doc/liberty.md describes each command and what
+it refuses.
+
+| command | what it does |
+|---|---|
+| `hidrift roundtrip FILE\|FOLDER ...` | parse, write, parse again and compare, printing each file's times and peak memory |
+| `hidrift subset IN OUT --cells a,b` | keep the named cells and the header |
+| `hidrift split IN OUTDIR` | one file per cell and one for the header; a cell file of 50 KB or more is refused |
+| `hidrift merge OUT IN ...` | join per-cell files whose headers are equal |
+| `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table |
+| `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | set or remove attributes by path |
 
 ## Tools the project needs
 
@@ -41,6 +58,7 @@ item stands on signoff/pending, which CI prints.
 
 ## Documents
 
+- doc/liberty.md: the Liberty core, its commands and its proofs
 - doc/method.md: the characterisation method as built
 - doc/results.md: figures, each with the run that made it
 - doc/design_review.rst: the findings of the design reviews and the tests that cover them

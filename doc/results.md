@@ -1,8 +1,51 @@
 # Results
 
-Each figure below names the run that made it. The runs were made on 2026-12-19 on the development
-machine, from the commit that added cells/grids.toml. A run of `.ci/run` repeats the session and the
-signoff run and prints the same figures, because every input and seed is fixed.
+Each figure below names the run that made it. The characterisation runs (grid study, session, check
+points, signoff) were made on 2026-12-19 on the development machine, from the commit that added
+cells/grids.toml. A run of `.ci/run` repeats the session and the signoff run and prints the same
+figures, because every input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on
+the same machine (8 cores, Python 3.11.7), from the commit that added `hidrift roundtrip`.
+
+## Round trip of the kit's corners
+
+Run: `make roundtrip` (two workers), which round-tripped every .lib of the kit's sky130_fd_sc_hd lib
+folder into build/roundtrip/. All 18 files, the two ccsnoise files included, came back with every
+value identical. The run took 77 s of wall time.
+
+| files | cells each | size | time a file (parse, write, parse again, compare) | peak memory a file |
+|---|---|---|---|---|
+| 16 plain corners | 428 | 12.8 to 12.9 MB | 3.9 to 7.2 s | 136 to 137 MB |
+| ff_n40C_1v95_ccsnoise | 428 | 71.3 MB | 27.7 s | 511 MB |
+| ss_n40C_1v60_ccsnoise | 428 | 67.9 MB | 24.1 s | 491 MB |
+
+## report_checks, original against round-tripped
+
+Run: `make report-checks` after the round trip above. Yosys mapped synth/small.v onto the shipped
+tt_025C_1v80 file as 50 cells (among them 4 dlxtn_1 latches and 13 flip-flops of kinds dfrtp_1,
+dfxtp_1 and edfxtp_1). OpenSTA's report_checks gave identical text for the original file and its
+round-tripped copy.
+
+| path type | paths | endpoints | paths through a latch |
+|---|---|---|---|
+| max | 38 | 30 | 12 |
+| min | 38 | 30 | 8 |
+
+## Round-trip benchmark
+
+Run: `make bench` (bench/roundtrip.py, three repeats, each run in a fresh process, the two tools
+alternating) on an otherwise idle machine. The round trip is parse, write and parse again; hidrift's
+own comparison of the two trees is timed apart.
+
+| tool | parse | write | parse again | round trip | compare | peak memory |
+|---|---|---|---|---|---|---|
+| hidrift | 2.21 s | 0.54 s | 1.66 s | 4.28 s | 0.32 s | 136 MB |
+| liberty-parser 0.0.29 | 11.65 s | 0.56 s | 11.46 s | 23.72 s | | 205 MB |
+
+hidrift's round trip of the tt corner is 5.5 times as fast as liberty-parser's, against a goal of at
+least 4. An earlier run of the same command while two other test runs shared the machine gave 4.1
+times, so the margin depends on the load. On the larger ccsnoise corner (ff_n40C_1v95_ccsnoise,
+71.3 MB) hidrift's peak memory was 511 MB, against a goal of under 1 GB. liberty-parser was not run on
+the ccsnoise corner.
 
 ## Grid study
 
