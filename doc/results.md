@@ -4,7 +4,7 @@ Each figure below names the run that made it. The characterisation runs (grid st
 points, signoff) were made on 2026-12-19 on the development machine, from the commit that added
 cells/grids.toml. A run of `.ci/run` repeats the session and the signoff run and prints the same
 figures, because every input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on
-the same machine (8 cores, Python 3.11.7), from the commit that added `hidrift roundtrip`.
+the same machine (8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
 
 ## Round trip of the kit's corners
 
@@ -29,6 +29,24 @@ round-tripped copy.
 |---|---|---|---|
 | max | 38 | 30 | 12 |
 | min | 38 | 30 | 8 |
+
+## CI step times
+
+Run: `.ci/run` in a clean clone of commit ea08f8d, held to two cores with taskset and with an empty
+HOME. It ended green in 380 s.
+
+| step | time |
+|---|---|
+| install | 33 s |
+| tests (313) | 39 s |
+| round trip of 18 corners, two workers | 78 s |
+| report_checks | 3 s |
+| library (393 transients; the session's wall time 207 s, of which 31.6 s model load) | 212 s |
+| check points | 1 s |
+| signoff | 6 s |
+
+The session took longer here than in the earlier CI run (132.6 s), with the same 393 transients and
+no other run of ours on the machine. We did not look further into the difference.
 
 ## Round-trip benchmark
 
