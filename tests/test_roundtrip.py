@@ -108,9 +108,11 @@ def test_round_trip_all_reports_each_file(tmp_path):
     assert float(rows[0]["peak_mb"]) > 0 and rows[1]["error"].startswith("LibertyError")
 
 
-def test_round_trip_all_refuses_no_workers(tmp_path):
+def test_round_trip_all_refuses_no_workers_and_no_files(tmp_path):
     with pytest.raises(RoundTripError, match="at least 1"):
         round_trip_all([CASES / "small.lib"], tmp_path, jobs=0, out=lambda _: None)
+    with pytest.raises(RoundTripError, match="no Liberty file"):
+        round_trip_all([], tmp_path, jobs=1, out=lambda _: None)
 
 
 def test_command_fails_on_a_garbled_file(tmp_path, capsys):

@@ -8,7 +8,7 @@ import numpy as np
 from .compare import compare_trees
 from .parser import ITEM, NAME, LibertyError, parse_file, parse_text
 from .tables import Table
-from .tree import Group
+from .tree import Group, _value_text
 from .writer import write_file, write_text
 
 _ITEM = re.compile(ITEM)
@@ -325,17 +325,13 @@ def _child(group, step, done):
 
 
 def _item_text(item):
-    if isinstance(item, bool):
-        raise OperationError('a Liberty value cannot be a bool; give the text, e.g. "true"')
-    if isinstance(item, numbers.Integral):
-        return str(int(item))
-    if isinstance(item, numbers.Real):
-        if not math.isfinite(item):
-            raise OperationError(f"a Liberty number must be finite, not {item}")
-        return repr(float(item))
+    """Text is taken as Liberty text as it stands; a number is written as tree.py writes it."""
     if isinstance(item, str):
         return item
-    raise OperationError(f"cannot write {item!r} as a Liberty value")
+    try:
+        return _value_text(item)
+    except (TypeError, ValueError) as error:
+        raise OperationError(str(error)) from None
 
 
 def _new_attribute(name, value, path):

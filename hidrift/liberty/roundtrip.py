@@ -122,6 +122,8 @@ def round_trip_all(files, out_dir, jobs=2, report=None, out=print):
     """Round-trip each file in a fresh worker process, so its peak memory is its own."""
     if jobs < 1:
         raise RoundTripError(f"jobs must be at least 1, not {jobs}")
+    if not files:
+        raise RoundTripError("no Liberty file to round-trip")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     out(f"round trip of {len(files)} files into {out_dir}, {jobs} workers")

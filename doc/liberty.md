@@ -9,8 +9,8 @@ the proofs that CI runs on the kit's own files.
 
 The parser is a lark LALR grammar (grammar.lark) fed by a lexer of our own (parser.py). The lexer
 matches whole statements with one compiled regular expression: a simple attribute, a complex attribute,
-a group head, a closing brace, a `define` or a comment. lark then sees about one token a statement.
-The tt corner of sky130_fd_sc_hd (173,157 lines) gives 124,124 tokens.
+a group head, a closing brace, a `define` or a comment. lark then sees one token a statement instead
+of one a word.
 
 Every token keeps its line. The lexer also checks the number syntax in index_*, values and numeric
 attributes, because a table row is the commonest line of a Liberty file and would otherwise pass as
@@ -72,8 +72,10 @@ through the atomic writer and refuses to write over one of its inputs.
 | edit | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | sets or removes attributes by path | a path that names nothing, naming the step that failed |
 
 Split renders and measures every file before it writes the first, so a refused cell leaves nothing
-behind. On the kit's tt corner it refuses 86 of the 428 cells (the largest, sdfbbn_2, at 77,231
-bytes, because each file carries the 5,781-byte header); no lpflow cell comes near the limit.
+behind. Run on the kit's tt corner (`hidrift split` of sky130_fd_sc_hd__tt_025C_1v80.lib into
+build/ops/tt_all, 2026-12-20), it refused 86 of the 428 cells and wrote nothing. The largest,
+sdfbbn_2, came to 77,231 bytes, because each cell file carries the whole header. No lpflow cell was
+among the 86.
 
 Scale kinds are delay (cell_rise, cell_fall), slew (rise_transition, fall_transition), constraint
 (rise_constraint, fall_constraint) and power (rise_power, fall_power). A scaled table keeps its
