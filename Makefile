@@ -5,7 +5,7 @@ HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library check-points test grid roundtrip report-checks bench signoff clean
+.PHONY: all library check-points check-capacitance test grid roundtrip report-checks mapping bench histograms signoff clean
 
 all: library
 
@@ -22,7 +22,11 @@ check-points: $(VENV)/installed
 	$(HIDRIFT) check points --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib \
 		--points $(LIBDIR)/checkpoints.csv --report $(LIBDIR)/checkpoints.report.csv
 
-test: $(VENV)/installed
+check-capacitance: $(VENV)/installed
+	$(HIDRIFT) check capacitance --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
+		--out build/capacitance --report build/capacitance/report.csv
+
+test: $(VENV)/plots-installed
 	$(VENV)/bin/python -m pytest -q
 
 roundtrip: $(VENV)/installed
@@ -33,12 +37,26 @@ report-checks: $(VENV)/installed
 	$(HIDRIFT) check report-checks --original $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib \
 		--roundtrip build/roundtrip/sky130_fd_sc_hd__$(CORNER).lib --out build/report_checks
 
+# every library that hidrift has written
+mapping: $(VENV)/installed
+	$(HIDRIFT) check mapping $(wildcard build/lib/*/hidrift_lpflow_*.lib) --out build/mapping
+
 $(VENV)/bench-installed: $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[test,bench]'
 	touch $@
 
 bench: $(VENV)/bench-installed
 	$(VENV)/bin/python bench/roundtrip.py
+
+$(VENV)/plots-installed: $(VENV)/installed
+	$(VENV)/bin/pip install --quiet -e '.[test,plots]'
+	touch $@
+
+# reads what `make signoff` leaves in build/signoff; RUN names the run, e.g. RUN="CI run of commit abc1234"
+histograms: $(VENV)/plots-installed
+	$(if $(RUN),,$(error give RUN="..." to name the run in the titles))
+	$(HIDRIFT) report histograms --reference build/signoff/fresh/models/reference.$(CORNER).csv \
+		--run "$(RUN)" --text build/histograms/reference.$(CORNER).md --png build/histograms/reference.$(CORNER).png
 
 grid: $(VENV)/installed
 	$(HIDRIFT) grid --corner $(CORNER)

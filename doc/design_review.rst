@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of the first two cells, sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_clkbufkapwr_8, at tt_025C_1v80. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of five cells at tt_025C_1v80: sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4 and lsbuf_lh_isowell_4. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
      - high
      - The scale operation (hidrift/liberty/operations.py) multiplies each table by a per-point factor table on its own grid and accepts any finite factor, negative ones included. The per-point derates and the 20 ps rule of the summaries are not built yet (release 3).
-     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The unseen-point check on isobufsrc_4 SLEEP to X is not built yet.
+     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The fresh check points of isobufsrc_4 SLEEP to X pass in CI, where its cell_fall reaches −7.3 ps at 1.5 ns and 0.5 fF. The aged check at (1.5 ns, 0.5 fF) and (0.65 ns, 1.4 fF) is not built yet.
      - partly
    * - R5
      - A garbled number inside a table passes, because table rows stay text and a statement token carries only its first line.
@@ -70,8 +70,8 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R10
      - The pin-capacitance bound is tighter than the gap between two integration windows, so a second method with another window would miss it.
      - medium
-     - One definition is built. Charge is taken over the input ramp (0% to 100%) at the smallest slew and load index, largest over side states, and capacitance is the mean of rise and fall.
-     - The second simulation (decks/pincap.sp, release 2a) prints both values and the settled charge for every pin, and a changed window must fail it.
+     - One definition. Charge is taken over the input ramp (0% to 100%) at the smallest slew and load index, largest over side states, and capacitance is the mean of rise and fall. decks/pincap.sp measures the same quantity through a 0 V ammeter, apart from the session.
+     - ``hidrift check capacitance`` in CI prints the library value, the bench value and the settled charge for every input pin of the five cells. tests/test_capacitance.py runs it with the window changed in a copy of the deck, which must fail. The latch's pins wait for the latch (hidrift:release2:capacitance:sky130_fd_sc_hd__lpflow_inputisolatch_1).
      - partly
    * - R11
      - The kit ships 18 sky130_fd_sc_hd Liberty files, not the 17 that the plan counted.
@@ -100,7 +100,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R15
      - The kit's 7×7 grids are too coarse for 5% or 2 ps between points. On them a midpoint of clkinvkapwr_2 missed by 1.71 times the bound in the first round of our grid study (doc/results.md).
      - high
-     - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml.
+     - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml, for every arc of the five cells.
      - tests/test_grid.py and tests/test_points.py. CI runs ``hidrift check points`` on the session's fixed midpoints and seeded unseen points.
      - yes
    * - S1

@@ -4,13 +4,15 @@ import sys
 from pathlib import Path
 
 from hidrift.characterize import flow
+from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
                                         subset)
 from hidrift.liberty.parser import ITEM, parse_file
-from hidrift.liberty import report_checks
+from hidrift.liberty import mapping, report_checks
 from hidrift.liberty.roundtrip import library_files, round_trip_all
 from hidrift.liberty.writer import write_file
+from hidrift.report.histograms import histograms
 
 
 def _cells(value):
@@ -19,7 +21,7 @@ def _cells(value):
 
 def command_grid(args):
     flow.grid_study(args.corner, args.cells, args.out, args.runs, args.rounds,
-                    command=f"hidrift grid --corner {args.corner}")
+                    command=f"hidrift grid --corner {args.corner} --cells {','.join(args.cells)}", jobs=args.jobs)
     print(f"grids written to {args.out}")
 
 
@@ -116,11 +118,24 @@ def command_check_points(args):
     return check_points_file(args.library, args.points, args.report)
 
 
+def command_check_capacitance(args):
+    return check_capacitance(args.library, args.corner, args.out, args.report)
+
+
 def command_check_report_checks(args):
     summary = report_checks.run(args.original, args.roundtrip, args.out)
     for line in summary.lines():
         print(line)
     print(f"report_checks identical for {args.original} and {args.roundtrip}")
+
+
+def command_check_mapping(args):
+    counts = mapping.check_libraries(args.libraries, args.out)
+    print(f"lpflow.v maps onto every library given ({len(counts)})")
+
+
+def command_report_histograms(args):
+    return histograms(args.reference, args.run_name, args.text, args.png)
 
 
 def main(argv=None):
@@ -133,6 +148,7 @@ def main(argv=None):
     grid.add_argument("--out", type=Path, default=flow.GRIDS_FILE)
     grid.add_argument("--runs", type=Path, default=Path("build/runs"))
     grid.add_argument("--rounds", type=int, default=6)
+    grid.add_argument("--jobs", type=int, default=1, help="sessions at a time, one cell each")
     grid.set_defaults(run=command_grid)
 
     build = commands.add_parser("characterize", help="run the corner's session and write its Liberty")
@@ -193,12 +209,32 @@ def main(argv=None):
     points.add_argument("--points", type=Path, required=True)
     points.add_argument("--report", type=Path, required=True)
     points.set_defaults(run=command_check_points)
+    capacitance = checks.add_parser("capacitance", help="input pin capacitance against a second ngspice bench")
+    capacitance.add_argument("--library", type=Path, required=True)
+    capacitance.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    capacitance.add_argument("--out", type=Path, default=Path("build/capacitance"))
+    capacitance.add_argument("--report", type=Path, default=Path("build/capacitance/report.csv"))
+    capacitance.set_defaults(run=command_check_capacitance)
     checks_text = checks.add_parser("report-checks",
                                     help="report_checks of a mapped design, original library against its round trip")
     checks_text.add_argument("--original", type=Path, required=True)
     checks_text.add_argument("--roundtrip", type=Path, required=True)
     checks_text.add_argument("--out", type=Path, default=Path("build/report_checks"))
     checks_text.set_defaults(run=command_check_report_checks)
+    mapped = checks.add_parser("mapping", help="map synth/lpflow.v onto each library with Yosys")
+    mapped.add_argument("libraries", nargs="*", type=Path, metavar="LIB")
+    mapped.add_argument("--out", type=Path, default=Path("build/mapping"))
+    mapped.set_defaults(run=command_check_mapping)
+
+    report = commands.add_parser("report", help="figures for the notes, from what signoff left in build/")
+    reports = report.add_subparsers(dest="report", required=True)
+    spread = reports.add_parser("histograms", help="error of our tables against the kit's, per cell and table kind")
+    spread.add_argument("--reference", type=Path, required=True, help="signoff's models/reference.CORNER.csv")
+    spread.add_argument("--run", dest="run_name", required=True,
+                        help='names the run in the titles, e.g. "CI run of commit abc1234 on 2026-12-20"')
+    spread.add_argument("--text", type=Path, required=True, help="Markdown tables for doc/results.md")
+    spread.add_argument("--png", type=Path, help="needs the plots extra (matplotlib)")
+    spread.set_defaults(run=command_report_histograms)
 
     args = parser.parse_args(argv)
     try:

@@ -1,12 +1,14 @@
 import csv
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hidrift.characterize.cells import kit_view, lef_area, load_cells
 from hidrift.characterize.check import POINT_COLUMNS
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
-from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_grids, split,
-                                       write_grids)
+from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_entries, read_grids,
+                                       split, study_entries, write_grids)
 from hidrift.characterize.header import read_kit
 from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
@@ -15,15 +17,20 @@ from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, r
 from hidrift.liberty.operations import CELL_FILE_LIMIT, merge
 from hidrift.liberty.tree import Group
 from hidrift.liberty.writer import write_file
+from hidrift.spice.cdl import convert_cdl
 from hidrift.spice.netlist import subckt_text
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_FILE = ROOT / "cells" / "lpflow.toml"
 GRIDS_FILE = ROOT / "cells" / "grids.toml"
+NETLIST_DIR = ROOT / "build" / "netlists"
 DEFAULT_CORNER = "tt_025C_1v80"
 BUILT_CELLS = (
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
 )
 
 
@@ -32,7 +39,7 @@ class FlowError(RuntimeError):
 
 
 class Inputs:
-    def __init__(self, corner_name, names):
+    def __init__(self, corner_name, names, netlist_dir=NETLIST_DIR):
         self.corner = parse_corner(corner_name)
         self.names = list(names)
         self.paths = kit_paths()
@@ -46,22 +53,40 @@ class Inputs:
         if unknown:
             raise FlowError(f"{CELLS_FILE}: no description of {', '.join(unknown)}")
         self.cells = {name: cells[name] for name in self.names}
-        self.netlists = {}
-        texts = {}
-        for name, cell in self.cells.items():
-            if cell.netlist != "spice":
-                raise FlowError(f"{name}: netlist {cell.netlist} is not characterised yet")
-            if cell.netlist not in texts:
-                texts[cell.netlist] = kit_view(cell.netlist).read_text()
-            self.netlists[name] = subckt_text(texts[cell.netlist], name, str(kit_view(cell.netlist)))
+        self.netlists = cell_netlists(self.cells.values(), netlist_dir)
 
-    def session(self, grids, checks, step_cut=1):
+    def session(self, grids, checks, step_cut=1, names=None):
         plans = []
-        for index, name in enumerate(self.names):
-            plan = CellPlan(self.cells[name], name.lower(), self.netlists[name])
+        for index, name in enumerate(names or self.names):
+            plan = CellPlan(self.cells[name], name.lower(), self.netlists[name].read_text(), self.netlists[name])
             plan.variants = make_variants(self.cells[name], grids[name], checks[name], f"c{index}a")
             plans.append(plan)
         return SessionPlan(self.corner, self.header, plans, str(self.paths["models"]), step_cut)
+
+
+def cell_netlists(cells, folder):
+    """The netlist file that the session and signoff simulate, for each cell: the kit's SPICE
+    subcircuit as it stands, or the kit's CDL converted to ngspice syntax."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {}
+    files = {}
+    for cell in cells:
+        source = kit_view(cell.netlist)
+        if cell.netlist not in texts:
+            texts[cell.netlist] = source.read_text()
+        if cell.netlist == "cdl":
+            text = (f"* {cell.name}: the kit's CDL ({source}) converted to ngspice syntax by hidrift\n"
+                    + convert_cdl(texts["cdl"], cell.name, str(source)))
+        else:
+            text = f"* {cell.name}: the kit's SPICE netlist ({source}) as it stands\n" + subckt_text(
+                texts[cell.netlist], cell.name, str(source))
+        path = folder / f"{cell.name}.sp"
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
+        files[cell.name] = path
+    return files
 
 
 def measure(inputs, session, folder):
@@ -77,18 +102,32 @@ def _shown(path):
 
 # GRID STUDY
 
-def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hidrift grid", log=print):
+def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hidrift grid", log=print, jobs=1):
+    """Grow each cell's grids round by round. With jobs over 1, every cell runs in a session of its own,
+    that many at a time, each in its own run folder. Other cells' grids in out_path are kept as they stand."""
     inputs = Inputs(corner_name, names)
     grids = {name: {key: (list(s), list(c)) for key, (s, c) in inputs.kit_grids[name].items()}
              for name in names}
     studies = {name: {key: ArcStudy(*grids[name][key]) for key in grids[name]} for name in names}
+    active = list(names)
     for round_number in range(1, max_rounds + 1):
+        groups = [[name] for name in active] if jobs > 1 else [active]
         checks = {name: {key: study_midpoints(*grids[name][key]) for key in grids[name]} for name in names}
-        session = inputs.session(grids, checks)
-        summary, results = measure(inputs, session, Path(run_root) / f"grid-{corner_name}-{round_number}")
-        log(f"round {round_number}: {summary.transients} transients in {summary.wall_seconds:.0f} s")
-        added = False
-        for name, result in zip(names, results):
+
+        def run(group):
+            folder = Path(run_root) / f"grid-{corner_name}-{round_number}"
+            if len(groups) > 1:
+                folder = folder / group[0]
+            return measure(inputs, inputs.session(grids, checks, names=group), folder)
+
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            runs = list(pool.map(run, groups))
+        results = [result for _, cell_results in runs for result in cell_results]
+        transients = sum(summary.transients for summary, _ in runs)
+        wall = max(summary.wall_seconds for summary, _ in runs)
+        log(f"round {round_number}: {transients} transients, longest session {wall:.0f} s")
+        grown = set()
+        for name, result in zip([name for group in groups for name in group], results):
             for key, arc in result.arcs.items():
                 direct = {kind: {(s, c): v for s, c, v in arc.checks[kind]} for kind in TABLE_KINDS}
                 split_1, split_2, worst, missed = flagged_intervals(arc.slews, arc.loads, arc.tables, direct)
@@ -98,14 +137,19 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
                     f"{worst:.2f} of the bound, {missed} missed half the bound")
                 if split_1 and len(slews) + len(split_1) <= MAX_POINTS_PER_AXIS:
                     slews = split(slews, split_1)
-                    added = True
+                    grown.add(name)
                 if split_2 and len(loads) + len(split_2) <= MAX_POINTS_PER_AXIS:
                     loads = split(loads, split_2)
-                    added = True
+                    grown.add(name)
                 grids[name][key] = (slews, loads)
-        if not added:
+
+        # A cell whose grids did not grow has its last round
+        active = [name for name in active if name in grown]
+        if not active:
             break
-    write_grids(out_path, corner_name, grids, studies, command)
+    kept = [entry for entry in read_entries(out_path)
+            if not (entry["corner"] == corner_name and entry["cell"] in names)]
+    write_grids(out_path, kept + study_entries(corner_name, grids, studies, command))
     return grids, studies
 
 

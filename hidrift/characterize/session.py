@@ -57,6 +57,7 @@ class CellPlan:
     cell: object
     key: str
     netlist_text: str
+    netlist_file: Path | None = None  # included where it lies; else the text is written to the run folder
     variants: list = field(default_factory=list)
 
 
@@ -202,9 +203,13 @@ def write_run(session, folder):
         if stale.is_file():
             stale.unlink()
     for plan in session.cells:
-        netlist = folder / f"{plan.key}.subckt.sp"
-        netlist.write_text(f"* {plan.cell.name} from the kit's {plan.cell.netlist} netlist\n" + plan.netlist_text)
-        (folder / f"bench_{plan.key}.sp").write_text(render_bench(plan, session, netlist.name))
+        if plan.netlist_file is not None:
+            netlist = str(Path(plan.netlist_file).resolve())
+        else:
+            netlist = f"{plan.key}.subckt.sp"
+            (folder / netlist).write_text(f"* {plan.cell.name} from the kit's {plan.cell.netlist} netlist\n"
+                                          + plan.netlist_text)
+        (folder / f"bench_{plan.key}.sp").write_text(render_bench(plan, session, netlist))
     (folder / "session.sp").write_text(render_session(session))
     return folder / "session.sp"
 

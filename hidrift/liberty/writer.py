@@ -130,14 +130,15 @@ def write_text(group, header_comment=None):
     return "".join(_document(group, header_comment))
 
 
-def write_file(group, path, header_comment=None):
-    """Write through a temporary file in the same folder, renamed into place."""
+def write_atomic(path, chunks, binary=False):
+    """Write chunks through a temporary file in the same folder, renamed into place."""
     path = Path(path)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
-        with os.fdopen(descriptor, "w", encoding="utf-8", newline="\n") as handle:
-            for chunk in _document(group, header_comment):
+        mode = {"mode": "wb"} if binary else {"mode": "w", "encoding": "utf-8", "newline": "\n"}
+        with os.fdopen(descriptor, **mode) as handle:
+            for chunk in chunks:
                 handle.write(chunk)
             handle.flush()
             os.fsync(handle.fileno())
@@ -146,3 +147,8 @@ def write_file(group, path, header_comment=None):
         temporary.unlink(missing_ok=True)
         raise
     return path
+
+
+def write_file(group, path, header_comment=None):
+    """Write a Liberty tree atomically."""
+    return write_atomic(path, _document(group, header_comment))

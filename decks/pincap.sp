@@ -1,0 +1,46 @@
+* hidrift pin capacitance bench: ${cell} pin ${pin}, side inputs ${state}, ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+
+* TIMES
+* One library slew spans ramp_share of the swing, so the full ramp lasts slew / ramp_share.
+* Each edge is followed by a wait long enough for the output and every internal node to settle.
+.param slew=${slew}n ramp_share=${ramp_share}
+.param tfull={slew / ramp_share}
+.param hold=2n
+.param t1=0.1n t2={t1 + tfull} t3={t2 + hold} t4={t3 + tfull} tstop={t4 + hold}
+
+* SUPPLIES
+${supplies}
+
+* SIDE INPUTS
+${sides}
+
+* DRIVE AND AMMETER
+vdrive drive 0 pwl(0 ${low} {t1} ${low} {t2} ${high} {t3} ${high} {t4} ${low})
+vmeter drive ${pin_node} 0
+
+* LOAD
+cload ${output} 0 ${load}p
+
+xdut ${ports} ${cell}
+
+.tran {tfull / 100} {tstop} 0 {tfull / 100}
+
+* CHARGE OVER THE RAMP
+.meas tran q_ramp_rise integ i(vmeter) from={t1} to={t2}
+.meas tran q_ramp_fall integ i(vmeter) from={t3} to={t4}
+
+* CHARGE UNTIL THE END OF THE WAIT
+.meas tran q_settled_rise integ i(vmeter) from={t1} to={t3}
+.meas tran q_settled_fall integ i(vmeter) from={t3} to={tstop}
+
+* OUTPUT AT THE END OF EACH WAIT
+.meas tran v_out_rise find v(${output}) at={t3}
+.meas tran v_out_fall find v(${output}) at={tstop}
+
+.control
+set num_threads=1
+.endc
+.end

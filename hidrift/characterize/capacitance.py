@@ -1,0 +1,506 @@
+import csv
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hidrift.characterize import logic
+from hidrift.characterize.cells import load_cells
+from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
+from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
+from hidrift.characterize.header import read_header, read_kit
+from hidrift.characterize.session import DeckTemplate
+from hidrift.liberty.parser import parse_file
+from hidrift.liberty.tables import Table
+from hidrift.spice.results import ERROR_LINE
+
+DECK = Path(__file__).resolve().parents[2] / "decks" / "pincap.sp"
+FLOOR_PF = 1e-4               # 0.1 fF
+SHARE = 0.05
+SETTLED_SHARE = 0.02          # output within 2% of its swing of the expected rail at the end of a wait
+MAX_JOBS = 2
+TIMEOUT_SECONDS = 900
+FF_PER_PF = 1e3
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ATTRIBUTES = ("rise_capacitance", "fall_capacitance", "capacitance")
+MEASURES = {                  # .meas name -> edge it belongs to
+    "q_ramp_rise": "rise", "q_ramp_fall": "fall",
+    "q_settled_rise": "rise", "q_settled_fall": "fall",
+    "v_out_rise": "rise", "v_out_fall": "fall",
+}
+MEASURE_LINE = re.compile(r"^([a-z_]+)\s+=\s*(\S*)(.*)$")
+WINDOW = re.compile(r"^\s*from=\s*(\S+)\s+to=\s*(\S+)\s*$")
+COLUMNS = ["cell", "pin", "attribute", "state", "library_ff", "bench_ff", "settled_ff", "difference_ff",
+           "bound_ff", "passed", "note"]
+
+
+class CapacitanceError(RuntimeError):
+    pass
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# PASS RULE
+
+def bound(bench):
+    """Allowed difference in pF: 0.1 fF or 5% of the bench value, whichever is larger."""
+    return max(FLOOR_PF, SHARE * abs(bench))
+
+
+def within_bound(library, bench):
+    if not (math.isfinite(library) and math.isfinite(bench)):
+        return False
+    return abs(library - bench) <= bound(bench)
+
+
+def largest(entries):
+    """The entry of largest value among (state, value, settled) entries, one per side state and arc."""
+    if not entries:
+        raise BenchError("no side state to pick from")
+    best = None
+    for entry in entries:
+        if not math.isfinite(entry[1]):
+            raise BenchError(f"side state {entry[0]} has no finite value")
+        if best is None or entry[1] > best[1]:
+            best = entry
+    return best
+
+
+# PLAN
+
+@dataclass(frozen=True)
+class Bench:
+    cell: str
+    pin: str
+    output: str
+    state: tuple                  # (side pin, 0 or 1) in the cell's input order
+    slew: float                   # ns
+    load: float                   # pF
+
+    @property
+    def state_label(self):
+        return "_".join(f"{pin}{level}" for pin, level in self.state) or "none"
+
+
+@dataclass
+class PinPlan:
+    cell: str
+    pin: str
+    library: dict = field(default_factory=dict)   # attribute -> pF, or the reason it is unusable
+    benches: list = field(default_factory=list)
+    problem: str | None = None
+
+
+def _library_values(pin_group):
+    values = {}
+    for name in ATTRIBUTES:
+        found = pin_group.attributes(name)
+        if not found:
+            values[name] = f"the library gives no {name}"
+            continue
+        if len(found) > 1:
+            values[name] = f"the library gives {name} {len(found)} times"
+            continue
+        try:
+            number = float(found[0].text)
+        except ValueError:
+            values[name] = f"the library's {name} {found[0].text!r} is not a number"
+            continue
+        values[name] = number if math.isfinite(number) else f"the library's {name} {number} is not finite"
+    return values
+
+
+def _text(group, name):
+    found = group.attribute(name)
+    return None if found is None else found.text
+
+
+def _timing(pin_group, arc):
+    found = [timing for timing in pin_group.groups("timing")
+             if _text(timing, "related_pin") == arc.related_pin and _text(timing, "when") == arc.when]
+    if len(found) != 1:
+        when = f" when {arc.when}" if arc.when else ""
+        raise BenchError(f"{len(found)} timing groups of {arc.related_pin}->{arc.pin}{when} in the library, not one")
+    return found[0]
+
+
+def _first_point(timing, library, where):
+    slews, loads = set(), set()
+    for group in timing.groups():
+        if group.type in DELAY_TABLES:
+            table = Table.from_group(group, library)
+            if table.index_1 is None or table.index_2 is None:
+                raise BenchError(f"{where}: {group.type} is not a table of slew and load")
+            slews.add(float(min(table.index_1)))
+            loads.add(float(min(table.index_2)))
+    if not slews:
+        raise BenchError(f"{where}: no delay table in the library")
+    if len(slews) > 1 or len(loads) > 1:
+        raise BenchError(f"{where}: the delay tables start at different points {sorted(slews)} {sorted(loads)}")
+    return slews.pop(), loads.pop()
+
+
+def plan_pins(library, described, names):
+    """Benches of every input pin of the named cells: one per arc of which the pin is the related pin
+    and per side state that the arc's when allows, at the arc's smallest slew and load."""
+    plans = []
+    for name in names:
+        cell = described.get(name)
+        try:
+            cell_group = library.group("cell", name)
+        except KeyError:
+            cell_group = None
+        library_inputs = [] if cell_group is None else [
+            pin.names[0] for pin in cell_group.groups("pin")
+            if pin.attribute("direction") is not None and pin.value("direction") == "input"]
+        if cell is None:
+            problem = f"{name}: no description in {CELLS_FILE.name}"
+            plans += [PinPlan(name, pin, problem=problem) for pin in library_inputs or ["-"]]
+            continue
+        if cell_group is None:
+            plans += [PinPlan(name, pin, problem=f"{name}: not in the library") for pin in cell.inputs]
+            continue
+        for pin in library_inputs:
+            if pin not in cell.inputs:
+                plans.append(PinPlan(name, pin, problem=f"{name}: input {pin} of the library is not described"))
+
+        for pin in cell.inputs:
+            plan = PinPlan(name, pin)
+            plans.append(plan)
+            try:
+                pin_group = cell_group.group("pin", pin)
+            except KeyError:
+                plan.problem = f"{name}: input {pin} is not in the library"
+                continue
+            plan.library = _library_values(pin_group)
+            arcs = [arc for arc in cell.arcs if arc.related_pin == pin]
+            if not arcs:
+                plan.problem = f"{name}: input {pin} is the related pin of no arc"
+                continue
+            try:
+                for arc in arcs:
+                    where = f"{name} {arc.related_pin}->{arc.pin}"
+                    if arc.timing_type != "combinational":
+                        raise BenchError(f"{where}: arc of type {arc.timing_type} has no delay tables to start from")
+                    slew, load = _first_point(_timing(cell_group.group("pin", arc.pin), arc), library, where)
+                    for state in logic.side_states(cell.inputs, pin, arc.when):
+                        bench = Bench(name, pin, arc.pin, tuple((side, state[side]) for side in cell.inputs
+                                                                if side != pin), slew, load)
+                        if bench not in plan.benches:
+                            plan.benches.append(bench)
+            except (BenchError, KeyError, ValueError) as error:
+                plan.problem = f"{name} pin {pin}: {error}"
+    return plans
+
+
+def folder_names(benches):
+    """CELL_PIN_STATE for each bench; a second bench of the same pin and state (another arc's grid) is numbered."""
+    names = {}
+    taken = set()
+    for bench in benches:
+        base = f"{bench.cell}_{bench.pin}_{bench.state_label}"
+        name = base
+        number = 2
+        while name in taken:
+            name = f"{base}_{number}"
+            number += 1
+        taken.add(name)
+        names[bench] = name
+    return names
+
+
+# DECK
+
+def _node(name):
+    return name.lower()
+
+
+def ramp_share(header):
+    """Share of the swing that one library slew spans."""
+    spans = {edge: header.share(f"slew_upper_threshold_pct_{edge}") - header.share(f"slew_lower_threshold_pct_{edge}")
+             for edge in ("rise", "fall")}
+    if not math.isclose(spans["rise"], spans["fall"], rel_tol=1e-9):
+        raise CapacitanceError(f"{header.source}: slew thresholds span {spans['rise']:g} rising and "
+                               f"{spans['fall']:g} falling; the bench drives one ramp length")
+    return header.slew_derate * spans["rise"]
+
+
+def _voltage(cell, header, pg_name):
+    pg = cell.pg_pins.get(pg_name)
+    if pg is None:
+        raise BenchError(f"{cell.name}: no pg pin {pg_name}")
+    if pg.voltage_name not in header.voltages:
+        raise BenchError(f"{cell.name}: pg pin {pg_name}: no voltage_map {pg.voltage_name} in the kit header")
+    return header.voltages[pg.voltage_name]
+
+
+def rails(cell, header, pin):
+    """Low and high level of a signal pin: its related ground and power voltages."""
+    described = cell.pins[pin]
+    return (_voltage(cell, header, described.related_ground_pin),
+            _voltage(cell, header, described.related_power_pin))
+
+
+def expected_outputs(cell, header, bench):
+    """Output level at the end of the wait after the rising and after the falling edge."""
+    function = cell.pins[bench.output].function
+    if not function:
+        raise BenchError(f"{cell.name}: output {bench.output} has no function")
+    node = logic.parse(function)
+    low, high = rails(cell, header, bench.output)
+    levels = dict(bench.state)
+    after = []
+    for level in (1, 0):
+        levels[bench.pin] = level
+        after.append(high if logic.evaluate(node, levels) else low)
+    return tuple(after)
+
+
+def render_bench(template, bench, cell, header, corner, models, netlist):
+    supplies = [f"v{_node(pg.name)} {_node(pg.name)} 0 {_voltage(cell, header, pg.name):g}"
+                for pg in cell.pg_pins.values()]
+    sides = []
+    for side, level in bench.state:
+        sides.append(f"v{_node(side)} {_node(side)} 0 {rails(cell, header, side)[level]:g}")
+    low, high = rails(cell, header, bench.pin)
+    values = dict(
+        cell=cell.name, pin=bench.pin, state=bench.state_label, corner=corner.name,
+        models=models, process=corner.process, netlist=str(netlist), temp=f"{corner.temp:g}",
+        slew=f"{bench.slew:.10g}", ramp_share=f"{ramp_share(header):.10g}", load=f"{bench.load:.10g}",
+        supplies="\n".join(supplies), sides="\n".join(sides) or "* none",
+        low=f"{low:g}", high=f"{high:g}", pin_node=_node(bench.pin), output=_node(bench.output),
+        ports=" ".join(_node(port) for port in cell.ports),
+    )
+    try:
+        return DeckTemplate(template).substitute(**values)
+    except KeyError as error:
+        raise CapacitanceError(f"the deck names placeholder {error} that the bench does not fill") from None
+
+
+# RUN AND READ BACK
+
+@dataclass(frozen=True)
+class BenchResult:
+    rise: float                   # pF, over the ramp
+    fall: float
+    settled_rise: float           # pF, until the end of the wait
+    settled_fall: float
+
+
+def read_bench_log(text, bench, source):
+    """Measured values of one bench log; an error line, or a missing, repeated or garbled value, fails."""
+    where = f"{bench.cell} pin {bench.pin} state {bench.state_label}"
+    problems = []
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if ERROR_LINE.search(stripped):
+            problems.append(f"{source}:{number}: ngspice: {stripped}")
+            continue
+        match = MEASURE_LINE.match(stripped)
+        if not match or match.group(1) not in MEASURES:
+            continue
+        name, value_text, rest = match.groups()
+        edge = MEASURES[name]
+        try:
+            value = float(value_text)
+        except ValueError:
+            problems.append(f"{source}:{number}: {where} {edge}: {name} {value_text!r} is not a number")
+            continue
+        # An integral whose window misses the transient comes back as 0 with a window from nan
+        window = WINDOW.match(rest) if name.startswith("q_") else None
+        if name.startswith("q_") and not (window and all(_finite(part) for part in window.groups())):
+            problems.append(f"{source}:{number}: {where} {edge}: {name} has no finite window: {rest.strip()!r}")
+        elif not math.isfinite(value):
+            problems.append(f"{source}:{number}: {where} {edge}: {name} {value_text!r} is not finite")
+        elif name in values:
+            problems.append(f"{source}:{number}: {where} {edge}: {name} is given twice")
+        else:
+            values[name] = value
+    for name, edge in MEASURES.items():
+        if name not in values and not any(f" {edge}: {name} " in problem for problem in problems):
+            problems.append(f"{source}: {where} {edge}: {name}: no value")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return values
+
+
+def _finite(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def bench_result(values, bench, cell, header, source):
+    where = f"{bench.cell} pin {bench.pin} state {bench.state_label}"
+    low, high = rails(cell, header, bench.pin)
+    swing = high - low
+    if swing <= 0:
+        raise BenchError(f"{where}: pin swing {swing:g} V is not positive")
+    out_low, out_high = rails(cell, header, bench.output)
+    after_rise, after_fall = expected_outputs(cell, header, bench)
+    for edge, name, expected in (("rise", "v_out_rise", after_rise), ("fall", "v_out_fall", after_fall)):
+        if abs(values[name] - expected) > SETTLED_SHARE * (out_high - out_low):
+            raise BenchError(f"{source}: {where} {edge}: output {bench.output} at {values[name]:.4g} V at the end "
+                             f"of the wait, not settled at {expected:g} V")
+    # The ammeter's current is positive into the pin, so a falling edge returns negative charge
+    result = BenchResult(values["q_ramp_rise"] / swing * 1e12, -values["q_ramp_fall"] / swing * 1e12,
+                         values["q_settled_rise"] / swing * 1e12, -values["q_settled_fall"] / swing * 1e12)
+    for edge, kind, value in (("rise", "ramp", result.rise), ("fall", "ramp", result.fall),
+                              ("rise", "settled", result.settled_rise), ("fall", "settled", result.settled_fall)):
+        if value <= 0:
+            raise BenchError(f"{source}: {where} {edge}: {kind} charge gives {value:g} pF, "
+                             "not a positive capacitance")
+    return result
+
+
+def run_bench(text, folder, timeout=TIMEOUT_SECONDS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*"):
+        if stale.is_file():
+            stale.unlink()
+    deck = folder / "pincap.sp"
+    deck.write_text(text)
+    log_path = folder / "pincap.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice ran over {timeout} s in {folder}") from None
+    log_text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        tail = " | ".join(log_text.splitlines()[-8:])
+        raise BenchError(f"ngspice exited with {process.returncode} in {folder}; the log ends: {tail}")
+    return log_text, log_path
+
+
+# JUDGEMENT
+
+def judge(plans, results):
+    """Rows of the report, three for each pin: results maps each bench to a BenchResult or a failure text."""
+    rows = []
+    for plan in plans:
+        problem = plan.problem
+        picked = {}
+        if problem is None:
+            failures = [results[bench] for bench in plan.benches if not isinstance(results[bench], BenchResult)]
+            if failures:
+                problem = "; ".join(failures)
+        if problem is None:
+            states = [(bench.state_label, results[bench]) for bench in plan.benches]
+            rise = largest([(label, result.rise, result.settled_rise) for label, result in states])
+            fall = largest([(label, result.fall, result.settled_fall) for label, result in states])
+            mean_state = rise[0] if rise[0] == fall[0] else f"{rise[0]} and {fall[0]}"
+            picked = {"rise_capacitance": rise, "fall_capacitance": fall,
+                      "capacitance": (mean_state, (rise[1] + fall[1]) / 2, (rise[2] + fall[2]) / 2)}
+        for attribute in ATTRIBUTES:
+            row = dict.fromkeys(COLUMNS, "")
+            row.update(cell=plan.cell, pin=plan.pin, attribute=attribute, passed=False)
+            library = plan.library.get(attribute)
+            if isinstance(library, float):
+                row["library_ff"] = f"{library * FF_PER_PF:.6g}"
+            if problem is not None:
+                row["note"] = problem
+            else:
+                state, bench, settled = picked[attribute]
+                row.update(state=state, bench_ff=f"{bench * FF_PER_PF:.6g}",
+                           settled_ff=f"{settled * FF_PER_PF:.6g}", bound_ff=f"{bound(bench) * FF_PER_PF:.6g}")
+                if isinstance(library, float):
+                    row["difference_ff"] = f"{(library - bench) * FF_PER_PF:.6g}"
+                    row["passed"] = within_bound(library, bench)
+                else:
+                    row["note"] = library or f"the library gives no {attribute}"
+            rows.append(row)
+    return rows
+
+
+def _line(row):
+    status = "pass" if row["passed"] else "FAIL"
+    head = f"{status} {row['cell']} {row['pin']} {row['attribute']}"
+    if not row["bench_ff"] or not row["library_ff"]:
+        shown = f", bench {row['bench_ff']} fF" if row["bench_ff"] else ""
+        return f"{head}: {row['note']}{shown}"
+    return (f"{head}: library {float(row['library_ff']):.4f} fF, bench {float(row['bench_ff']):.4f} fF, "
+            f"settled {float(row['settled_ff']):.4f} fF, difference {float(row['difference_ff']):+.4f} fF, "
+            f"bound {float(row['bound_ff']):.4f} fF, state {row['state']}")
+
+
+def write_report(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    with open(temporary, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    temporary.replace(path)
+
+
+# CHECK
+
+def check_capacitance(library, corner, out_dir, report, deck=DECK, cells=None, jobs=MAX_JOBS,
+                      netlist_dir=NETLIST_DIR, out=print):
+    """Every input pin's capacitance in a written library against the pincap bench; 1 when any pin fails."""
+    if not 1 <= jobs <= MAX_JOBS:
+        raise CapacitanceError(f"jobs {jobs}: at most {MAX_JOBS} ngspice processes run at a time")
+    corner = parse_corner(corner)
+    parsed = parse_file(library)
+    library_header = read_header(parsed, library)
+    if (abs(library_header.temperature - corner.temp) > 1e-9
+            or abs(library_header.voltage - corner.vdd) > 1e-9):
+        raise CapacitanceError(f"{library}: nominal {library_header.voltage:g} V and "
+                               f"{library_header.temperature:g} C are not corner {corner.name}")
+    header, _ = read_kit(kit_liberty(corner.name), [])
+    share = ramp_share(header)
+    models = str(kit_paths()["models"])
+    described = load_cells(CELLS_FILE)
+    names = list(cells) if cells else [group.names[0] for group in parsed.groups("cell")]
+    if not names:
+        raise CapacitanceError(f"{library}: no cell to check")
+    template = Path(deck).read_text()
+
+    plans = plan_pins(parsed, described, names)
+    benched = {plan.cell for plan in plans if plan.benches and plan.problem is None}
+    netlists = cell_netlists([described[name] for name in names if name in benched], netlist_dir)
+    benches = [bench for plan in plans if plan.problem is None for bench in plan.benches]
+    folders = folder_names(benches)
+    texts = {}
+    results = {}
+    for bench in benches:
+        try:
+            texts[bench] = render_bench(template, bench, described[bench.cell], header, corner, models,
+                                        netlists[bench.cell].resolve())
+        except BenchError as error:
+            results[bench] = str(error)
+
+    def run(bench):
+        cell = described[bench.cell]
+        try:
+            text, log_path = run_bench(texts[bench], Path(out_dir) / folders[bench])
+            values = read_bench_log(text, bench, str(log_path))
+            return bench_result(values, bench, cell, header, str(log_path))
+        except BenchError as error:
+            return str(error)
+
+    queue = [bench for bench in benches if bench in texts]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for bench, result in zip(queue, pool.map(run, queue)):
+            results[bench] = result
+
+    rows = judge(plans, results)
+    write_report(rows, report)
+    for row in rows:
+        out(_line(row))
+    failed = [row for row in rows if not row["passed"]]
+    out(f"capacitance: {len(plans)} pins, {len(rows)} values, {len(failed)} failed; ramp share {share:.4g}, "
+        f"report {report}")
+    return 1 if failed else 0

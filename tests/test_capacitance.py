@@ -1,0 +1,238 @@
+import csv
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hidrift.characterize.capacitance import (DECK, Bench, BenchError, BenchResult, CapacitanceError, _line,
+                                              bench_result, bound, folder_names, judge, largest, plan_pins,
+                                              read_bench_log, render_bench, within_bound, check_capacitance)
+from hidrift.characterize.cells import load_cells
+from hidrift.characterize.corner import parse_corner
+from hidrift.liberty.parser import parse_file
+from tests.conftest import ROOT, small_header
+
+CASES = ROOT / "tests" / "cases" / "capacitance"
+LIBRARY = CASES / "clkinvkapwr_2.lib"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return load_cells(ROOT / "cells" / "lpflow.toml")
+
+
+def inverter_bench():
+    return Bench(INVERTER, "A", "Y", (), 0.01, 0.0005)
+
+
+# PASS RULE
+
+@pytest.mark.parametrize("library_ff, bench_ff, passed", [
+    # 1 fF: 5% is 0.05 fF, so the 0.1 fF floor holds
+    (1.0999, 1.0, True), (1.1001, 1.0, False), (0.9001, 1.0, True), (0.8999, 1.0, False),
+    # 4 fF: 5% of the bench value is 0.2 fF
+    (4.1999, 4.0, True), (4.2001, 4.0, False), (3.8001, 4.0, True), (3.7999, 4.0, False),
+])
+def test_pass_rule_just_inside_and_just_past_the_bound(library_ff, bench_ff, passed):
+    assert within_bound(library_ff * 1e-3, bench_ff * 1e-3) is passed
+
+
+def test_bound_is_the_larger_of_the_floor_and_five_percent_of_the_bench():
+    assert bound(1e-3) == pytest.approx(1e-4)
+    assert bound(4e-3) == pytest.approx(2e-4)
+    assert bound(-4e-3) == pytest.approx(2e-4)
+
+
+@pytest.mark.parametrize("library, bench", [(float("nan"), 4e-3), (4e-3, float("inf")), (4e-3, float("nan"))])
+def test_pass_rule_refuses_values_that_are_not_finite(library, bench):
+    assert within_bound(library, bench) is False
+
+
+# LARGEST OVER SIDE STATES
+
+def test_largest_in_both_orders():
+    assert largest([("SLEEP0", 3.1e-3, 4.0e-3), ("SLEEP1", 3.4e-3, 3.9e-3)])[0] == "SLEEP1"
+    assert largest([("SLEEP1", 3.4e-3, 3.9e-3), ("SLEEP0", 3.1e-3, 4.0e-3)])[0] == "SLEEP1"
+
+
+def test_largest_refuses_an_empty_or_garbled_list():
+    with pytest.raises(BenchError, match="no side state"):
+        largest([])
+    with pytest.raises(BenchError, match="SLEEP1"):
+        largest([("SLEEP0", 3.1e-3, 4.0e-3), ("SLEEP1", float("nan"), 3.9e-3)])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rise_and_fall_pick_their_own_largest_state(reverse):
+    low = Bench(ISOLATION, "A", "X", (("SLEEP", 0),), 0.01, 0.0005)
+    high = Bench(ISOLATION, "A", "X", (("SLEEP", 1),), 0.01, 0.0005)
+    results = {low: BenchResult(3.0e-3, 2.0e-3, 3.5e-3, 2.5e-3), high: BenchResult(2.5e-3, 2.6e-3, 2.9e-3, 3.1e-3)}
+    plan = plan_for(ISOLATION, "A", [high, low] if reverse else [low, high])
+    rows = {row["attribute"]: row for row in judge([plan], results)}
+    assert (rows["rise_capacitance"]["state"], rows["rise_capacitance"]["bench_ff"]) == ("SLEEP0", "3")
+    assert (rows["fall_capacitance"]["state"], rows["fall_capacitance"]["bench_ff"]) == ("SLEEP1", "2.6")
+    assert rows["capacitance"]["bench_ff"] == "2.8"
+    assert rows["rise_capacitance"]["settled_ff"] == "3.5" and rows["fall_capacitance"]["settled_ff"] == "3.1"
+
+
+def plan_for(cell, pin, benches, rise=3.0e-3, fall=2.6e-3):
+    from hidrift.characterize.capacitance import PinPlan
+    return PinPlan(cell, pin, {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2},
+                   list(benches))
+
+
+# NGSPICE VALUES
+
+def test_complete_log_gives_every_value(cells):
+    values = read_bench_log((CASES / "complete.out").read_text(), inverter_bench(), "complete.out")
+    result = bench_result(values, inverter_bench(), cells[INVERTER], small_header(), "complete.out")
+    assert result.rise == pytest.approx(7.08293e-15 / 1.8 * 1e12)
+    assert result.fall == pytest.approx(6.61134e-15 / 1.8 * 1e12)
+    assert result.settled_rise == pytest.approx(8.09197e-15 / 1.8 * 1e12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_fall.out", "pin A state none fall: q_ramp_fall: no value"),
+    ("garbled_rise.out", "pin A state none rise: q_ramp_rise '7.08293e-1S' is not a number"),
+    ("window_nan.out", "pin A state none fall: q_ramp_fall has no finite window"),
+    ("measure_failed.out", "ngspice: Error: measure  v_out_fall"),
+])
+def test_missing_or_garbled_value_fails_and_names_pin_and_edge(name, message):
+    with pytest.raises(BenchError) as caught:
+        read_bench_log((CASES / name).read_text(), inverter_bench(), name)
+    assert message in str(caught.value)
+
+
+def test_value_that_is_not_finite_fails():
+    text = (CASES / "complete.out").read_text().replace("8.09197e-15", "nan")
+    with pytest.raises(BenchError, match="rise: q_settled_rise 'nan' is not finite"):
+        read_bench_log(text, inverter_bench(), "nan.log")
+
+
+def test_value_given_twice_fails():
+    text = (CASES / "complete.out").read_text()
+    with pytest.raises(BenchError, match="q_ramp_rise is given twice"):
+        read_bench_log(text + text, inverter_bench(), "twice.log")
+
+
+def test_output_that_has_not_settled_fails(cells):
+    values = read_bench_log((CASES / "complete.out").read_text(), inverter_bench(), "complete.out")
+    # 2% of 1.8 V is 36 mV: 35 mV off the rail passes, 37 mV fails
+    bench_result(dict(values, v_out_rise=0.035), inverter_bench(), cells[INVERTER], small_header(), "log")
+    with pytest.raises(BenchError, match="rise: output Y at 0.037 V"):
+        bench_result(dict(values, v_out_rise=0.037), inverter_bench(), cells[INVERTER], small_header(), "log")
+
+
+def test_charge_of_the_wrong_sign_fails(cells):
+    values = read_bench_log((CASES / "complete.out").read_text(), inverter_bench(), "complete.out")
+    with pytest.raises(BenchError, match="fall: ramp charge gives"):
+        bench_result(dict(values, q_ramp_fall=6.6e-15), inverter_bench(), cells[INVERTER], small_header(), "log")
+
+
+def test_run_without_a_value_fails_every_row_of_its_pin():
+    bench = inverter_bench()
+    rows = judge([plan_for(INVERTER, "A", [bench])], {bench: "pincap.log: pin A fall: q_ramp_fall: no value"})
+    assert [row["passed"] for row in rows] == [False] * 3
+    assert all("q_ramp_fall: no value" in row["note"] for row in rows)
+
+
+# LIBRARY
+
+def test_plan_of_the_inverter_starts_at_the_first_grid_point(cells):
+    plans = plan_pins(parse_file(LIBRARY), cells, [INVERTER])
+    assert len(plans) == 1 and plans[0].problem is None
+    assert plans[0].benches == [inverter_bench()]
+    assert plans[0].library["rise_capacitance"] == pytest.approx(0.003933622222)
+
+
+def test_library_pin_without_capacitance_fails(cells):
+    library = parse_file(LIBRARY)
+    library.group("cell", INVERTER).group("pin", "A").remove("rise_capacitance")
+    plans = plan_pins(library, cells, [INVERTER])
+    bench = inverter_bench()
+    rows = {row["attribute"]: row for row in judge(plans, {bench: BenchResult(3.93e-3, 3.67e-3, 4.5e-3, 4.5e-3)})}
+    assert rows["rise_capacitance"]["passed"] is False
+    assert rows["rise_capacitance"]["note"] == "the library gives no rise_capacitance"
+    assert _line(rows["rise_capacitance"]).startswith(
+        f"FAIL {INVERTER} A rise_capacitance: the library gives no rise_capacitance, bench 3.93 fF")
+    assert rows["fall_capacitance"]["passed"] is True and rows["capacitance"]["passed"] is True
+
+
+def test_cell_missing_from_the_cells_file_fails(cells):
+    library = parse_file(LIBRARY)
+    library.group("cell", INVERTER).names[0] = "sky130_fd_sc_hd__inv_1"
+    plans = plan_pins(library, cells, ["sky130_fd_sc_hd__inv_1"])
+    assert [(plan.pin, plan.problem) for plan in plans] == [("A", "sky130_fd_sc_hd__inv_1: no description in lpflow.toml")]
+    assert all(not row["passed"] for row in judge(plans, {}))
+
+
+def test_cell_missing_from_the_library_fails(cells):
+    plans = plan_pins(parse_file(LIBRARY), cells, [ISOLATION])
+    assert [(plan.pin, plan.problem) for plan in plans] == [("A", f"{ISOLATION}: not in the library"),
+                                                            ("SLEEP", f"{ISOLATION}: not in the library")]
+    assert len(judge(plans, {})) == 6
+
+
+def test_folders_are_named_by_cell_pin_and_state():
+    first = Bench(ISOLATION, "A", "X", (("SLEEP", 0),), 0.01, 0.0005)
+    other_grid = Bench(ISOLATION, "A", "X", (("SLEEP", 0),), 0.02, 0.0005)
+    names = folder_names([first, other_grid, inverter_bench()])
+    assert list(names.values()) == [f"{ISOLATION}_A_SLEEP0", f"{ISOLATION}_A_SLEEP0_2", f"{INVERTER}_A_none"]
+
+
+# DECK
+
+def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells):
+    bench = Bench(ISOLATION, "A", "X", (("SLEEP", 1),), 0.01, 0.0005)
+    text = render_bench(DECK.read_text(), bench, cells[ISOLATION], small_header(), parse_corner("tt_025C_1v80"),
+                        "models.spice", "cell.sp")
+    assert "vsleep sleep 0 1.8\n" in text
+    assert "vdrive drive 0 pwl(0 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
+    assert "vmeter drive a 0\n" in text
+    assert "cload x 0 0.0005p" in text and ".param slew=0.01n ramp_share=0.6" in text
+    assert "xdut a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1" in text
+    assert "${" not in text
+
+
+def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused(cells):
+    with pytest.raises(CapacitanceError, match="window_end"):
+        render_bench(DECK.read_text() + "* ${window_end}\n", inverter_bench(), cells[INVERTER], small_header(),
+                     parse_corner("tt_025C_1v80"), "models.spice", "cell.sp")
+
+
+# KIT: these run ngspice on the kit's models
+
+def run_check(tmp_path, deck):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the capacitance bench needs the kit"
+    assert shutil.which("ngspice"), "ngspice is not on the PATH; the capacitance bench needs it"
+    lines = []
+    report = tmp_path / "report.csv"
+    status = check_capacitance(LIBRARY, "tt_025C_1v80", tmp_path / "runs", report, deck=deck,
+                               netlist_dir=tmp_path / "netlists", out=lines.append)
+    with open(report, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return status, rows, lines
+
+
+def test_unchanged_deck_passes_on_the_inverter(tmp_path):
+    status, rows, lines = run_check(tmp_path, DECK)
+    assert status == 0, "\n".join(lines)
+    assert [row["attribute"] for row in rows] == ["rise_capacitance", "fall_capacitance", "capacitance"]
+    assert (tmp_path / "runs" / f"{INVERTER}_A_none" / "pincap.log").is_file()
+
+
+def test_deck_that_integrates_until_the_output_settles_fails(tmp_path):
+    text = DECK.read_text()
+    patched = (text.replace("q_ramp_rise integ i(vmeter) from={t1} to={t2}", "q_ramp_rise integ i(vmeter) from={t1} to={t3}")
+                   .replace("q_ramp_fall integ i(vmeter) from={t3} to={t4}", "q_ramp_fall integ i(vmeter) from={t3} to={tstop}"))
+    assert patched.count("to={t3}") == 2 and patched.count("to={tstop}") == 2, "the deck's windows were not patched"
+    deck = tmp_path / "pincap.sp"
+    deck.write_text(patched)
+    status, rows, lines = run_check(tmp_path, deck)
+    assert status == 1
+    assert [row["passed"] for row in rows] == ["False"] * 3, "\n".join(lines)
+    for row in rows:
+        assert row["bench_ff"] == row["settled_ff"] and abs(float(row["difference_ff"])) > float(row["bound_ff"])

@@ -16,7 +16,8 @@ On a fresh machine with the tools below on the path and `PDK_ROOT` set, two comm
     make          # builds the fresh library at the default corner, tt_025C_1v80
     make test     # runs the tests
 
-Both create the virtual environment `.venv` and install hidrift into it first. Other targets:
+Both create the virtual environment `.venv` and install hidrift into it first. `make test` also
+installs the optional dependency `plots` (matplotlib), which the histogram tests need. Other targets:
 
 | target | what it does |
 |---|---|
@@ -24,11 +25,15 @@ Both create the virtual environment `.venv` and install hidrift into it first. O
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
 | `make report-checks` | maps synth/small.v onto the kit's tt file with Yosys and requires identical OpenSTA report_checks for the original and its round-tripped copy (run `make roundtrip` first) |
+| `make check-capacitance` | measures every input pin's capacitance again in decks/pincap.sp and compares it with the written library |
+| `make mapping` | maps synth/lpflow.v with Yosys onto every library that hidrift has written, and fails on an unmapped cell |
+| `make histograms RUN="..."` | histograms of the error against the kit's tables from the last signoff run, as text and PNG in build/histograms/, titled with the run named; installs the optional dependency `plots` |
 | `make bench` | times the round trip of the tt corner against liberty-parser, which it installs as the optional dependency `bench` |
 | `make signoff` | `signoff run signoff/fresh.toml` |
 
 The library is written to build/lib/tt_025C_1v80/hidrift_lpflow_tt_025C_1v80.lib, with one file for
-each cell in build/lib/tt_025C_1v80/cells/. Each session runs in its own folder under build/runs/.
+each cell in build/lib/tt_025C_1v80/cells/. The netlist that each cell is simulated on is written to
+build/netlists/CELL.sp, and each session runs in its own folder under build/runs/.
 
 ## Liberty commands
 
@@ -43,6 +48,7 @@ it refuses.
 | `hidrift merge OUT IN ...` | join per-cell files whose headers are equal |
 | `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table |
 | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | set or remove attributes by path |
+| `hidrift check mapping LIB ...` | map synth/lpflow.v onto each library with Yosys; fails on a cell left unmapped or a Yosys warning |
 
 ## Tools the project needs
 

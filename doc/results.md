@@ -1,10 +1,13 @@
 # Results
 
-Each figure below names the run that made it. The characterisation runs (grid study, session, check
-points, signoff) were made on 2026-12-19 on the development machine, from the commit that added
-cells/grids.toml. A run of `.ci/run` repeats the session and the signoff run and prints the same
-figures, because every input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on
-the same machine (8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
+Each figure below names the run that made it. The characterisation runs of the first two cells (their
+grid study) were made on 2026-12-19 on the development machine, from the commit that added
+cells/grids.toml. The grid study of the isolation cells and the level shifter, and the session,
+check points, signoff, capacitance, mapping and histogram runs of all five cells, were made on
+2026-12-20 on the same machine from the working tree of the commit that added them. A run of
+`.ci/run` repeats the session and every check after it and prints the same figures, because every
+input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on the same machine
+(8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
 
 ## Round trip of the kit's corners
 
@@ -67,9 +70,17 @@ the ccsnoise corner.
 
 ## Grid study
 
-Run: `hidrift grid --corner tt_025C_1v80` (four rounds in build/runs/grid-tt_025C_1v80-1 to -4), which
-wrote cells/grids.toml. The error is the largest of any midpoint over every delay and slew table of
-the arc, as a share of the full bound (5% or 2 ps).
+The error is the largest of any midpoint over every delay and slew table of the arc, as a share of the
+full bound (5% or 2 ps). Two runs wrote cells/grids.toml, each arc of which names its command.
+
+- `hidrift grid --corner tt_025C_1v80` for clkinvkapwr_2 and clkbufkapwr_8, in one session a round
+  (build/runs/grid-tt_025C_1v80-1 to -4, 2026-12-19). Its rounds simulated 338, 974, 1074 and 1128
+  transients.
+- `hidrift grid --corner tt_025C_1v80 --cells inputiso1p_1,isobufsrc_4,lsbuf_lh_isowell_4 --jobs 3`
+  (full cell names), one session a cell, three at a time (build/runs/grid-tt_025C_1v80-1 to -3,
+  2026-12-20). Its rounds simulated 845, 1701 and 1801 transients, the longest session of a round
+  taking 189, 416 and 440 s. That run's code still ran a cell whose grids had stopped growing, so
+  those cells show repeated rounds.
 
 | cell | arc | round | grid | worst midpoint | midpoints over half the bound |
 |---|---|---|---|---|---|
@@ -79,53 +90,219 @@ the arc, as a share of the full bound (5% or 2 ps).
 | | | 4 | 14×14 | 0.49 | 0 |
 | lpflow_clkbufkapwr_8 | A→X | 1 | 7×7 (the kit's) | 0.74 | 21 |
 | | | 2 to 4 | 10×11 | 0.49 | 0 |
+| lpflow_inputiso1p_1 | A→X | 1 | 7×7 (the kit's) | 1.04 | 13 |
+| | | 2 and 3 | 9×10 | 0.46 | 0 |
+| | SLEEP→X | 1 | 7×7 (the kit's) | 0.93 | 11 |
+| | | 2 and 3 | 9×10 | 0.45 | 0 |
+| lpflow_isobufsrc_4 | A→X | 1 | 7×7 (the kit's) | 0.67 | 15 |
+| | | 2 and 3 | 10×10 | 0.35 | 0 |
+| | SLEEP→X | 1 | 7×7 (the kit's) | 2.01 | 62 |
+| | | 2 | 11×13 | 0.66 | 13 |
+| | | 3 | 13×13 | 0.43 | 0 |
+| lpflow_lsbuf_lh_isowell_4 | A→X | 1 to 3 | 7×7 (the kit's) | 0.33 | 0 |
 
-The rounds simulated 338, 974, 1074 and 1128 transients. On the kit's grid, clkinvkapwr_2 misses the
-full bound at midpoints (1.71 times it at worst), as finding R15 of the design review reports.
+On the kit's grid, clkinvkapwr_2 misses the full bound at midpoints (1.71 times it at worst), as
+finding R15 of the design review reports. Every arc but the level shifter's gained points:
+
+- isobufsrc_4 SLEEP→X gained the most, six slews and six loads. Its cell_fall falls towards zero and
+  below as the slew grows at light loads, because the output starts to fall before SLEEP reaches its
+  threshold (at 1.5 ns and 0.5 fF the written cell_fall is −7.32 ps). The 2 ps part of the bound
+  applies there, and the slew intervals from 0.65 ns up were split down to 0.21 ns (0.863, 1.075 and
+  1.288 ns were added).
+- inputiso1p_1 gained two slews (0.467 and 1.075 ns) and three loads on both arcs, isobufsrc_4 A→X
+  three slews and three loads.
+- The level shifter's delays are long (80 ps and more at the lightest load), so 2.5% is a wide margin
+  and its kit grid held every midpoint within 0.33 of the bound.
 
 ## Session
 
-Run: `make library` (build/runs/tt_025C_1v80).
+Run: `make library` (build/runs/tt_025C_1v80), all five cells in one ngspice session.
 
 | figure | value |
 |---|---|
-| transients | 393 |
-| wall time | 127 s |
-| sourcing the two benches (model load) | 17.1 s |
+| transients | 1072 |
+| wall time | 645.6 s |
+| sourcing the five benches (model load) | 215.2 s |
 
-A run of `.ci/run` in a clean clone, held to two cores with taskset and with an empty HOME, gave the
-same 393 transients in 132.6 s (18.6 s of model load), the same check-point figures and the same kit
-median, and took 185 s from install to the end of signoff.
+Sourcing grows with each bench sourced, as finding A3 of the design review reports: 6.5, 19.7, 44.1,
+65.4 and 79.4 s for clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4 and lsbuf_lh_isowell_4,
+in that order.
 
 ## Check points
 
 Run: `make check-points` on the library of the session above. Each point's table value, interpolated
-from the written library, is compared with its own ngspice run.
+from the written library, is compared with its own ngspice run. The session checks 184 midpoints and
+84 unseen points, 268 in all, each with four tables.
 
-| cell | arc | points | table values checked | missed 5% or 2 ps | worst, share of the bound |
-|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_2 | A→Y | midpoints | 148 | 0 | 0.49 |
-| | | unseen | 48 | 0 | 0.26 |
-| lpflow_clkbufkapwr_8 | A→X | midpoints | 104 | 0 | 0.47 |
-| | | unseen | 48 | 0 | 0.17 |
+| cell | arc | points | check points | table values checked | missed 5% or 2 ps | worst, share of the bound |
+|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | A→Y | midpoints | 37 | 148 | 0 | 0.49 |
+| | | unseen | 12 | 48 | 0 | 0.26 |
+| lpflow_clkbufkapwr_8 | A→X | midpoints | 26 | 104 | 0 | 0.47 |
+| | | unseen | 12 | 48 | 0 | 0.17 |
+| lpflow_inputiso1p_1 | A→X | midpoints | 23 | 92 | 0 | 0.36 |
+| | | unseen | 12 | 48 | 0 | 0.32 |
+| | SLEEP→X | midpoints | 23 | 92 | 0 | 0.36 |
+| | | unseen | 12 | 48 | 0 | 0.35 |
+| lpflow_isobufsrc_4 | A→X | midpoints | 25 | 100 | 0 | 0.33 |
+| | | unseen | 12 | 48 | 0 | 0.22 |
+| | SLEEP→X | midpoints | 34 | 136 | 0 | 0.40 |
+| | | unseen | 12 | 48 | 0 | 0.29 |
+| lpflow_lsbuf_lh_isowell_4 | A→X | midpoints | 16 | 64 | 0 | 0.33 |
+| | | unseen | 12 | 48 | 0 | 0.30 |
+
+## The level shifter's netlist
+
+tests/test_cdl.py runs a DC sweep of the kit's SPICE subcircuit of lsbuf_lh_isowell_4 and of its CDL
+converted by hidrift (tt, 25 C, LOWLVPWR and VPWR at 1.8 V). In a run of the same deck on
+2026-12-20, the kit's SPICE netlist gave 0.43 V at the output with A low and 1.38 V with A high, so
+it never reaches either rail. The converted CDL gave 4.9 nV and 1.800 V.
 
 ## signoff
 
 Run: `signoff run signoff/fresh.toml` (signoff 1.6c) on the library of the session above. The verdict is
-SIGNOFF OPEN: liberty is open on the four cells that are not characterised yet, each on
-signoff/pending, and lock, logic, arcs and reference pass.
+SIGNOFF OPEN: liberty is open on the isolation latch, which is not characterised yet and stands on
+signoff/pending, and lock, logic, arcs and reference pass for the five cells. logic ran the level
+shifter on the netlist that signoff/fresh.toml names (its note reads "run with the configured
+netlist").
 
 | figure | value |
 |---|---|
-| kit median error, tt_025C_1v80, plain netlists | 11.9% over 1224 entries (at most 25%); clkbufkapwr_8 is furthest at 17.2% |
-| arcs items | 18 of 18 within 5% or 2 ps, on and between grid points |
+| kit median error, tt_025C_1v80, plain netlists | 13.0% over 3216 entries (at most 25%) |
+| liberty items | 19 of 20 (the latch's present row is the one open) |
+| arcs items | 63 of 63 within their bounds, delays and slews on and between grid points |
 
 Pin capacitance, our definition (charge over the input ramp, mean of rise and fall) beside the charge
 over swing that signoff's own ngspice run gives. signoff compares the two within a factor of 1.35.
-The second simulation of our own definition (decks/pincap.sp) is not built yet and stands on
-signoff/pending as hidrift:release2:capacitance.
+The second simulation of our own definition is in the next section.
 
 | cell | pin | rise | fall | capacitance | signoff's charge over swing |
 |---|---|---|---|---|---|
 | lpflow_clkinvkapwr_2 | A | 3.934 fF | 3.668 fF | 3.801 fF | 4.49 to 4.496 fF |
 | lpflow_clkbufkapwr_8 | A | 2.947 fF | 2.790 fF | 2.869 fF | 3.416 to 3.418 fF |
+| lpflow_inputiso1p_1 | A | 0.907 fF | 0.825 fF | 0.866 fF | 0.7226 to 1.09 fF |
+| | SLEEP | 0.907 fF | 0.885 fF | 0.896 fF | 0.944 to 1.081 fF |
+| lpflow_isobufsrc_4 | A | 1.743 fF | 1.680 fF | 1.712 fF | 2.054 to 2.057 fF |
+| | SLEEP | 7.055 fF | 6.618 fF | 6.837 fF | 7.183 to 8.142 fF |
+| lpflow_lsbuf_lh_isowell_4 | A | 4.891 fF | 4.455 fF | 4.673 fF | 5.619 to 5.622 fF |
+
+## Pin capacitance against a second simulation
+
+Run: `make check-capacitance` on the library of the session above (about 55 s, two benches at a
+time). Every value is within its bound. The bench reads slightly above the session on every value
+(0.01% to 0.15%), which fits its shorter time step (a hundredth of the ramp against a fortieth) and
+ngspice's default reltol. We did not run the bench at the session's settings to confirm this.
+
+| cell | pin | side state | library rise / fall | bench rise / fall | settled charge over swing | bound |
+|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | A | none | 3.934 / 3.668 fF | 3.935 / 3.673 fF | 4.496 / 4.494 fF | 0.197 / 0.184 fF |
+| lpflow_clkbufkapwr_8 | A | none | 2.947 / 2.790 fF | 2.948 / 2.794 fF | 3.418 / 3.417 fF | 0.147 / 0.140 fF |
+| lpflow_inputiso1p_1 | A | SLEEP = 0 | 0.907 / 0.825 fF | 0.907 / 0.827 fF | 1.090 / 1.090 fF | 0.100 fF |
+| | SLEEP | A = 0 | 0.907 / 0.885 fF | 0.907 / 0.886 fF | 1.077 / 1.077 fF | 0.100 fF |
+| lpflow_isobufsrc_4 | A | SLEEP = 0 | 1.743 / 1.680 fF | 1.744 / 1.683 fF | 2.057 / 2.056 fF | 0.100 fF |
+| | SLEEP | A = 1 | 7.055 / 6.618 fF | 7.058 / 6.628 fF | 8.103 / 8.100 fF | 0.353 / 0.331 fF |
+| lpflow_lsbuf_lh_isowell_4 | A | none | 4.891 / 4.455 fF | 4.893 / 4.461 fF | 5.622 / 5.621 fF | 0.245 / 0.223 fF |
+
+The settled charge is 14% to 32% above the ramp charge, so a check with a window to the settled time
+would miss the bound. tests/test_capacitance.py runs the check on clkinvkapwr_2 with the window so
+changed in a copy of the deck, and the check fails there on rise, fall and mean (4.496 against
+3.934 fF rising).
+
+## Error against the kit's tables
+
+Run: `make histograms RUN="development run of the working tree on 2026-12-20"` on the
+models/reference.tt_025C_1v80.csv that the signoff run above wrote. The error of an entry is
+100 (ours − kit) / kit, so a negative error means that our table is faster than the kit's. The
+command also writes the same histograms as a PNG to build/histograms/, and CI runs it after signoff.
+Its median of the absolute error over all 3216 entries is 13.0434%, which is signoff's kit median
+figure (13.04347%) read from the rounded CSV.
+
+| cell | entries | median absolute error | largest absolute error |
+|---|---|---|---|
+| lpflow_clkbufkapwr_8 | 440 | 17.24% | 37.34% |
+| lpflow_clkinvkapwr_2 | 784 | 8.56% | 115.02% |
+| lpflow_inputiso1p_1 | 720 | 14.83% | 49.33% |
+| lpflow_isobufsrc_4 | 1076 | 11.21% | 183.60% |
+| lpflow_lsbuf_lh_isowell_4 | 196 | 19.61% | 37.26% |
+
+The tables below are the command's text output. A column is headed by the lower edge of its 5% bin,
+a value on an edge counts in the bin above it, and the end bins are open.
+
+### lpflow_clkbufkapwr_8
+
+440 rows, median absolute error 17.24 %, largest 37.34 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 0 | 0 | 0 | 0 | 6 | 24 | 74 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 110 | -17.58 | 17.58 | 27.15 |
+| cell_fall | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 17 | 26 | 60 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 110 | -9.36 | 9.36 | 19.10 |
+| rise_transition | 0 | 0 | 0 | 9 | 9 | 13 | 26 | 50 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 110 | -20.41 | 20.41 | 37.34 |
+| fall_transition | 0 | 0 | 0 | 0 | 3 | 19 | 25 | 38 | 25 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 110 | -18.40 | 18.40 | 31.34 |
+
+### lpflow_clkinvkapwr_2
+
+784 rows, median absolute error 8.56 %, largest 115.02 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 0 | 0 | 0 | 0 | 2 | 3 | 9 | 14 | 17 | 27 | 75 | 28 | 21 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 196 | 2.92 | 4.77 | 27.84 |
+| cell_fall | 18 | 3 | 5 | 7 | 11 | 14 | 20 | 15 | 21 | 66 | 16 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 196 | -13.84 | 13.84 | 115.02 |
+| rise_transition | 0 | 0 | 0 | 1 | 1 | 1 | 9 | 24 | 28 | 32 | 52 | 48 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 196 | -4.61 | 4.61 | 38.41 |
+| fall_transition | 0 | 1 | 1 | 1 | 5 | 5 | 12 | 27 | 46 | 73 | 24 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 196 | -10.05 | 10.05 | 46.91 |
+
+### lpflow_inputiso1p_1
+
+720 rows, median absolute error 14.83 %, largest 49.33 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 2 | 2 | 6 | 11 | 27 | 33 | 25 | 14 | 13 | 6 | 12 | 10 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -18.25 | 18.25 | 49.33 |
+| cell_fall | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 42 | 56 | 59 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -11.62 | 11.62 | 23.16 |
+| rise_transition | 0 | 0 | 0 | 6 | 3 | 17 | 24 | 10 | 20 | 14 | 6 | 16 | 10 | 36 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -6.69 | 14.62 | 37.62 |
+| fall_transition | 0 | 0 | 0 | 0 | 8 | 21 | 37 | 48 | 30 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -17.48 | 17.48 | 31.66 |
+
+### lpflow_isobufsrc_4
+
+1076 rows, median absolute error 11.21 %, largest 183.60 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 0 | 0 | 2 | 12 | 27 | 53 | 65 | 58 | 47 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -17.03 | 17.03 | 36.75 |
+| cell_fall | 6 | 1 | 0 | 1 | 2 | 5 | 9 | 28 | 26 | 33 | 69 | 47 | 25 | 17 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -2.87 | 6.19 | 183.60 |
+| rise_transition | 0 | 0 | 0 | 2 | 21 | 28 | 28 | 37 | 60 | 83 | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -13.26 | 13.26 | 35.54 |
+| fall_transition | 0 | 0 | 1 | 2 | 2 | 6 | 6 | 24 | 119 | 80 | 29 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -10.37 | 10.37 | 40.45 |
+
+### lpflow_lsbuf_lh_isowell_4
+
+196 rows, median absolute error 19.61 %, largest 37.26 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 0 | 0 | 0 | 8 | 27 | 7 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -27.42 | 27.42 | 32.40 |
+| cell_fall | 0 | 0 | 0 | 0 | 0 | 1 | 11 | 17 | 13 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -16.16 | 16.16 | 25.10 |
+| rise_transition | 0 | 0 | 0 | 6 | 14 | 1 | 7 | 21 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -24.49 | 24.49 | 37.26 |
+| fall_transition | 0 | 0 | 0 | 0 | 0 | 2 | 12 | 9 | 5 | 7 | 7 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -14.92 | 14.92 | 25.05 |
+
+Our tables are faster than the kit's in all but one table kind (clkinvkapwr_2 cell_rise). The
+largest errors sit at the largest slews and lightest loads of two cell_fall tables, where our delay
+passes through zero. At 1.5 ns and 0.5 fF we have −10.16 ps for clkinvkapwr_2 A→Y against the kit's
+67.65 ps, and −7.32 ps for isobufsrc_4 SLEEP→X against the kit's 8.76 ps. Every arcs item of signoff,
+which simulates chosen points of each table again, passes. The level shifter is furthest from the kit. We simulate
+the kit's CDL schematic, which carries none of the layout's wiring, and we have not measured how
+much of the difference that explains.
+
+## Mapping
+
+Run: `make mapping`, which maps synth/lpflow.v (a 4-bit adder, a mux and a comparator) with Yosys
+(dfflibmap, then abc with -liberty) onto every library that hidrift has written, here the five-cell
+library of the session above. No generic cell was left.
+
+| cell | instances |
+|---|---|
+| lpflow_clkinvkapwr_2 | 15 |
+| lpflow_inputiso1p_1 | 26 |
+| lpflow_isobufsrc_4 | 22 |
+
+ABC placed neither buffer (clkbufkapwr_8, lsbuf_lh_isowell_4), because its default script inserts no
+buffers. synth/small.v cannot be used for this run, because it holds flip-flops and hidrift's library
+has none.
