@@ -35,21 +35,25 @@ round-tripped copy.
 
 ## CI step times
 
-Run: `.ci/run` in a clean clone of commit ea08f8d, held to two cores with taskset and with an empty
-HOME. It ended green in 380 s.
+Run: `.ci/run` in a clean clone of commit 7c6cce5, held to two cores with taskset and with an empty
+HOME. It ended green in about 860 s, the sum of its steps.
 
 | step | time |
 |---|---|
-| install | 33 s |
-| tests (313) | 39 s |
-| round trip of 18 corners, two workers | 78 s |
+| install (with the plots extra) | 48 s |
+| tests (417) | 83 s |
+| round trip of 18 corners, two workers | 65 s |
 | report_checks | 3 s |
-| library (393 transients; the session's wall time 207 s, of which 31.6 s model load) | 212 s |
-| check points | 1 s |
-| signoff | 6 s |
+| library (1072 transients; the session's wall time 592.5 s, of which 210.2 s model load) | 598 s |
+| check points | 0 s |
+| capacitance, second simulation | 47 s |
+| mapping | 1 s |
+| signoff | 7 s |
+| histograms | 4 s |
 
-The session took longer here than in the earlier CI run (132.6 s), with the same 393 transients and
-no other run of ours on the machine. We did not look further into the difference.
+That run printed the same check-point, capacitance and mapping figures and the same kit median
+(13.04347%) as the development runs below. An earlier run of `.ci/run` on commit ea08f8d, with the
+first two cells only, took 212 s for its library step (393 transients).
 
 ## Round-trip benchmark
 
