@@ -102,3 +102,56 @@ def test_bad_grids_fail(name, message):
 def test_missing_corner_fails():
     with pytest.raises(GridError, match="no grid for corner"):
         read_grids(CASES / "twice.toml", "tt_100C_1v80")
+
+
+def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
+    from hidrift.characterize import flow
+    from hidrift.characterize.measure import ArcTables, CellResult
+
+    kit = {"cella": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])},
+           "cellb": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])}}
+
+    class FakeInputs:
+        def __init__(self, corner_name, names):
+            self.kit_grids = kit
+
+        def session(self, grids, checks, names):
+            return [(name, grids[name], checks[name]) for name in names]
+
+    # cella is linear everywhere; cellb bends at its first slew midpoint until the grid holds three slews
+    def delay(cell, slew, load, slews):
+        bend = 0.05 if cell == "cellb" and len(slews) < 3 and abs(slew - 0.2) < 1e-9 else 0.0
+        return 0.1 + slew + 2 * load + bend
+
+    sessions = []
+
+    def fake_measure(inputs, session, folder):
+        sessions.append(str(folder.relative_to(tmp_path / "runs")))
+        results = []
+        for name, arcs, checks in session:
+            result = CellResult(name)
+            for key, (slews, loads) in arcs.items():
+                arc = ArcTables(*key, "positive_unate", None, np.array(slews), np.array(loads))
+                for kind in TABLE_KINDS:
+                    arc.tables[kind] = np.array([[delay(name, s, c, slews) for c in loads] for s in slews])
+                    arc.checks[kind] = [(s, c, delay(name, s, c, slews)) for s, c in checks[key]]
+                result.arcs[key] = arc
+            results.append(result)
+        return Summary, results
+
+    class Summary:
+        transients, wall_seconds = 1, 1.0
+
+    monkeypatch.setattr(flow, "Inputs", FakeInputs)
+    monkeypatch.setattr(flow, "measure", fake_measure)
+    out = tmp_path / "grids.toml"
+    kept = {"cellc": {("B", "Z"): ([0.01, 0.05], [0.002, 0.003])}}
+    write_grids(out, study_entries("tt_025C_1v80", kept, {"cellc": {("B", "Z"): ArcStudy([0.01, 0.05],
+                                                                                       [0.002, 0.003])}}, "earlier"))
+    grids, _ = flow.grid_study("tt_025C_1v80", ["cella", "cellb"], out, tmp_path / "runs", jobs=2, log=lambda _: None)
+
+    # the bend also misses at the cell centre, which splits both axes
+    assert sorted(sessions) == ["grid-tt_025C_1v80-1/cella", "grid-tt_025C_1v80-1/cellb", "grid-tt_025C_1v80-2/cellb"]
+    assert grids["cella"][("A", "Y")] == ([0.1, 0.3], [0.01, 0.03])
+    assert grids["cellb"][("A", "Y")] == ([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])
+    assert read_grids(out, "tt_025C_1v80") == kept | grids

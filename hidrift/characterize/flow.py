@@ -116,7 +116,7 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
 
         def run(group):
             folder = Path(run_root) / f"grid-{corner_name}-{round_number}"
-            if len(groups) > 1:
+            if jobs > 1:
                 folder = folder / group[0]
             return measure(inputs, inputs.session(grids, checks, names=group), folder)
 
