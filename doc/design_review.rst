@@ -35,7 +35,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
      - high
      - The scale operation (hidrift/liberty/operations.py) multiplies each table by a per-point factor table on its own grid and accepts any finite factor, negative ones included. The per-point derates and the 20 ps rule of the summaries are not built yet (release 3).
-     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The fresh check points of isobufsrc_4 SLEEP to X pass in CI, where its cell_fall reaches −7.3 ps at 1.5 ns and 0.5 fF. The aged check at (1.5 ns, 0.5 fF) and (0.65 ns, 1.4 fF) is not built yet.
+     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The fresh check points of isobufsrc_4 SLEEP to X pass in CI. Its cell_fall reaches −7.32 ps at 1.5 ns and 0.5 fF in the session of doc/results.md. The aged check at (1.5 ns, 0.5 fF) and (0.65 ns, 1.4 fF) is not built yet.
      - partly
    * - R5
      - A garbled number inside a table passes, because table rows stay text and a statement token carries only its first line.

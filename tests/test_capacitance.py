@@ -229,6 +229,9 @@ def test_deck_that_integrates_until_the_output_settles_fails(tmp_path):
     patched = (text.replace("q_ramp_rise integ i(vmeter) from={t1} to={t2}", "q_ramp_rise integ i(vmeter) from={t1} to={t3}")
                    .replace("q_ramp_fall integ i(vmeter) from={t3} to={t4}", "q_ramp_fall integ i(vmeter) from={t3} to={tstop}"))
     assert patched.count("to={t3}") == 2 and patched.count("to={tstop}") == 2, "the deck's windows were not patched"
+    _, rest = patched.split("\n", 1)
+    patched = ("* deliberate test bug: the charge windows run on to the end of each wait, not the ramp's end\n"
+               + rest)
     deck = tmp_path / "pincap.sp"
     deck.write_text(patched)
     status, rows, lines = run_check(tmp_path, deck)

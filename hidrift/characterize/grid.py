@@ -1,3 +1,4 @@
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -84,7 +85,6 @@ def study_entries(corner, grids, studies, command):
 
 def read_entries(path):
     """The entries of a grids file as they stand; none where there is no file yet."""
-    import tomllib
     path = Path(path)
     if not path.exists():
         return []
@@ -130,7 +130,6 @@ def write_grids(path, entries):
 
 
 def read_grids(path, corner):
-    import tomllib
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
