@@ -5,7 +5,7 @@ HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library check-points check-capacitance test grid roundtrip report-checks mapping bench histograms signoff clean
+.PHONY: all library check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
 
 all: library
 
@@ -25,6 +25,13 @@ check-points: $(VENV)/installed
 check-capacitance: $(VENV)/installed
 	$(HIDRIFT) check capacitance --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
 		--out build/capacitance --report build/capacitance/report.csv
+
+check-constraints: $(VENV)/installed
+	$(HIDRIFT) check constraints --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
+		--out build/constraint_bench
+
+paths: $(VENV)/installed
+	$(HIDRIFT) check paths --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) --out build/paths
 
 test: $(VENV)/plots-installed
 	$(VENV)/bin/python -m pytest -q

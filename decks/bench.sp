@@ -20,6 +20,7 @@ xdut ${ports} ${cell}
 set pins = ( ${pins} )
 set output = ${output}
 set arcs = ( ${arcs} )
+set constraints = ( ${constraints} )
 setplot const
 ${plan}
 .endc

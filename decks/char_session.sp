@@ -16,26 +16,46 @@ foreach cell ${cells}
     setplot const
     let arc_slews = slews_{$arc}
     let arc_loads = loads_{$arc}
+    let arc_kind = kind_{$arc}
     foreach slew $&arc_slews
       foreach load $&arc_loads
         set group = grid
+        setplot const
+        if arc_kind eq 1
+${edge_point}
+        else
 ${point}
+        end
       end
     end
 
     * CHECK POINTS
     setplot const
     let arc_points = points_{$arc}
-    foreach point $&arc_points
+    foreach index $&arc_points
       setplot const
       let point_slews = check_slews_{$arc}
       let point_loads = check_loads_{$arc}
-      let slew_now = point_slews[$point]
-      let load_now = point_loads[$point]
+      let slew_now = point_slews[$index]
+      let load_now = point_loads[$index]
       set slew = "$&slew_now"
       set load = "$&load_now"
       set group = check
+      setplot const
+      if arc_kind eq 1
+${edge_point}
+      else
 ${point}
+      end
+    end
+  end
+
+  * CONSTRAINTS
+  foreach check $constraints
+    setplot const
+    let check_points = cpoints_{$check}
+    foreach index $&check_points
+${constraint}
     end
   end
 

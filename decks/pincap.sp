@@ -5,11 +5,15 @@
 
 * TIMES
 * One library slew spans ramp_share of the swing, so the full ramp lasts slew / ramp_share.
-* Each edge is followed by a wait long enough for the output and every internal node to settle.
+* The prelude stores a latch's value: the pin closes the latch over the first ramp (p1 to p2) and the
+* data input moves to its measured level over the second (p3 to p4). A bench without a stored value
+* holds every level through the prelude.
+* Each measured edge is followed by a wait long enough for the output and every internal node to settle.
 .param slew=${slew}n ramp_share=${ramp_share}
 .param tfull={slew / ramp_share}
-.param hold=2n
-.param t1=0.1n t2={t1 + tfull} t3={t2 + hold} t4={t3 + tfull} tstop={t4 + hold}
+.param hold=2n settle=0.5n
+.param p1=0.1n p2={p1 + tfull} p3={p2 + hold} p4={p3 + tfull}
+.param t1={p4 + settle} t2={t1 + tfull} t3={t2 + hold} t4={t3 + tfull} tstop={t4 + hold}
 
 * SUPPLIES
 ${supplies}
@@ -18,7 +22,7 @@ ${supplies}
 ${sides}
 
 * DRIVE AND AMMETER
-vdrive drive 0 pwl(0 ${low} {t1} ${low} {t2} ${high} {t3} ${high} {t4} ${low})
+vdrive drive 0 pwl(0 ${start} {p1} ${start} {p2} ${low} {t1} ${low} {t2} ${high} {t3} ${high} {t4} ${low})
 vmeter drive ${pin_node} 0
 
 * LOAD
@@ -26,7 +30,8 @@ cload ${output} 0 ${load}p
 
 xdut ${ports} ${cell}
 
-.tran {tfull / 100} {tstop} 0 {tfull / 100}
+* The transient runs one step past tstop, because a find at its last time point can fall outside it.
+.tran {tfull / 100} {tstop + tfull / 100} 0 {tfull / 100}
 
 * CHARGE OVER THE RAMP
 .meas tran q_ramp_rise integ i(vmeter) from={t1} to={t2}
@@ -36,7 +41,8 @@ xdut ${ports} ${cell}
 .meas tran q_settled_rise integ i(vmeter) from={t1} to={t3}
 .meas tran q_settled_fall integ i(vmeter) from={t3} to={tstop}
 
-* OUTPUT AT THE END OF EACH WAIT
+* OUTPUT BEFORE THE RISE AND AT THE END OF EACH WAIT
+.meas tran v_out_start find v(${output}) at={t1}
 .meas tran v_out_rise find v(${output}) at={t3}
 .meas tran v_out_fall find v(${output}) at={tstop}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of five cells at tt_025C_1v80: sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4 and lsbuf_lh_isowell_4. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of six cells at tt_025C_1v80: sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R2
      - Latch setup and hold are bisected on an enable-to-Q delay that the closing edge never produces, so the window shrinks to one bisection step.
      - high
-     - Not built yet (release 2b). Setup will pass on the D to Q delay within its degradation limit, and hold on an excursion under 10% of VDD.
-     - Pass-rule tests on synthetic curves with a case on each side of the limit, setup + hold > 0 at every point, signoff arcs on the latch.
-     - no
+     - Setup passes when Q settles to the new D with the D to Q delay within 10% of its long-offset value, hold when Q keeps the old value with an excursion under 10% of VDD, and the pulse width on the SLEEP_B to Q delay (hidrift/characterize/constraints.py, decks/char_constraint.sp). Every step of the session's bisection is judged again by those rules.
+     - tests/test_constraints.py (each rule with a case on each side of its limit and missing or garbled input, and the search on synthetic curves). Setup + hold > 0 at every point of both tables is checked in every session. signoff's arcs check passes setup, hold and pulse width on the latch, and ``make check-constraints`` agrees with a second bench within 1 ps (doc/results.md).
+     - yes
    * - R3
      - The periodic R-D solve runs long enough for much of the hydrogen to pass the end of the oxide at x = 40, so r(S) belongs to a truncated problem.
      - high
@@ -71,7 +71,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - The pin-capacitance bound is tighter than the gap between two integration windows, so a second method with another window would miss it.
      - medium
      - One definition. Charge is taken over the input ramp (0% to 100%) at the smallest slew and load index, largest over side states, and capacitance is the mean of rise and fall. decks/pincap.sp measures the same quantity through a 0 V ammeter, apart from the session.
-     - ``hidrift check capacitance`` in CI prints the library value, the bench value and the settled charge for every input pin of the five cells. tests/test_capacitance.py runs it with the window changed in a copy of the deck, which must fail. The latch's pins wait for the latch (hidrift:release2:capacitance:sky130_fd_sc_hd__lpflow_inputisolatch_1).
+     - ``hidrift check capacitance`` in CI prints the library value, the bench value and the settled charge for every input pin of the six cells, the latch's enable from each stored value. tests/test_capacitance.py runs it with the window changed in a copy of the deck, and with the latch's data moved before the enable closes, and each must fail.
      - partly
    * - R11
      - The kit ships 18 sky130_fd_sc_hd Liberty files, not the 17 that the plan counted.
@@ -82,9 +82,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R12
      - One fixed timed path through five cells cannot be timed once any of its cells leaves the library.
      - low
-     - Not built yet (release 2b). Timed paths will be built from the cells present.
-     - The timed-path run prints the paths it timed and the cells it left out.
-     - no
+     - synth/paths.v holds one module a path, and ``hidrift check paths`` times each path whose cells are all in the library (hidrift/characterize/paths.py).
+     - ``make paths`` in CI prints the paths it timed and, for a path left out, the cells that the library lacks. tests/test_paths.py leaves out the isolation path of a library without the level shifter and times the clock path.
+     - yes
    * - R13
      - The recovery fraction at tr/ts = 0.1 sits just inside its bound, and the start time or step placement can move it by about the whole bound.
      - low
@@ -100,7 +100,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R15
      - The kit's 7×7 grids are too coarse for 5% or 2 ps between points. On them a midpoint of clkinvkapwr_2 missed by 1.71 times the bound in the first round of our grid study (doc/results.md).
      - high
-     - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml, for every arc of the five cells.
+     - ``hidrift grid`` (hidrift/characterize/grid.py) adds index points until every midpoint interpolates within half the bound. Its grids are generated into cells/grids.toml, for every delay arc of the six cells.
      - tests/test_grid.py and tests/test_points.py. CI runs ``hidrift check points`` on the session's fixed midpoints and seeded unseen points.
      - yes
    * - S1
@@ -124,15 +124,15 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - S4
      - Minimum pulse width accepts a pulse after which Q arrives far later than its table says.
      - medium
-     - Not built yet. A pulse will pass only if the SLEEP_B to Q delay stays within the setup degradation limit, the larger width over D = 0 and D = 1 is kept, and a bench written apart from the session compares it.
-     - Pending row hidrift:release2:constraints:pulse-width.
-     - no
+     - A pulse passes only if Q settles to the new D and the SLEEP_B to Q delay stays within 10% of its long-pulse value, and the larger width over D = 0 and D = 1 is kept (hidrift/characterize/constraints.py).
+     - tests/test_constraints.py (the larger data level picked in both orders). ``make check-constraints`` in CI runs the pulse width again in decks/constraint_bench.sp, a bench written apart from the session, within 1 ps.
+     - yes
    * - S5
      - The second setup and hold bisection repeats the edge mapping of the session, so swapped rise and fall constraints pass.
      - high
-     - Not built yet. Both D edges will be measured in a bench written apart from the session and compared with rise_constraint and fall_constraint of the written library at a point where they differ.
-     - Pending row hidrift:release2:constraints:edge-bench.
-     - no
+     - Both D edges are measured in decks/constraint_bench.sp, written apart from the session, at the point where rise_constraint and fall_constraint of the written library differ most, and compared with each within 1 ps.
+     - ``make check-constraints`` in CI, which also prints what a swapped edge would give (more than 500 ps in doc/results.md). tests/test_constraint_bench.py.
+     - yes
    * - S6
      - The unseen points were the midpoints on which the grid study stopped, so the gate passed by construction.
      - high
@@ -146,6 +146,6 @@ Second review
 - S1, the hand check of stress duty and threshold shift, is not built yet.
 - S2, lifetime shifts from r(S) = √S with the cycled solve as a check, is not built yet.
 - S3, early derates in derates.tcl and the slack comparison, is not built yet.
-- S4, the minimum pulse width held to the setup degradation limit, is not built yet.
-- S5, the edge bench for rise_constraint and fall_constraint, is not built yet.
+- S4, the minimum pulse width held to the setup degradation limit, is fixed.
+- S5, the edge bench for rise_constraint and fall_constraint, is fixed.
 - S6, seeded unseen points away from interval midpoints, is fixed.

@@ -6,6 +6,8 @@ from pathlib import Path
 from hidrift.characterize import flow
 from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
+from hidrift.characterize.constraint_bench import run_constraint_bench
+from hidrift.characterize.paths import run_paths
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
                                         subset)
 from hidrift.liberty.parser import ITEM, parse_file
@@ -122,6 +124,14 @@ def command_check_capacitance(args):
     return check_capacitance(args.library, args.corner, args.out, args.report)
 
 
+def command_check_constraints(args):
+    return run_constraint_bench(args.library, args.corner, args.out)
+
+
+def command_check_paths(args):
+    run_paths(args.library, args.corner, args.out)
+
+
 def command_check_report_checks(args):
     summary = report_checks.run(args.original, args.roundtrip, args.out)
     for line in summary.lines():
@@ -215,6 +225,17 @@ def main(argv=None):
     capacitance.add_argument("--out", type=Path, default=Path("build/capacitance"))
     capacitance.add_argument("--report", type=Path, default=Path("build/capacitance/report.csv"))
     capacitance.set_defaults(run=command_check_capacitance)
+    constraints = checks.add_parser("constraints",
+                                    help="latch setup, hold and pulse width against a second ngspice bench")
+    constraints.add_argument("--library", type=Path, required=True)
+    constraints.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    constraints.add_argument("--out", type=Path, default=Path("build/constraint_bench"))
+    constraints.set_defaults(run=command_check_constraints)
+    timed = checks.add_parser("paths", help="OpenSTA path delays against ngspice on the transistor netlists")
+    timed.add_argument("--library", type=Path, required=True)
+    timed.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    timed.add_argument("--out", type=Path, default=Path("build/paths"))
+    timed.set_defaults(run=command_check_paths)
     checks_text = checks.add_parser("report-checks",
                                     help="report_checks of a mapped design, original library against its round trip")
     checks_text.add_argument("--original", type=Path, required=True)

@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import os
 import shutil
 from pathlib import Path
@@ -15,8 +16,10 @@ from tests.conftest import ROOT, small_header
 
 CASES = ROOT / "tests" / "cases" / "capacitance"
 LIBRARY = CASES / "clkinvkapwr_2.lib"
+LATCH_LIBRARY = CASES / "inputisolatch_1.lib"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 
 @pytest.fixture(scope="module")
@@ -26,6 +29,14 @@ def cells():
 
 def inverter_bench():
     return Bench(INVERTER, "A", "Y", (), 0.01, 0.0005)
+
+
+def data_bench():
+    return Bench(LATCH, "D", "Q", (("SLEEP_B", 1),), 0.01, 0.0005)
+
+
+def enable_bench(data):
+    return Bench(LATCH, "SLEEP_B", "Q", (("D", data),), 0.01, 0.0005, (1 - data, data))
 
 
 # PASS RULE
@@ -89,14 +100,14 @@ def plan_for(cell, pin, benches, rise=3.0e-3, fall=2.6e-3):
 def test_complete_log_gives_every_value(cells):
     values = read_bench_log((CASES / "complete.out").read_text(), inverter_bench(), "complete.out")
     result = bench_result(values, inverter_bench(), cells[INVERTER], small_header(), "complete.out")
-    assert result.rise == pytest.approx(7.08293e-15 / 1.8 * 1e12)
+    assert result.rise == pytest.approx(7.08289e-15 / 1.8 * 1e12)
     assert result.fall == pytest.approx(6.61134e-15 / 1.8 * 1e12)
-    assert result.settled_rise == pytest.approx(8.09197e-15 / 1.8 * 1e12)
+    assert result.settled_rise == pytest.approx(8.09194e-15 / 1.8 * 1e12)
 
 
 @pytest.mark.parametrize("name, message", [
     ("missing_fall.out", "pin A state none fall: q_ramp_fall: no value"),
-    ("garbled_rise.out", "pin A state none rise: q_ramp_rise '7.08293e-1S' is not a number"),
+    ("garbled_rise.out", "pin A state none rise: q_ramp_rise '7.08289e-1S' is not a number"),
     ("window_nan.out", "pin A state none fall: q_ramp_fall has no finite window"),
     ("measure_failed.out", "ngspice: Error: measure  v_out_fall"),
 ])
@@ -107,7 +118,7 @@ def test_missing_or_garbled_value_fails_and_names_pin_and_edge(name, message):
 
 
 def test_value_that_is_not_finite_fails():
-    text = (CASES / "complete.out").read_text().replace("8.09197e-15", "nan")
+    text = (CASES / "complete.out").read_text().replace("8.09194e-15", "nan")
     with pytest.raises(BenchError, match="rise: q_settled_rise 'nan' is not finite"):
         read_bench_log(text, inverter_bench(), "nan.log")
 
@@ -183,6 +194,135 @@ def test_folders_are_named_by_cell_pin_and_state():
     assert list(names.values()) == [f"{ISOLATION}_A_SLEEP0", f"{ISOLATION}_A_SLEEP0_2", f"{INVERTER}_A_none"]
 
 
+# LATCH
+
+def test_plan_of_the_latch_gives_one_data_state_and_two_enable_states_for_each_edge(cells):
+    plans = {plan.pin: plan for plan in plan_pins(parse_file(LATCH_LIBRARY), cells, [LATCH])}
+    assert list(plans) == ["D", "SLEEP_B"] and all(plan.problem is None for plan in plans.values())
+    assert plans["D"].benches == [data_bench()]
+    assert plans["SLEEP_B"].benches == [enable_bench(1), enable_bench(0)]
+    assert [bench.label("rise") for bench in plans["SLEEP_B"].benches] == ["D1_Q0", "D0_Q1"]
+    assert [bench.label("fall") for bench in plans["SLEEP_B"].benches] == ["D1_Q1", "D0_Q0"]
+    assert [bench.label(edge) for edge in ("rise", "fall") for bench in plans["D"].benches] == ["SLEEP_B1"] * 2
+
+
+def test_latch_constraint_and_pulse_arcs_are_ignored(cells):
+    latch = cells[LATCH]
+    assert {arc.timing_type for arc in latch.arcs} >= {"setup_falling", "hold_falling", "min_pulse_width"}
+    without_edge = dataclasses.replace(latch, arcs=tuple(arc for arc in latch.arcs if arc.timing_type != "rising_edge"))
+    plans = plan_pins(parse_file(LATCH_LIBRARY), dict(cells, **{LATCH: without_edge}), [LATCH])
+    assert [(plan.pin, plan.problem) for plan in plans] == [
+        ("D", None), ("SLEEP_B", f"{LATCH}: input SLEEP_B is the related pin of no delay arc")]
+
+
+def test_enable_arc_of_a_cell_without_latch_is_refused(cells):
+    plans = plan_pins(parse_file(LATCH_LIBRARY), dict(cells, **{LATCH: dataclasses.replace(cells[LATCH], latch=None)}),
+                      [LATCH])
+    assert plans[1].pin == "SLEEP_B"
+    assert plans[1].problem == (f"{LATCH} pin SLEEP_B: arc of type rising_edge is benched only on the enable "
+                                "of a latch")
+
+
+def test_latch_library_without_the_enable_arc_fails(cells):
+    library = parse_file(LATCH_LIBRARY)
+    output = library.group("cell", LATCH).group("pin", "Q")
+    output.children = [child for child in output.children
+                       if not (getattr(child, "type", None) == "timing" and child.value("timing_type") == "rising_edge")]
+    plans = plan_pins(library, cells, [LATCH])
+    assert plans[1].problem == (f"{LATCH} pin SLEEP_B: 0 rising_edge timing groups of SLEEP_B->Q "
+                                "in the library, not one")
+    rows = judge(plans, {data_bench(): BenchResult(1.1795e-3, 1.0857e-3, 1.2875e-3, 1.2742e-3)})
+    assert [(row["pin"], row["passed"]) for row in rows] == [("D", True)] * 3 + [("SLEEP_B", False)] * 3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_enable_picks_the_largest_state_of_each_edge_in_both_orders(reverse):
+    benches = [enable_bench(1), enable_bench(0)]
+    results = {enable_bench(1): BenchResult(1.0452e-3, 1.0021e-3, 1.2354e-3, 1.2350e-3),
+               enable_bench(0): BenchResult(1.0444e-3, 1.0032e-3, 1.2360e-3, 1.2340e-3)}
+    plan = plan_for(LATCH, "SLEEP_B", benches[::-1] if reverse else benches, rise=1.0452e-3, fall=1.0032e-3)
+    rows = {row["attribute"]: row for row in judge([plan], results)}
+    assert (rows["rise_capacitance"]["state"], rows["rise_capacitance"]["bench_ff"]) == ("D1_Q0", "1.0452")
+    assert (rows["fall_capacitance"]["state"], rows["fall_capacitance"]["bench_ff"]) == ("D0_Q0", "1.0032")
+    assert rows["capacitance"]["state"] == "D1_Q0 and D0_Q0"
+    assert rows["rise_capacitance"]["settled_ff"] == "1.2354" and rows["fall_capacitance"]["settled_ff"] == "1.234"
+    assert all(row["passed"] for row in rows.values())
+
+
+def test_latch_log_gives_every_value_of_its_states(cells):
+    values = read_bench_log((CASES / "latch_sleep_b_d1.out").read_text(), enable_bench(1), "latch_sleep_b_d1.out")
+    result = bench_result(values, enable_bench(1), cells[LATCH], small_header(), "latch_sleep_b_d1.out")
+    assert result.rise == pytest.approx(1.88134e-15 / 1.8 * 1e12)
+    assert result.fall == pytest.approx(1.80382e-15 / 1.8 * 1e12)
+
+
+def test_latch_log_missing_one_state_fails_and_names_it():
+    with pytest.raises(BenchError) as caught:
+        read_bench_log((CASES / "latch_sleep_b_d1_missing_fall.out").read_text(), enable_bench(1), "missing.out")
+    assert "pin SLEEP_B state D1_Q1 fall: q_ramp_fall: no value" in str(caught.value)
+
+
+def test_latch_state_without_a_result_fails_every_row_of_its_pin():
+    plan = plan_for(LATCH, "SLEEP_B", [enable_bench(1), enable_bench(0)])
+    rows = judge([plan], {enable_bench(1): BenchResult(1.0452e-3, 1.0021e-3, 1.2354e-3, 1.2350e-3)})
+    assert [row["passed"] for row in rows] == [False] * 3
+    assert all(row["note"] == f"{LATCH} pin SLEEP_B state D0_Q1: no result" for row in rows)
+
+
+def test_pin_plan_without_a_bench_fails():
+    rows = judge([plan_for(LATCH, "D", [])], {})
+    assert [row["passed"] for row in rows] == [False] * 3
+    assert all(row["note"] == f"{LATCH} pin D: no bench" for row in rows)
+
+
+@pytest.mark.parametrize("data, name, volts, message", [
+    # Q must sit at the stored value before the rise: 2% of 1.8 V is 36 mV
+    (1, "v_out_start", 0.037, "state D1_Q0 rise: output Q at 0.037 V before the edge, not settled at 0 V"),
+    (0, "v_out_start", 1.763, "state D0_Q1 rise: output Q at 1.763 V before the edge, not settled at 1.8 V"),
+    (1, "v_out_fall", 1.763, "state D1_Q1 fall: output Q at 1.763 V at the end of the wait, not settled at 1.8 V"),
+])
+def test_latch_output_off_its_state_fails(cells, data, name, volts, message):
+    values = read_bench_log((CASES / "latch_sleep_b_d1.out").read_text(), enable_bench(1), "log")
+    if data == 0:
+        values = dict(values, v_out_start=1.8, v_out_rise=0.0, v_out_fall=0.0)
+    inside = volts + (-0.002 if volts < 0.9 else 0.002)
+    bench_result(dict(values, **{name: inside}), enable_bench(data), cells[LATCH], small_header(), "log")
+    with pytest.raises(BenchError) as caught:
+        bench_result(dict(values, **{name: volts}), enable_bench(data), cells[LATCH], small_header(), "log")
+    assert message in str(caught.value)
+
+
+def test_latch_data_pin_expects_q_to_follow_d(cells):
+    values = {"v_out_start": 0.0, "v_out_rise": 1.8, "v_out_fall": 0.0, "q_ramp_rise": 2.12e-15,
+              "q_ramp_fall": -1.95e-15, "q_settled_rise": 2.3e-15, "q_settled_fall": -2.3e-15}
+    bench_result(values, data_bench(), cells[LATCH], small_header(), "log")
+    with pytest.raises(BenchError, match="state SLEEP_B1 rise: output Q at 0 V at the end of the wait"):
+        bench_result(dict(values, v_out_rise=0.0), data_bench(), cells[LATCH], small_header(), "log")
+
+
+def test_deck_of_the_enable_stores_the_opposite_value_before_the_rise(cells):
+    for data, start, end in ((1, 0, 1.8), (0, 1.8, 0)):
+        text = render_bench(DECK.read_text(), enable_bench(data), cells[LATCH], small_header(),
+                            parse_corner("tt_025C_1v80"), "models.spice", "cell.sp")
+        assert "vdrive drive 0 pwl(0 1.8 {p1} 1.8 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
+        assert f"vd d 0 pwl(0 {start:g} {{p3}} {start:g} {{p4}} {end:g})\n" in text
+        assert "vmeter drive sleep_b 0\n" in text and "${" not in text
+
+
+def test_deck_of_the_data_pin_holds_the_latch_open(cells):
+    text = render_bench(DECK.read_text(), data_bench(), cells[LATCH], small_header(), parse_corner("tt_025C_1v80"),
+                        "models.spice", "cell.sp")
+    assert "vsleep_b sleep_b 0 1.8\n" in text
+    assert "vdrive drive 0 pwl(0 0 {p1} 0 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
+
+
+def test_stored_value_on_a_cell_without_latch_is_refused(cells):
+    bench = Bench(ISOLATION, "SLEEP", "X", (("A", 1),), 0.01, 0.0005, (0, 1))
+    with pytest.raises(BenchError, match="a stored value is set only through the enable of a latch"):
+        render_bench(DECK.read_text(), bench, cells[ISOLATION], small_header(), parse_corner("tt_025C_1v80"),
+                     "models.spice", "cell.sp")
+
+
 # DECK
 
 def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells):
@@ -190,7 +330,7 @@ def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells):
     text = render_bench(DECK.read_text(), bench, cells[ISOLATION], small_header(), parse_corner("tt_025C_1v80"),
                         "models.spice", "cell.sp")
     assert "vsleep sleep 0 1.8\n" in text
-    assert "vdrive drive 0 pwl(0 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
+    assert "vdrive drive 0 pwl(0 0 {p1} 0 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
     assert "vmeter drive a 0\n" in text
     assert "cload x 0 0.0005p" in text and ".param slew=0.01n ramp_share=0.6" in text
     assert "xdut a sleep vgnd vnb vpb vpwr x sky130_fd_sc_hd__lpflow_inputiso1p_1" in text
@@ -205,12 +345,12 @@ def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused(cells):
 
 # KIT: these run ngspice on the kit's models
 
-def run_check(tmp_path, deck):
+def run_check(tmp_path, deck, library=LIBRARY):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the capacitance bench needs the kit"
     assert shutil.which("ngspice"), "ngspice is not on the PATH; the capacitance bench needs it"
     lines = []
     report = tmp_path / "report.csv"
-    status = check_capacitance(LIBRARY, "tt_025C_1v80", tmp_path / "runs", report, deck=deck,
+    status = check_capacitance(library, "tt_025C_1v80", tmp_path / "runs", report, deck=deck,
                                netlist_dir=tmp_path / "netlists", out=lines.append)
     with open(report, newline="") as handle:
         rows = list(csv.DictReader(handle))
@@ -239,3 +379,31 @@ def test_deck_that_integrates_until_the_output_settles_fails(tmp_path):
     assert [row["passed"] for row in rows] == ["False"] * 3, "\n".join(lines)
     for row in rows:
         assert row["bench_ff"] == row["settled_ff"] and abs(float(row["difference_ff"])) > float(row["bound_ff"])
+
+
+def test_unchanged_deck_passes_on_the_latch(tmp_path):
+    status, rows, lines = run_check(tmp_path, DECK, LATCH_LIBRARY)
+    assert status == 0, "\n".join(lines)
+    assert [(row["pin"], row["state"]) for row in rows] == [
+        ("D", "SLEEP_B1"), ("D", "SLEEP_B1"), ("D", "SLEEP_B1"),
+        ("SLEEP_B", "D1_Q0"), ("SLEEP_B", "D0_Q0"), ("SLEEP_B", "D1_Q0 and D0_Q0")]
+    assert sum(line.startswith(f"bench {LATCH} SLEEP_B:") for line in lines) == 2
+
+
+def test_deck_that_closes_the_latch_after_the_data_moves_fails(tmp_path):
+    text = DECK.read_text()
+    patched = text.replace(".param p1=0.1n p2={p1 + tfull} p3={p2 + hold} p4={p3 + tfull}\n.param t1={p4 + settle}",
+                           ".param p3=0.1n p4={p3 + tfull} p1={p4 + hold} p2={p1 + tfull}\n.param t1={p2 + settle}")
+    assert patched.count("t1={p2 + settle}") == 1, "the deck's prelude was not patched"
+    _, rest = patched.split("\n", 1)
+    patched = "* deliberate test bug: the data input moves before the latch closes\n" + rest
+    deck = tmp_path / "pincap.sp"
+    deck.write_text(patched)
+    status, rows, lines = run_check(tmp_path, deck, LATCH_LIBRARY)
+    assert status == 1
+    enable = [row for row in rows if row["pin"] == "SLEEP_B"]
+    assert [row["passed"] for row in enable] == ["False"] * 3, "\n".join(lines)
+    for state, level in (("D1_Q0", "0"), ("D0_Q1", "1.8")):
+        assert all(f"state {state} rise: output Q at" in row["note"] and f"before the edge, not settled at {level} V"
+                   in row["note"] for row in enable), "\n".join(lines)
+    assert [row["passed"] for row in rows if row["pin"] == "D"] == ["True"] * 3

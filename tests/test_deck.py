@@ -49,3 +49,67 @@ def test_load_time_comes_from_the_source_marks():
         load_seconds([("source-done", "a", 7.5)])
     with pytest.raises(SessionError, match="no end mark"):
         load_seconds([("source-start", "a", 1.0), ("session-done", None, 9.0)])
+
+
+# LATCH
+
+def latch_session():
+    from hidrift.characterize.cells import load_cells
+    from hidrift.characterize.constraints import constraint_checks
+    from hidrift.characterize.corner import kit_paths, parse_corner
+    from hidrift.characterize.session import CellPlan, SessionPlan, make_variants
+    from tests.conftest import ROOT, small_header
+
+    name = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    cell = load_cells(ROOT / "cells" / "lpflow.toml")[name]
+    grids = {("D", "Q"): ((0.01, 0.5), (0.0005, 0.01)), ("SLEEP_B", "Q"): ((0.01, 0.5), (0.0005, 0.01))}
+    checks = {key: [(0.1, 0.001)] for key in grids}
+    header = small_header()
+    plan = CellPlan(cell, "latch", "* netlist\n")
+    plan.variants = make_variants(cell, grids, checks, "c0a")
+    kit = {("SLEEP_B", "D", "setup_falling"): ((0.01, 1.5), (0.01, 1.5)),
+           ("SLEEP_B", "D", "hold_falling"): ((0.01, 1.5), (0.01, 1.5)),
+           ("SLEEP_B", "SLEEP_B", "min_pulse_width"): ((0.01, 1.5), ())}
+    plan.constraints = constraint_checks(cell, kit, header, "c0k")
+    return SessionPlan(parse_corner("tt_025C_1v80"), header, [plan], str(kit_paths()["models"]))
+
+
+def test_latch_enable_arc_drives_the_data_pin_with_its_own_waveform():
+    session = latch_session()
+    plan = session.cells[0]
+    kinds = [(v.related_pin, v.kind) for v in plan.variants]
+    assert kinds == [("D", "combinational"), ("SLEEP_B", "rising_edge")]
+    bench = render_bench(plan, session, "latch.subckt.sp")
+    assert "compose kind_c0a1 values 1" in bench
+    assert "compose mode_c0a1_d values 3" in bench
+    assert "compose mode_c0a1_sleep_b values 2" in bench
+    assert "compose mode_c0a0_sleep_b values 1" in bench
+
+
+def test_latch_bench_declares_six_constraint_searches():
+    session = latch_session()
+    bench = render_bench(session.cells[0], session, "latch.subckt.sp")
+    assert "set constraints = ( c0k0 c0k1 c0k2 c0k3 c0k4 c0k5 )" in bench
+    assert "set constraint_clock = sleep_b" in bench
+    assert "set constraint_data = d" in bench
+    assert "compose ckind_c0k4 values 2" in bench
+    assert "compose cedge_c0k1 values 0" in bench
+
+
+def test_session_deck_holds_the_enable_point_and_the_constraint_search():
+    text = render_session(latch_session())
+    assert "if arc_kind eq 1" in text
+    assert "echo CSTEP $cell $check $index" in text
+    assert "${" not in text
+
+
+def test_cells_without_constraints_declare_an_empty_list():
+    session = inverter_session()
+    bench = render_bench(session.cells[0], session, "inverter.subckt.sp")
+    assert "set constraints = (  )" in bench
+
+
+def test_negative_search_ends_are_declared_in_parentheses():
+    bench = render_bench(latch_session().cells[0], latch_session(), "latch.subckt.sp")
+    line = next(text for text in bench.splitlines() if text.startswith("compose clow_c0k0 "))
+    assert line.split("values ")[1].split()[0] == "(-1.16667e-10)"

@@ -115,7 +115,7 @@ def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
         def __init__(self, corner_name, names):
             self.kit_grids = kit
 
-        def session(self, grids, checks, names):
+        def session(self, grids, checks, names, constraints):
             return [(name, grids[name], checks[name]) for name in names]
 
     # cella is linear everywhere; cellb bends at its first slew midpoint until the grid holds three slews

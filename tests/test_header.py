@@ -37,3 +37,15 @@ def test_bad_headers_fail(name, message):
 def test_cell_missing_from_the_kit_fails():
     with pytest.raises(HeaderError, match="no cell"):
         read_kit(kit_liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__nokit_1"])
+
+
+def test_kit_constraint_grids_of_the_latch():
+    from hidrift.characterize.header import read_kit_constraints
+
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    _, delays, constraints = read_kit_constraints(kit_liberty("tt_025C_1v80"), [latch])
+    assert set(delays[latch]) == {("D", "Q"), ("SLEEP_B", "Q")}
+    assert set(constraints[latch]) == {("SLEEP_B", "D", "setup_falling"), ("SLEEP_B", "D", "hold_falling"),
+                                       ("SLEEP_B", "SLEEP_B", "min_pulse_width")}
+    assert constraints[latch][("SLEEP_B", "D", "setup_falling")] == ((0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    assert constraints[latch][("SLEEP_B", "SLEEP_B", "min_pulse_width")] == ((0.01, 0.5, 1.5), ())

@@ -78,8 +78,8 @@ def test_overall_median_by_hand(tmp_path):
     # |error| over both cells: 3, 12, 20, 4; the mean of 4 and 12 is 8
     status, lines = run_text_only("median.csv", tmp_path)
     assert status == 0
-    assert any(line.startswith("median absolute error over all 4 rows: 8.0000 %") for line in lines)
-    assert "The median absolute error over all 4 rows is 8.0000 %." in (tmp_path / "out.md").read_text()
+    assert any(line.startswith("median absolute error over all 4 delay and slew rows: 8.0000 %") for line in lines)
+    assert "The median absolute error over all 4 delay and slew rows is 8.0000 %." in (tmp_path / "out.md").read_text()
     assert summary_of("median.csv", "inv", "cell_rise").median_pct == -4.5
     assert summary_of("median.csv", "buf", "cell_rise").median_pct == 8.0
 
@@ -116,9 +116,10 @@ def test_smallest_positive_kit_is_read():
     ("short_row.csv", "line 3: 6 fields"),
     ("duplicate.csv", "line 4: the same entry as line 2"),
     ("missing_column.csv", "line 1: .*missing kit_ps"),
-    ("zero_kit.csv", "line 3: kit_ps '0' is not above zero"),
+    ("zero_kit.csv", "line 3: kit_ps '0' of a cell_rise table is not above zero"),
     ("empty.csv", "line 1: the file is empty"),
-    ("header_only.csv", "line 2: no rows after the header"),
+    ("header_only.csv", "line 2: no delay or slew rows after the header"),
+    ("constraints_only.csv", "line 4: no delay or slew rows after the header"),
 ])
 def test_bad_input_fails_with_its_line_and_writes_nothing(name, message, tmp_path):
     with pytest.raises(HistogramError, match=message):
@@ -165,3 +166,19 @@ def test_png_is_written(tmp_path):
     assert status == 0
     assert (tmp_path / "png" / "out.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["out.md", "out.png", "png"]
+
+
+# CONSTRAINTS
+
+def test_constraints_are_differences_in_ps_apart_from_the_percent_bins(tmp_path):
+    # setup rise: own - kit of 4.2, -10 and 2 ps around kit values through zero; hold fall: -60 ps
+    entries = read_reference(CASES / "constraints.csv")
+    assert list(group_errors(entries)["latch"]) == ["cell_rise"]
+    assert overall_median_abs(entries) == pytest.approx(10.0)
+    status, lines = run_text_only("constraints.csv", tmp_path)
+    assert status == 0
+    assert "latch setup_falling rise_constraint: 3 rows, own - kit from -10.00 to 4.20 ps" in lines
+    text = (tmp_path / "out.md").read_text()
+    assert "| latch | setup_falling | rise_constraint | 3 | 2.00 | -10.00 | 4.20 |" in text
+    assert "| latch | hold_falling | fall_constraint | 1 | -60.00 | -60.00 | -60.00 |" in text
+    assert "(2 delay and slew rows, 4 constraint rows)" in text

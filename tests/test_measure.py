@@ -79,3 +79,47 @@ def test_pin_charge_of_the_wrong_sign_fails():
 
 def test_every_point_quantity_is_known():
     assert set(POINT_QUANTITIES) <= {key.quantity for key in values()}
+
+
+# ENABLE ARC OF A LATCH
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+
+
+def edge_variant():
+    return Variant("c0a0", LATCH, "SLEEP_B", "Q", "non_unate", None, {}, (0.01,), (0.0005,), (), "rising_edge", "D")
+
+
+def edge_values(**overrides):
+    numbers = {"rise_from_rise": 1.2e-10, "fall_from_rise": 2.7e-10, "rise_transition": 3e-11,
+               "fall_transition": 4e-11, "v_edge1": 0.0, "v_edge2": 1.8, "v_end": 0.0,
+               "charge_rise_sleep_b": -3.0e-15, "charge_rise2_sleep_b": -3.2e-15,
+               "charge_fall_sleep_b": 2.9e-15, "charge_fall2_sleep_b": 2.7e-15}
+    numbers.update(overrides)
+    return {Key(LATCH, "c0a0", "grid", number_text(0.01), number_text(0.0005), name): value
+            for name, value in numbers.items()}
+
+
+def test_enable_arc_rises_and_falls_on_enabling_edges():
+    tables = point_tables(edge_values(), LATCH, edge_variant(), "grid", 0.01, 0.0005, 1.8)
+    assert tables["cell_rise"] == pytest.approx(0.12)
+    assert tables["cell_fall"] == pytest.approx(0.27)
+
+
+def test_enable_arc_output_must_start_each_edge_at_the_other_rail():
+    with pytest.raises(MeasureError, match="v_edge2"):
+        point_tables(edge_values(v_edge2=0.9), LATCH, edge_variant(), "grid", 0.01, 0.0005, 1.8)
+
+
+def test_enable_pin_capacitance_keeps_the_larger_data_level_in_both_orders():
+    rise, fall = pin_charge(edge_values(), LATCH, edge_variant(), 0.01, 0.0005, "SLEEP_B", 1.8)
+    assert (rise, fall) == pytest.approx((3.2e-15 / 1.8 / 1e-12, 2.9e-15 / 1.8 / 1e-12))
+    swapped = edge_values(charge_rise_sleep_b=-3.2e-15, charge_rise2_sleep_b=-3.0e-15,
+                          charge_fall_sleep_b=2.7e-15, charge_fall2_sleep_b=2.9e-15)
+    assert pin_charge(swapped, LATCH, edge_variant(), 0.01, 0.0005, "SLEEP_B", 1.8) == pytest.approx((rise, fall))
+
+
+def test_enable_pin_capacitance_needs_both_data_levels():
+    partial = {key: value for key, value in edge_values().items() if key.quantity != "charge_fall2_sleep_b"}
+    with pytest.raises(MeasureError, match="charge_fall2_sleep_b"):
+        pin_charge(partial, LATCH, edge_variant(), 0.01, 0.0005, "SLEEP_B", 1.8)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hidrift.characterize import logic
-from hidrift.characterize.cells import load_cells
+from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES, load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
 from hidrift.characterize.header import read_header, read_kit
@@ -25,11 +25,12 @@ MAX_JOBS = 2
 TIMEOUT_SECONDS = 900
 FF_PER_PF = 1e3
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_ARCS = ("combinational", "rising_edge")
 ATTRIBUTES = ("rise_capacitance", "fall_capacitance", "capacitance")
 MEASURES = {                  # .meas name -> edge it belongs to
     "q_ramp_rise": "rise", "q_ramp_fall": "fall",
     "q_settled_rise": "rise", "q_settled_fall": "fall",
-    "v_out_rise": "rise", "v_out_fall": "fall",
+    "v_out_start": "rise", "v_out_rise": "rise", "v_out_fall": "fall",
 }
 MEASURE_LINE = re.compile(r"^([a-z_]+)\s+=\s*(\S*)(.*)$")
 WINDOW = re.compile(r"^\s*from=\s*(\S+)\s+to=\s*(\S+)\s*$")
@@ -81,10 +82,18 @@ class Bench:
     state: tuple                  # (side pin, 0 or 1) in the cell's input order
     slew: float                   # ns
     load: float                   # pF
+    stored: tuple | None = None   # latch output before the measured rise and before the measured fall
 
     @property
     def state_label(self):
         return "_".join(f"{pin}{level}" for pin, level in self.state) or "none"
+
+    def label(self, edge):
+        """Side state of one measured edge, with the stored output of a latch."""
+        if self.stored is None:
+            return self.state_label
+        level = self.stored[0 if edge == "rise" else 1]
+        return f"{self.state_label}_{self.output}{level}"
 
 
 @dataclass
@@ -122,10 +131,12 @@ def _text(group, name):
 
 def _timing(pin_group, arc):
     found = [timing for timing in pin_group.groups("timing")
-             if _text(timing, "related_pin") == arc.related_pin and _text(timing, "when") == arc.when]
+             if _text(timing, "related_pin") == arc.related_pin and _text(timing, "when") == arc.when
+             and (_text(timing, "timing_type") or "combinational") == arc.timing_type]
     if len(found) != 1:
         when = f" when {arc.when}" if arc.when else ""
-        raise BenchError(f"{len(found)} timing groups of {arc.related_pin}->{arc.pin}{when} in the library, not one")
+        raise BenchError(f"{len(found)} {arc.timing_type} timing groups of {arc.related_pin}->{arc.pin}{when} "
+                         "in the library, not one")
     return found[0]
 
 
@@ -145,9 +156,43 @@ def _first_point(timing, library, where):
     return slews.pop(), loads.pop()
 
 
+def _latch_output(cell, output, levels, latched):
+    """Level of an output whose function may name the latch state, with the latch holding latched."""
+    function = cell.pins[output].function
+    if not function:
+        raise BenchError(f"{cell.name}: output {output} has no function")
+    node = logic.parse(function)
+    values = dict(levels)
+    if cell.latch is not None:
+        if latched is None:
+            raise BenchError(f"{cell.name}: the latch holds no known value")
+        values.update({cell.latch.state[0]: latched, cell.latch.state[1]: 1 - latched})
+    return int(logic.evaluate(node, values))
+
+
+def _edge_benches(cell, arc, slew, load):
+    """Benches of a latch's enable, one per level of the data input: before the rise the latch stores
+    the opposite of what the rise lets through, and before the fall it holds what the rise let through."""
+    latch = cell.latch
+    if latch is None or arc.related_pin != latch.enable:
+        raise BenchError(f"arc of type {arc.timing_type} is benched only on the enable of a latch")
+    if arc.when:
+        raise BenchError(f"arc of type {arc.timing_type} with a when has no bench")
+    others = [pin for pin in cell.inputs if pin not in (arc.related_pin, latch.data_in)]
+    if others:
+        raise BenchError(f"arc of type {arc.timing_type} with further inputs {others} has no bench")
+    benches = []
+    for level in (1, 0):
+        through = _latch_output(cell, arc.pin, {latch.data_in: level}, level)
+        benches.append(Bench(cell.name, arc.related_pin, arc.pin, ((latch.data_in, level),), slew, load,
+                             (1 - through, through)))
+    return benches
+
+
 def plan_pins(library, described, names):
-    """Benches of every input pin of the named cells: one per arc of which the pin is the related pin
-    and per side state that the arc's when allows, at the arc's smallest slew and load."""
+    """Benches of every input pin of the named cells: one per delay arc of which the pin is the related
+    pin and per side state that the arc's when allows (for a latch's enable, per data level), at the
+    arc's smallest slew and load. Constraint and pulse arcs have no bench."""
     plans = []
     for name in names:
         cell = described.get(name)
@@ -178,21 +223,24 @@ def plan_pins(library, described, names):
                 plan.problem = f"{name}: input {pin} is not in the library"
                 continue
             plan.library = _library_values(pin_group)
-            arcs = [arc for arc in cell.arcs if arc.related_pin == pin]
+            arcs = [arc for arc in cell.arcs
+                    if arc.related_pin == pin and arc.timing_type not in CONSTRAINT_TYPES + PULSE_TYPES]
             if not arcs:
-                plan.problem = f"{name}: input {pin} is the related pin of no arc"
+                plan.problem = f"{name}: input {pin} is the related pin of no delay arc"
                 continue
             try:
                 for arc in arcs:
                     where = f"{name} {arc.related_pin}->{arc.pin}"
-                    if arc.timing_type != "combinational":
-                        raise BenchError(f"{where}: arc of type {arc.timing_type} has no delay tables to start from")
+                    if arc.timing_type not in DELAY_ARCS:
+                        raise BenchError(f"{where}: arc of type {arc.timing_type} has no bench")
                     slew, load = _first_point(_timing(cell_group.group("pin", arc.pin), arc), library, where)
-                    for state in logic.side_states(cell.inputs, pin, arc.when):
-                        bench = Bench(name, pin, arc.pin, tuple((side, state[side]) for side in cell.inputs
-                                                                if side != pin), slew, load)
-                        if bench not in plan.benches:
-                            plan.benches.append(bench)
+                    if arc.timing_type == "rising_edge":
+                        found = _edge_benches(cell, arc, slew, load)
+                    else:
+                        found = [Bench(name, pin, arc.pin, tuple((side, state[side]) for side in cell.inputs
+                                                                  if side != pin), slew, load)
+                                 for state in logic.side_states(cell.inputs, pin, arc.when)]
+                    plan.benches += [bench for bench in found if bench not in plan.benches]
             except (BenchError, KeyError, ValueError) as error:
                 plan.problem = f"{name} pin {pin}: {error}"
     return plans
@@ -203,7 +251,7 @@ def folder_names(benches):
     names = {}
     taken = set()
     for bench in benches:
-        base = f"{bench.cell}_{bench.pin}_{bench.state_label}"
+        base = f"{bench.cell}_{bench.pin}_{bench.label('rise')}"
         name = base
         number = 2
         while name in taken:
@@ -246,34 +294,62 @@ def rails(cell, header, pin):
             _voltage(cell, header, described.related_power_pin))
 
 
+def _prelude(cell, bench):
+    """Start level of the pin and of each side input; a stored value starts with the latch open on the
+    data level that gives it."""
+    start = {side: level for side, level in bench.state}
+    start[bench.pin] = 0
+    if bench.stored is None:
+        return start
+    latch = cell.latch
+    if latch is None or bench.pin != latch.enable or latch.data_in not in start:
+        raise BenchError(f"{cell.name} pin {bench.pin}: a stored value is set only through the enable "
+                         "of a latch with its data input as a side input")
+    start[bench.pin] = 1
+    found = [level for level in (0, 1)
+             if _latch_output(cell, bench.output, dict(start, **{latch.data_in: level}), level) == bench.stored[0]]
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: no single data level stores {bench.output} = {bench.stored[0]}")
+    start[latch.data_in] = found[0]
+    return start
+
+
 def expected_outputs(cell, header, bench):
-    """Output level at the end of the wait after the rising and after the falling edge."""
-    function = cell.pins[bench.output].function
-    if not function:
-        raise BenchError(f"{cell.name}: output {bench.output} has no function")
-    node = logic.parse(function)
+    """Output level before the measured rise, at the end of the wait after it and after the fall."""
     low, high = rails(cell, header, bench.output)
     levels = dict(bench.state)
+    latched = None
+    if bench.stored is not None:
+        latched = _prelude(cell, bench)[cell.latch.data_in]
     after = []
-    for level in (1, 0):
+    for level in (0, 1, 0):
         levels[bench.pin] = level
-        after.append(high if logic.evaluate(node, levels) else low)
+        if cell.latch is not None and levels.get(cell.latch.enable) == 1:
+            latched = levels[cell.latch.data_in]
+        after.append(high if _latch_output(cell, bench.output, levels, latched) else low)
     return tuple(after)
 
 
 def render_bench(template, bench, cell, header, corner, models, netlist):
     supplies = [f"v{_node(pg.name)} {_node(pg.name)} 0 {_voltage(cell, header, pg.name):g}"
                 for pg in cell.pg_pins.values()]
+    start = _prelude(cell, bench)
     sides = []
     for side, level in bench.state:
-        sides.append(f"v{_node(side)} {_node(side)} 0 {rails(cell, header, side)[level]:g}")
+        levels = rails(cell, header, side)
+        if start[side] == level:
+            sides.append(f"v{_node(side)} {_node(side)} 0 {levels[level]:g}")
+        else:
+            sides.append(f"v{_node(side)} {_node(side)} 0 pwl(0 {levels[start[side]]:g} {{p3}} "
+                         f"{levels[start[side]]:g} {{p4}} {levels[level]:g})")
     low, high = rails(cell, header, bench.pin)
     values = dict(
         cell=cell.name, pin=bench.pin, state=bench.state_label, corner=corner.name,
         models=models, process=corner.process, netlist=str(netlist), temp=f"{corner.temp:g}",
         slew=f"{bench.slew:.10g}", ramp_share=f"{ramp_share(header):.10g}", load=f"{bench.load:.10g}",
         supplies="\n".join(supplies), sides="\n".join(sides) or "* none",
-        low=f"{low:g}", high=f"{high:g}", pin_node=_node(bench.pin), output=_node(bench.output),
+        low=f"{low:g}", high=f"{high:g}", start=f"{(high if start[bench.pin] else low):g}",
+        pin_node=_node(bench.pin), output=_node(bench.output),
         ports=" ".join(_node(port) for port in cell.ports),
     )
     try:
@@ -294,7 +370,7 @@ class BenchResult:
 
 def read_bench_log(text, bench, source):
     """Measured values of one bench log; an error line, or a missing, repeated or garbled value, fails."""
-    where = f"{bench.cell} pin {bench.pin} state {bench.state_label}"
+    places = {edge: f"{bench.cell} pin {bench.pin} state {bench.label(edge)} {edge}" for edge in ("rise", "fall")}
     problems = []
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -310,21 +386,21 @@ def read_bench_log(text, bench, source):
         try:
             value = float(value_text)
         except ValueError:
-            problems.append(f"{source}:{number}: {where} {edge}: {name} {value_text!r} is not a number")
+            problems.append(f"{source}:{number}: {places[edge]}: {name} {value_text!r} is not a number")
             continue
         # An integral whose window misses the transient comes back as 0 with a window from nan
         window = WINDOW.match(rest) if name.startswith("q_") else None
         if name.startswith("q_") and not (window and all(_finite(part) for part in window.groups())):
-            problems.append(f"{source}:{number}: {where} {edge}: {name} has no finite window: {rest.strip()!r}")
+            problems.append(f"{source}:{number}: {places[edge]}: {name} has no finite window: {rest.strip()!r}")
         elif not math.isfinite(value):
-            problems.append(f"{source}:{number}: {where} {edge}: {name} {value_text!r} is not finite")
+            problems.append(f"{source}:{number}: {places[edge]}: {name} {value_text!r} is not finite")
         elif name in values:
-            problems.append(f"{source}:{number}: {where} {edge}: {name} is given twice")
+            problems.append(f"{source}:{number}: {places[edge]}: {name} is given twice")
         else:
             values[name] = value
     for name, edge in MEASURES.items():
         if name not in values and not any(f" {edge}: {name} " in problem for problem in problems):
-            problems.append(f"{source}: {where} {edge}: {name}: no value")
+            problems.append(f"{source}: {places[edge]}: {name}: no value")
     if problems:
         raise BenchError("; ".join(problems))
     return values
@@ -338,24 +414,26 @@ def _finite(text):
 
 
 def bench_result(values, bench, cell, header, source):
-    where = f"{bench.cell} pin {bench.pin} state {bench.state_label}"
+    places = {edge: f"{bench.cell} pin {bench.pin} state {bench.label(edge)} {edge}" for edge in ("rise", "fall")}
     low, high = rails(cell, header, bench.pin)
     swing = high - low
     if swing <= 0:
-        raise BenchError(f"{where}: pin swing {swing:g} V is not positive")
+        raise BenchError(f"{places['rise']}: pin swing {swing:g} V is not positive")
     out_low, out_high = rails(cell, header, bench.output)
-    after_rise, after_fall = expected_outputs(cell, header, bench)
-    for edge, name, expected in (("rise", "v_out_rise", after_rise), ("fall", "v_out_fall", after_fall)):
+    before, after_rise, after_fall = expected_outputs(cell, header, bench)
+    for edge, name, expected, moment in (("rise", "v_out_start", before, "before the edge"),
+                                         ("rise", "v_out_rise", after_rise, "at the end of the wait"),
+                                         ("fall", "v_out_fall", after_fall, "at the end of the wait")):
         if abs(values[name] - expected) > SETTLED_SHARE * (out_high - out_low):
-            raise BenchError(f"{source}: {where} {edge}: output {bench.output} at {values[name]:.4g} V at the end "
-                             f"of the wait, not settled at {expected:g} V")
+            raise BenchError(f"{source}: {places[edge]}: output {bench.output} at {values[name]:.4g} V {moment}, "
+                             f"not settled at {expected:g} V")
     # The ammeter's current is positive into the pin, so a falling edge returns negative charge
     result = BenchResult(values["q_ramp_rise"] / swing * 1e12, -values["q_ramp_fall"] / swing * 1e12,
                          values["q_settled_rise"] / swing * 1e12, -values["q_settled_fall"] / swing * 1e12)
     for edge, kind, value in (("rise", "ramp", result.rise), ("fall", "ramp", result.fall),
                               ("rise", "settled", result.settled_rise), ("fall", "settled", result.settled_fall)):
         if value <= 0:
-            raise BenchError(f"{source}: {where} {edge}: {kind} charge gives {value:g} pF, "
+            raise BenchError(f"{source}: {places[edge]}: {kind} charge gives {value:g} pF, "
                              "not a positive capacitance")
     return result
 
@@ -391,14 +469,18 @@ def judge(plans, results):
     for plan in plans:
         problem = plan.problem
         picked = {}
+        if problem is None and not plan.benches:
+            problem = f"{plan.cell} pin {plan.pin}: no bench"
         if problem is None:
-            failures = [results[bench] for bench in plan.benches if not isinstance(results[bench], BenchResult)]
+            failures = [results.get(bench, f"{bench.cell} pin {bench.pin} state {bench.label('rise')}: no result")
+                        for bench in plan.benches]
+            failures = [failure for failure in failures if not isinstance(failure, BenchResult)]
             if failures:
                 problem = "; ".join(failures)
         if problem is None:
-            states = [(bench.state_label, results[bench]) for bench in plan.benches]
-            rise = largest([(label, result.rise, result.settled_rise) for label, result in states])
-            fall = largest([(label, result.fall, result.settled_fall) for label, result in states])
+            found = [(bench, results[bench]) for bench in plan.benches]
+            rise = largest([(bench.label("rise"), result.rise, result.settled_rise) for bench, result in found])
+            fall = largest([(bench.label("fall"), result.fall, result.settled_fall) for bench, result in found])
             mean_state = rise[0] if rise[0] == fall[0] else f"{rise[0]} and {fall[0]}"
             picked = {"rise_capacitance": rise, "fall_capacitance": fall,
                       "capacitance": (mean_state, (rise[1] + fall[1]) / 2, (rise[2] + fall[2]) / 2)}
@@ -495,6 +577,12 @@ def check_capacitance(library, corner, out_dir, report, deck=DECK, cells=None, j
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for bench, result in zip(queue, pool.map(run, queue)):
             results[bench] = result
+
+    for bench in benches:
+        result = results[bench]
+        if isinstance(result, BenchResult):
+            out(f"bench {bench.cell} {bench.pin}: rise {result.rise * FF_PER_PF:.4f} fF in state {bench.label('rise')}, "
+                f"fall {result.fall * FF_PER_PF:.4f} fF in state {bench.label('fall')}")
 
     rows = judge(plans, results)
     write_report(rows, report)

@@ -4,12 +4,13 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hidrift.characterize.cells import kit_view, lef_area, load_cells
+from hidrift.characterize.cells import DELAY_TYPES, kit_view, lef_area, load_cells
 from hidrift.characterize.check import POINT_COLUMNS
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_entries, read_grids,
                                        split, study_entries, write_grids)
-from hidrift.characterize.header import read_kit
+from hidrift.characterize.constraints import constraint_checks, constraint_tables
+from hidrift.characterize.header import read_kit_constraints
 from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
@@ -31,6 +32,7 @@ BUILT_CELLS = (
     "sky130_fd_sc_hd__lpflow_inputiso1p_1",
     "sky130_fd_sc_hd__lpflow_isobufsrc_4",
     "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1",
 )
 
 
@@ -43,7 +45,8 @@ class Inputs:
         self.corner = parse_corner(corner_name)
         self.names = list(names)
         self.paths = kit_paths()
-        self.header, self.kit_grids = read_kit(kit_liberty(corner_name), self.names)
+        self.header, self.kit_grids, self.kit_constraints = read_kit_constraints(kit_liberty(corner_name),
+                                                                                  self.names)
         if (abs(self.header.temperature - self.corner.temp) > 1e-9
                 or abs(self.header.voltage - self.corner.vdd) > 1e-9):
             raise FlowError(f"corner {corner_name} is not the kit header's nominal "
@@ -55,13 +58,24 @@ class Inputs:
         self.cells = {name: cells[name] for name in self.names}
         self.netlists = cell_netlists(self.cells.values(), netlist_dir)
 
-    def session(self, grids, checks, step_cut=1, names=None):
+    def session(self, grids, checks, step_cut=1, names=None, constraints=True):
+        """The session of the named cells; with constraints, a latch's setup, hold and pulse width too,
+        with the smallest load of its delay grids on the output."""
         plans = []
+        loads = []
         for index, name in enumerate(names or self.names):
             plan = CellPlan(self.cells[name], name.lower(), self.netlists[name].read_text(), self.netlists[name])
             plan.variants = make_variants(self.cells[name], grids[name], checks[name], f"c{index}a")
+            if constraints:
+                plan.constraints = constraint_checks(self.cells[name], self.kit_constraints[name], self.header,
+                                                     f"c{index}k")
+            if plan.constraints:
+                loads += [min(variant.loads) for variant in plan.variants]
             plans.append(plan)
-        return SessionPlan(self.corner, self.header, plans, str(self.paths["models"]), step_cut)
+        session = SessionPlan(self.corner, self.header, plans, str(self.paths["models"]), step_cut)
+        if loads:
+            session.constraint_load = min(loads)
+        return session
 
 
 def cell_netlists(cells, folder):
@@ -91,7 +105,15 @@ def cell_netlists(cells, folder):
 
 def measure(inputs, session, folder):
     summary = run_session(session, folder)
-    results = [cell_result(summary.values, plan, inputs.header) for plan in session.cells]
+    results = []
+    for plan in session.cells:
+        result = cell_result(summary.values, plan, inputs.header)
+        if plan.constraints:
+            latch = plan.cell.latch
+            vdd = inputs.header.voltages[plan.cell.pg_pins[plan.cell.pins[latch.data_in].related_power_pin]
+                                         .voltage_name]
+            result.constraints = constraint_tables(plan.key, plan.constraints, summary.steps, vdd, plan.cell.name)
+        results.append(result)
     return summary, results
 
 
@@ -118,7 +140,7 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
             folder = Path(run_root) / f"grid-{corner_name}-{round_number}"
             if jobs > 1:
                 folder = folder / group[0]
-            return measure(inputs, inputs.session(grids, checks, names=group), folder)
+            return measure(inputs, inputs.session(grids, checks, names=group, constraints=False), folder)
 
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
             runs = list(pool.map(run, groups))
@@ -197,7 +219,8 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         raise FlowError(f"{grids_path}: no grids for {', '.join(missing)}; run hidrift grid")
     grids = {name: grids_all[name] for name in names}
     for name in names:
-        if {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs} != set(grids[name]):
+        delay_arcs = {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs if arc.timing_type in DELAY_TYPES}
+        if delay_arcs != set(grids[name]):
             raise FlowError(f"{grids_path}: the grids of {name} do not cover its arcs exactly")
         for key, axes in grids[name].items():
             lost = kit_points_lost(inputs.kit_grids[name][key], axes)

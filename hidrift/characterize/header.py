@@ -82,11 +82,11 @@ def read_header(library, source):
     return header
 
 
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def kit_grids(library, cells):
-    """Index grids of each delay arc of the named cells: {cell: {(related_pin, pin): (index_1, index_2)}}."""
+def _arc_grids(library, cells, kinds, key_of):
     grids = {}
     for name in cells:
         try:
@@ -96,20 +96,37 @@ def kit_grids(library, cells):
         arcs = {}
         for pin in cell.groups("pin"):
             for timing in pin.groups("timing"):
-                related = timing.value("related_pin")
+                key = key_of(timing, pin.names[0])
                 for table_group in timing.groups():
-                    if table_group.type not in DELAY_TABLES:
+                    if table_group.type not in kinds:
                         continue
                     table = Table.from_group(table_group)
-                    grid = (tuple(np.round(table.index_1, 12)), tuple(np.round(table.index_2, 12)))
-                    key = (related, pin.names[0])
+                    second = () if table.index_2 is None else tuple(np.round(table.index_2, 12))
+                    grid = (tuple(np.round(table.index_1, 12)), second)
                     if key in arcs and arcs[key] != grid:
-                        raise HeaderError(f"{name} {related}->{pin.names[0]}: tables of one arc differ in grid")
+                        raise HeaderError(f"{name} {' '.join(key)}: tables of one arc differ in grid")
                     arcs[key] = grid
         grids[name] = arcs
     return grids
 
 
+def kit_grids(library, cells):
+    """Index grids of each delay arc of the named cells: {cell: {(related_pin, pin): (index_1, index_2)}}."""
+    return _arc_grids(library, cells, DELAY_TABLES, lambda timing, pin: (timing.value("related_pin"), pin))
+
+
+def kit_constraint_grids(library, cells):
+    """Index grids of each constraint and pulse-width arc of the named cells:
+    {cell: {(related_pin, pin, timing_type): (index_1, index_2 or ())}}."""
+    return _arc_grids(library, cells, CONSTRAINT_TABLES,
+                      lambda timing, pin: (timing.value("related_pin"), pin, timing.value("timing_type")))
+
+
 def read_kit(path, cells):
     library = parse_file(path)
     return read_header(library, path), kit_grids(library, cells)
+
+
+def read_kit_constraints(path, cells):
+    library = parse_file(path)
+    return read_header(library, path), kit_grids(library, cells), kit_constraint_grids(library, cells)

@@ -24,6 +24,7 @@ class ArcTables:
     slews: np.ndarray
     loads: np.ndarray
     tables: dict = field(default_factory=dict)        # kind -> 2-D array, ns
+    timing_type: str = "combinational"
     checks: dict = field(default_factory=dict)        # kind -> list of (slew, load, ns)
 
 
@@ -32,6 +33,7 @@ class CellResult:
     cell: str
     arcs: dict = field(default_factory=dict)          # (related_pin, pin) -> ArcTables
     capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
+    constraints: dict = field(default_factory=dict)   # timing_type -> ConstraintTables
 
 
 def slowest(values):
@@ -58,14 +60,17 @@ def _value(values, plan_key, variant, group, slew, load, quantity):
 def point_tables(values, plan_key, variant, group, slew, load, swing):
     """Delays and transitions of one point of one variant, in ns, after checking the output settled."""
     get = lambda quantity: _value(values, plan_key, variant, group, slew, load, quantity)
-    positive = variant.sense == "positive_unate"
+    edge = variant.kind == "rising_edge"
+    positive = edge or variant.sense == "positive_unate"
     start, middle = (0.0, swing) if positive else (swing, 0.0)
     where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {group} slew {slew:g} load {load:g}"
     for quantity, rail in (("v_edge1", start), ("v_edge2", middle), ("v_end", start)):
         level = get(quantity)
         if abs(level - rail) > SETTLED_SHARE * swing:
             raise MeasureError(f"{where}: output at {level:.4g} V for {quantity}, not settled at {rail:g} V")
-    if positive:
+    if edge:
+        rise, fall = get("rise_from_rise"), get("fall_from_rise")
+    elif positive:
         rise, fall = get("rise_from_rise"), get("fall_from_fall")
     else:
         rise, fall = get("rise_from_fall"), get("fall_from_rise")
@@ -87,6 +92,10 @@ def pin_charge(values, plan_key, variant, slew, load, pin, level):
     # ngspice counts a source's current positive into its + node, so a rising pin draws negative charge
     rise = -get(f"charge_rise_{spice_name(pin)}") / level / FARADS_PER_PF
     fall = get(f"charge_fall_{spice_name(pin)}") / level / FARADS_PER_PF
+    if variant.kind == "rising_edge":
+        # the enable's edges with the data at the other level, the larger of the two kept
+        rise = slowest([rise, -get(f"charge_rise2_{spice_name(pin)}") / level / FARADS_PER_PF])[0]
+        fall = slowest([fall, get(f"charge_fall2_{spice_name(pin)}") / level / FARADS_PER_PF])[0]
     if rise <= 0 or fall <= 0:
         raise MeasureError(f"{variant.cell} pin {pin}: charge gives capacitance {rise:g} pF rising and "
                            f"{fall:g} pF falling; both must be positive")
@@ -105,7 +114,7 @@ def cell_result(values, plan, header):
     for (related, pin), variants in by_arc.items():
         first = variants[0]
         slews, loads = np.array(first.slews), np.array(first.loads)
-        arc = ArcTables(related, pin, first.sense, first.when, slews, loads)
+        arc = ArcTables(related, pin, first.sense, first.when, slews, loads, timing_type=first.kind)
         swing = swing_of(pin)
         for kind in TABLE_KINDS:
             arc.tables[kind] = np.zeros((len(slews), len(loads)))

@@ -7,6 +7,8 @@ from string import Template
 
 import numpy as np
 
+from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES
+from hidrift.characterize.constraints import DEGRADE_PCT, SETTLE_SHARE, constraint_plan, read_steps
 from hidrift.characterize.logic import side_states
 from hidrift.spice.netlist import subckt_text
 from hidrift.spice.results import Key, read_session
@@ -17,7 +19,13 @@ POINT_QUANTITIES = (
     "rise_from_rise", "rise_from_fall", "fall_from_rise", "fall_from_fall",
     "rise_transition", "fall_transition", "v_edge1", "v_edge2", "v_end",
 )
-MODE_LOW, MODE_HIGH, MODE_ACTIVE = 0, 1, 2
+EDGE_QUANTITIES = (
+    "rise_from_rise", "fall_from_rise", "rise_transition", "fall_transition", "v_edge1", "v_edge2", "v_end",
+)
+CHARGE_WINDOWS = ("rise", "fall")
+EDGE_CHARGE_WINDOWS = ("rise", "fall", "rise2", "fall2")   # second enabling edge and first closing edge
+MODE_LOW, MODE_HIGH, MODE_ACTIVE, MODE_DATA = 0, 1, 2, 3
+KIND_COMBINATIONAL, KIND_EDGE = 0, 1
 
 
 class SessionError(RuntimeError):
@@ -46,10 +54,19 @@ class Variant:
     slews: tuple
     loads: tuple
     checks: tuple = ()
+    kind: str = "combinational"      # or "rising_edge": the enable opens the latch on the data pin's level
+    data_pin: str | None = None
 
     def points(self):
         grid = [("grid", s, c) for s in self.slews for c in self.loads]
         return grid + [("check", s, c) for s, c in self.checks]
+
+    def quantities(self, inputs):
+        if self.kind == "rising_edge":
+            charges = [f"charge_{window}_{spice_name(self.related_pin)}" for window in EDGE_CHARGE_WINDOWS]
+            return list(EDGE_QUANTITIES) + charges
+        charges = [f"charge_{window}_{spice_name(pin)}" for pin in inputs for window in CHARGE_WINDOWS]
+        return list(POINT_QUANTITIES) + charges
 
 
 @dataclass
@@ -59,6 +76,7 @@ class CellPlan:
     netlist_text: str
     netlist_file: Path | None = None  # included where it lies; else the text is written to the run folder
     variants: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -68,15 +86,14 @@ class SessionPlan:
     cells: list
     models: str
     step_cut: int = 1
+    constraint_load: float = 0.0005  # pF, the load on the output while constraints are searched
 
     def expected(self):
         keys = []
         for plan in self.cells:
-            pins = [pin.lower() for pin in plan.cell.inputs]
             for variant in plan.variants:
+                names = variant.quantities(plan.cell.inputs)
                 for group, slew, load in variant.points():
-                    names = list(POINT_QUANTITIES)
-                    names += [f"charge_{edge}_{pin}" for pin in pins for edge in ("rise", "fall")]
                     for quantity in names:
                         keys.append(Key(plan.key, variant.key, group, number_text(slew), number_text(load), quantity))
         return keys
@@ -95,16 +112,21 @@ def make_variants(cell, grids, checks, prefix):
     """Variants of every delay arc of a cell: one per side state that its when allows."""
     variants = []
     for arc in cell.arcs:
-        if arc.timing_type != "combinational":
-            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin} of type {arc.timing_type} "
-                               "is not characterised yet")
-        if arc.timing_sense not in ("positive_unate", "negative_unate"):
-            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin}: sense {arc.timing_sense}")
+        if arc.timing_type in CONSTRAINT_TYPES + PULSE_TYPES:
+            continue
         try:
             slews, loads = grids[(arc.related_pin, arc.pin)]
         except KeyError:
             raise SessionError(f"{cell.name}: no grid for arc {arc.related_pin}->{arc.pin}") from None
         arc_checks = tuple(checks.get((arc.related_pin, arc.pin), ()))
+        if arc.timing_type == "rising_edge":
+            variants.append(edge_variant(cell, arc, f"{prefix}{len(variants)}", slews, loads, arc_checks))
+            continue
+        if arc.timing_type != "combinational":
+            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin} of type {arc.timing_type} "
+                               "is not characterised yet")
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise SessionError(f"{cell.name}: arc {arc.related_pin}->{arc.pin}: sense {arc.timing_sense}")
         for state in side_states(cell.inputs, arc.related_pin, arc.when):
             key = f"{prefix}{len(variants)}"
             variants.append(Variant(key, cell.name, arc.related_pin, arc.pin, arc.timing_sense, arc.when,
@@ -112,8 +134,26 @@ def make_variants(cell, grids, checks, prefix):
     return variants
 
 
+def edge_variant(cell, arc, key, slews, loads, checks):
+    """The enable-to-output arc of a latch: the output rises on the enable's rising edge with the data
+    high and falls on the next with the data low, each from the opposite stored value."""
+    latch = cell.latch
+    if latch is None or arc.related_pin != latch.enable or latch.data_in not in cell.inputs:
+        raise SessionError(f"{cell.name}: rising_edge arc {arc.related_pin}->{arc.pin} needs a latch "
+                           "enabled by its related pin, with a data input")
+    others = [pin for pin in cell.inputs if pin not in (latch.enable, latch.data_in)]
+    if others:
+        raise SessionError(f"{cell.name}: rising_edge arc with further inputs {others} is not characterised yet")
+    if arc.when:
+        raise SessionError(f"{cell.name}: rising_edge arc {arc.related_pin}->{arc.pin} with a when "
+                           "is not characterised yet")
+    return Variant(key, cell.name, arc.related_pin, arc.pin, arc.timing_sense, None, {}, tuple(slews),
+                   tuple(loads), tuple(checks), "rising_edge", latch.data_in)
+
+
 def _compose(name, values):
-    return f"compose {name} values " + " ".join(number_text(v) for v in values)
+    # ngspice reads "values -1 -2" as one difference, so a negative value goes in parentheses
+    return f"compose {name} values " + " ".join(f"({number_text(v)})" if v < 0 else number_text(v) for v in values)
 
 
 def render_bench(plan, session, netlist_file):
@@ -157,12 +197,17 @@ def render_bench(plan, session, netlist_file):
         # ngspice will not index a one-element vector, so a spare entry ends each list
         lines.append(_compose(f"check_slews_{variant.key}", [s for s, _ in checks] + [0]))
         lines.append(_compose(f"check_loads_{variant.key}", [c for _, c in checks] + [0]))
+        kind = KIND_EDGE if variant.kind == "rising_edge" else KIND_COMBINATIONAL
+        lines.append(_compose(f"kind_{variant.key}", [kind]))
         for pin in cell.inputs:
             if pin == variant.related_pin:
                 mode = MODE_ACTIVE
+            elif pin == variant.data_pin:
+                mode = MODE_DATA
             else:
                 mode = MODE_HIGH if variant.state[pin] else MODE_LOW
             lines.append(_compose(f"mode_{variant.key}_{spice_name(pin)}", [mode]))
+    lines += constraint_plan(plan)
 
     return render("bench.sp",
         cell=cell.name, corner=corner.name, models=session.models, process=corner.process,
@@ -171,6 +216,7 @@ def render_bench(plan, session, netlist_file):
         ports=" ".join(spice_name(port) for port in cell.ports),
         pins=" ".join(spice_name(pin) for pin in cell.inputs),
         arcs=" ".join(variant.key for variant in plan.variants),
+        constraints=" ".join(check.key for check in plan.constraints),
         plan="\n".join(lines),
     )
 
@@ -180,20 +226,28 @@ OPTIONS = "reltol=1e-4"
 
 def render_session(session):
     header = session.header
-    point = render("char_point.sp",
+    shares = dict(
         ramp_share=repr(header.ramp_share),
         in_rise_share=repr(header.share("input_threshold_pct_rise")),
         in_fall_share=repr(header.share("input_threshold_pct_fall")),
-        slew_derate=repr(header.slew_derate),
         step_cut=str(session.step_cut),
     )
-    point = "\n".join("        " + line if line else line for line in point.splitlines())
+    point = render("char_point.sp", slew_derate=repr(header.slew_derate), **shares)
+    edge_point = render("char_edge.sp", slew_derate=repr(header.slew_derate), **shares)
+    constraint = render("char_constraint.sp", load=number_text(session.constraint_load),
+                        settle_share=repr(SETTLE_SHARE), degrade_share=repr(DEGRADE_PCT / 100), **shares)
     return render("char_session.sp",
         corner=session.corner.name,
         temp=f"{session.corner.temp:g}",
         cells=" ".join(plan.key for plan in session.cells),
-        point=point,
+        point=_indent(point, 10),
+        edge_point=_indent(edge_point, 10),
+        constraint=_indent(constraint, 6),
     )
+
+
+def _indent(text, width):
+    return "\n".join(" " * width + line if line else line for line in text.splitlines())
 
 
 def write_run(session, folder):
@@ -221,6 +275,7 @@ class RunSummary:
     load_seconds: float
     transients: int
     values: dict
+    steps: dict             # constraint steps by (cell key, check key, point index)
 
 
 def run_session(session, folder):
@@ -239,7 +294,8 @@ def run_session(session, folder):
     result = read_session(text, session.expected(), str(log_path))
     if not any(mark == "session-done" for mark, _, _ in result.marks):
         raise SessionError(f"{log_path}: the session did not reach its end")
-    return RunSummary(deck.parent, wall, load_seconds(result.marks), result.transients, result.values)
+    steps = read_steps(text, session.cells, str(log_path))
+    return RunSummary(deck.parent, wall, load_seconds(result.marks), result.transients, result.values, steps)
 
 
 def load_seconds(marks):

@@ -11,6 +11,7 @@ from hidrift.liberty.writer import write_atomic
 
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")   # pass through zero, so compared in ps
 EDGES = tuple(range(-50, 55, 5))  # percent; a value on an edge counts in the bin above it
 MATPLOTLIB_MISSING = "matplotlib is not installed; pip install -e '.[plots]'"
 
@@ -35,6 +36,10 @@ class Entry:
     @property
     def error_pct(self):
         return 100.0 * (self.own_ps - self.kit_ps) / self.kit_ps
+
+    @property
+    def constraint(self):
+        return self.table in CONSTRAINT_KINDS
 
 
 @dataclass(frozen=True)
@@ -70,8 +75,8 @@ def _entry(fields, where):
 
     own_ps = _number(own, "own_ps", where)
     kit_ps = _number(kit, "kit_ps", where)
-    if kit_ps <= 0:
-        raise HistogramError(f"{where}: kit_ps {kit!r} is not above zero")
+    if kit_ps <= 0 and table not in CONSTRAINT_KINDS:
+        raise HistogramError(f"{where}: kit_ps {kit!r} of a {table} table is not above zero")
     return Entry(cell, arc, timing_type, table, index, own_ps, kit_ps)
 
 
@@ -103,8 +108,8 @@ def read_reference(path):
         except csv.Error as error:
             raise HistogramError(f"{path} line {reader.line_num}: {error}") from None
 
-    if not entries:
-        raise HistogramError(f"{path} line {reader.line_num + 1}: no rows after the header")
+    if not any(not entry.constraint for entry in entries):
+        raise HistogramError(f"{path} line {reader.line_num + 1}: no delay or slew rows after the header")
     return entries
 
 
@@ -134,21 +139,34 @@ def kind_order(kind):
 
 
 def group_errors(entries):
-    """Signed errors in percent, by cell and then by table kind, both in report order."""
+    """Signed errors in percent of the delay and slew rows, by cell and then by table kind, both in report
+    order."""
     grouped = {}
     for entry in entries:
+        if entry.constraint:
+            continue
         grouped.setdefault(entry.cell, {}).setdefault(entry.table, []).append(entry.error_pct)
     return {cell: {kind: grouped[cell][kind] for kind in sorted(grouped[cell], key=kind_order)}
             for cell in sorted(grouped)}
 
 
 def overall_median_abs(entries):
-    """signoff's kit_median_error_<corner>_plain_pct: the median of |own - kit| / kit over every row, in %."""
-    return statistics.median(abs(entry.error_pct) for entry in entries)
+    """signoff's kit_median_error_<corner>_plain_pct: the median of |own - kit| / kit over every delay and
+    slew row, in %."""
+    return statistics.median(abs(entry.error_pct) for entry in entries if not entry.constraint)
 
 
 def other_kinds(entries):
-    return sorted({entry.table for entry in entries if entry.table not in KINDS})
+    return sorted({entry.table for entry in entries if entry.table not in KINDS and not entry.constraint})
+
+
+def constraint_differences(entries):
+    """own - kit in ps of the constraint rows, by cell, timing type and table kind, in report order."""
+    grouped = {}
+    for entry in entries:
+        if entry.constraint:
+            grouped.setdefault((entry.cell, entry.timing_type, entry.table), []).append(entry.own_ps - entry.kit_ps)
+    return {key: grouped[key] for key in sorted(grouped)}
 
 
 # TEXT
@@ -160,11 +178,13 @@ def _markdown_row(cells):
 def render_text(entries, run, source):
     grouped = group_errors(entries)
     labels = bin_labels()
+    timing_rows = sum(1 for entry in entries if not entry.constraint)
     lines = [
         "## Error of hidrift's tables against the kit's",
         "",
         f"Run: {run}.",
-        f"Source: `{source}` ({len(entries)} rows).",
+        f"Source: `{source}` ({timing_rows} delay and slew rows"
+        f"{f', {len(entries) - timing_rows} constraint rows' if timing_rows < len(entries) else ''}).",
         "",
         "The error of a row is 100 (own_ps - kit_ps) / kit_ps in percent. A positive error means "
         "hidrift's table is slower than the kit's.",
@@ -173,7 +193,8 @@ def render_text(entries, run, source):
         "A column is headed by the lower edge of its bin, and a value exactly on an edge is counted in the bin "
         "above the edge.",
         "",
-        f"The median absolute error over all {len(entries)} rows is {overall_median_abs(entries):.4f} %. "
+        f"The median absolute error over all {timing_rows} delay and slew rows is "
+        f"{overall_median_abs(entries):.4f} %. "
         "signoff's kit_median_error figure is the same median taken before its values are rounded to the "
         "six significant digits of the CSV, and the two can differ in the fourth decimal.",
     ]
@@ -195,6 +216,18 @@ def render_text(entries, run, source):
             lines.append(_markdown_row([kind] + [str(count) for count in summary.counts]
                                        + [str(summary.rows), f"{summary.median_pct:.2f}",
                                           f"{summary.median_abs_pct:.2f}", f"{summary.largest_abs_pct:.2f}"]))
+
+    differences = constraint_differences(entries)
+    if differences:
+        lines += ["", "### Constraints", "",
+                  "Setup, hold and pulse width pass through zero, so a relative error means little there. "
+                  "Each row gives own_ps - kit_ps over the table's entries.", "",
+                  _markdown_row(["cell", "timing_type", "table", "rows", "median ps", "smallest ps", "largest ps"]),
+                  _markdown_row(["---"] * 3 + ["---:"] * 4)]
+        for (cell, timing_type, table), values in differences.items():
+            lines.append(_markdown_row([cell, timing_type, table, str(len(values)),
+                                        f"{statistics.median(values):.2f}", f"{min(values):.2f}",
+                                        f"{max(values):.2f}"]))
     return "\n".join(lines) + "\n"
 
 
@@ -278,7 +311,11 @@ def histograms(reference_csv, run, out_text, out_png=None, out=print):
         out(f"table kinds shown as rows of their own: {', '.join(others)}")
     corner = _CORNER.fullmatch(reference_csv.name)
     figure = f"kit_median_error_{corner.group(1)}_plain_pct" if corner else "kit_median_error_<corner>_plain_pct"
-    out(f"median absolute error over all {len(entries)} rows: {overall_median_abs(entries):.4f} % "
+    for (cell, timing_type, table), values in constraint_differences(entries).items():
+        out(f"{cell} {timing_type} {table}: {len(values)} rows, own - kit from {min(values):.2f} to "
+            f"{max(values):.2f} ps")
+    timing_rows = sum(1 for entry in entries if not entry.constraint)
+    out(f"median absolute error over all {timing_rows} delay and slew rows: {overall_median_abs(entries):.4f} % "
         f"(the definition of signoff's {figure})")
     out(f"text written to {out_text}")
     if out_png is not None:

@@ -26,6 +26,8 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
 | `make report-checks` | maps synth/small.v onto the kit's tt file with Yosys and requires identical OpenSTA report_checks for the original and its round-tripped copy (run `make roundtrip` first) |
 | `make check-capacitance` | measures every input pin's capacitance again in decks/pincap.sp and compares it with the written library |
+| `make check-constraints` | measures the latch's setup, hold and pulse width again in decks/constraint_bench.sp with a tenth of the session's step and compares them with the written library |
+| `make paths` | times the paths of synth/paths.v in OpenSTA on the written library and in ngspice on the netlists, within 10% |
 | `make mapping` | maps synth/lpflow.v with Yosys onto every library that hidrift has written, and fails on an unmapped cell |
 | `make histograms RUN="..."` | histograms of the error against the kit's tables from the last signoff run, as text and PNG in build/histograms/, titled with the run named; installs the optional dependency `plots` |
 | `make bench` | times the round trip of the tt corner against liberty-parser, which it installs as the optional dependency `bench` |
@@ -49,6 +51,8 @@ it refuses.
 | `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table |
 | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | set or remove attributes by path |
 | `hidrift check mapping LIB ...` | map synth/lpflow.v onto each library with Yosys; fails on a cell left unmapped or a Yosys warning |
+| `hidrift check paths --library LIB` | OpenSTA path delays of synth/paths.v against ngspice on the transistor netlists |
+| `hidrift check constraints --library LIB` | a latch's setup, hold and pulse width against a second ngspice bench |
 
 ## Tools the project needs
 

@@ -1,9 +1,9 @@
 # Characterisation method
 
-This note describes the method as it is built: the fresh characterisation of five lpflow cells of
+This note describes the method as it is built: the fresh characterisation of six lpflow cells of
 sky130_fd_sc_hd at tt_025C_1v80. They are the always-on clock buffer and inverter (clkbufkapwr_8,
-clkinvkapwr_2), the two isolation cells (inputiso1p_1, isobufsrc_4) and the low-to-high level shifter
-(lsbuf_lh_isowell_4). The rules for the parts that are not built yet close the note. doc/design_review.rst lists the findings of
+clkinvkapwr_2), the two isolation cells (inputiso1p_1, isobufsrc_4), the isolation latch
+(inputisolatch_1) and the low-to-high level shifter (lsbuf_lh_isowell_4). The rules for the parts that are not built yet close the note. doc/design_review.rst lists the findings of
 the design reviews and the tests that cover them.
 
 ## Inputs
@@ -98,6 +98,67 @@ The session runs two sets of check points beside the grid of each arc:
 `hidrift check points` reads the written library back, interpolates each table at every check point
 and compares it with the direct run. CI fails when any point misses 5% or 2 ps.
 
+## The isolation latch
+
+inputisolatch_1 is a latch (IQ, IQ_N) with data_in D and enable SLEEP_B, transparent while SLEEP_B is
+high, and Q = IQ. Its D→Q arc is a combinational positive_unate arc held to its `when` "SLEEP_B", and
+runs as every other arc does. Its SLEEP_B→Q arc is a rising_edge arc (non_unate), and SLEEP_B is a clock
+pin. The session runs it from its own point block (decks/char_edge.sp), one transient a point:
+
+1. SLEEP_B starts high with D low, so Q is low at the operating point, and SLEEP_B falls.
+2. D rises 0.5 ns later, and SLEEP_B rises 0.5 ns after D's ramp. Q rises from the stored low level, and
+   cell_rise and rise_transition are taken from this edge.
+3. SLEEP_B falls, D falls, and SLEEP_B rises again. Q falls from the stored high level, and cell_fall and
+   fall_transition are taken from this edge.
+
+D moves with the same ramp as SLEEP_B. Q must lie within 2% of the swing of its rail before each
+rising SLEEP_B edge and at the end. SLEEP_B's capacitance is the larger of the charges over its two
+rising ramps (D = 1 and D = 0) and the larger over its two falling ramps (D = 0 with Q = 0, and D = 1
+with Q = 1).
+
+### Constraints
+
+setup_falling and hold_falling of D on SLEEP_B are characterised on the kit's 3×3 grids, with index_1
+the SLEEP_B transition (related_pin_transition) and index_2 the D transition
+(constrained_pin_transition). rise_constraint is D's rising edge and fall_constraint its falling edge.
+min_pulse_width of SLEEP_B is a rise_constraint (a high pulse) on the kit's three SLEEP_B transitions.
+Every search runs with Q loaded by the smallest load index of the latch's delay grids (0.5 fF), and
+each input crosses at input_threshold_pct and Q at output_threshold_pct.
+
+| constraint | the offset | passes when |
+|---|---|---|
+| setup_falling | D's crossing τ before SLEEP_B's falling crossing | Q crosses to the new D, ends within 10% of vdd of its rail, and the D→Q delay is at most its long-offset value plus violation_delay_degrade_pct (10%) of it |
+| hold_falling | D's crossing τ after SLEEP_B's falling crossing | Q keeps the old value, moving less than 10% of vdd towards the new one |
+| min_pulse_width | the SLEEP_B high pulse, 50% to 50% | Q crosses to the new D, ends within 10% of vdd of its rail, and the SLEEP_B→Q delay is at most its long-pulse value plus 10% of it; the larger width of D = 1 and D = 0 is kept |
+
+The long offset is the sum of both ramps and 1.5 ns, and the long pulse is the shortest pulse and
+2 ns. A reference delay can be negative (Q crosses before SLEEP_B's crossing on a slow ramp), so the
+allowance is 10% of its size. The shortest pulse has no flat top. At 50% thresholds it is one full
+ramp, and a pulse that passes there gives that width, as the kit's own table does at slow ramps.
+
+Each point is a bisection in the session's control script (decks/char_constraint.sp). Step 0 runs the
+passing end, which for setup and pulse width also gives the reference delay, step 1 the failing end,
+and each further step halves the bracket until it is at most 1 ps wide. The value is the passing end.
+
+| constraint | failing end | passing end |
+|---|---|---|
+| setup_falling | −(SLEEP_B ramp + D ramp)/2 − 0.1 ns | the long offset |
+| hold_falling | −(the long offset) | (SLEEP_B ramp + D ramp)/2 + 0.1 ns |
+| min_pulse_width | the shortest pulse | the long pulse |
+
+The earlier of the two ramps starts 0.2 ns into each transient, so no time is spent waiting. The
+maximum time step is a tenth of the shorter ramp, at most 4 ps. A point with a 10 ps SLEEP_B ramp and
+a 1.5 ns D ramp gives the same setup when the step is cut tenfold (tests/test_timestep.py), and a
+fortieth gave the same bisection as a tenth in a probe.
+
+The control script prints a CSTEP line for every step: the offset, the delay, whether Q crossed, the
+distance of Q from the new rail at the end, the excursion towards it, and the script's verdict.
+hidrift/characterize/constraints.py reads every line and judges each step again with the pass rule
+of the table above, written as a small function with its own tests on synthetic curves. A step whose
+verdict differs, an offset that the bisection did not ask for, a passing end that fails, a failing end
+that passes (other than the shortest pulse), a missing or extra step, or an unparsed line fails the
+run and names the point. Setup plus hold must be positive at every point of both edges' tables.
+
 ## Pin capacitance, a second simulation
 
 decks/pincap.sp is a one-cell bench written apart from the session. It drives one input through a
@@ -111,17 +172,98 @@ bench value, whichever is larger. The bench shares the netlist files, the kit he
 models with the session, so it checks the session's measurement of the quantity and not the choice
 of the quantity.
 
+A latch's enable is benched from a stored value. The deck's prelude starts with the enable high and
+the data input at the level to be stored, so that the output follows it at the operating point,
+brings the enable low, moves the data input to the other level and waits 0.5 ns. The measured rise
+then lets the new level through, and the fall that follows has the data input and the output equal.
+Each level of the data input gives one bench, and the enable's rise_capacitance and fall_capacitance
+are each the larger of two states:
+
+| edge | states of the enable's benches |
+|---|---|
+| rise | D1_Q0, D0_Q1 |
+| fall | D1_Q1, D0_Q0 |
+
+The data input is benched with the latch open (SLEEP_B = 1, the D→Q arc's when). A bench without a
+stored value holds every level through the prelude. Every bench checks the output just before the
+measured rise as well as at the end of each wait, within 2% of its swing. Constraint and pulse-width
+arcs have no bench.
+
+## Setup, hold and pulse width, a second simulation
+
+decks/constraint_bench.sp is a bench of the isolation latch written apart from the session. It runs
+six bisections in one ngspice process, in the deck's own control loop, with a step of 0.1 ps (a tenth
+of the session's): setup_falling and hold_falling of D on SLEEP_B for the rising and the falling D
+edge, and the high pulse width of SLEEP_B with D moving to 1 and to 0, of which the larger is kept.
+Each bisection first runs its passing end, which must pass, and its failing end, which must fail. A
+pulse may pass at its shortest width of one full ramp, and that width is then the value. The bench
+uses the definitions and brackets of the session, and it measures every input crossing with `meas`
+instead of computing it from the ramp.
+
+The setup and hold point is the grid point where |rise_constraint − fall_constraint| of the written
+library is largest, and the pulse width point is the smallest SLEEP_B transition. `hidrift check
+constraints` (hidrift/characterize/constraint_bench.py) requires each value to agree with the written
+library within 1 ps, the session's step. Its report (build/constraint_bench/report.csv) also gives
+the difference that a library with its rise and fall edges swapped would show, so that a reader can
+see that the check catches a swap.
+
+The log prints every trial with its measured input offset, its margins and its verdict. The check
+replays the bisection from these lines, so a trial off its midpoint, a verdict that its margins do not
+give, a missing line or any ngspice error fails it. Q's 50% crossing is searched from the start of
+the event's ramp (D for setup, the rising SLEEP_B for the pulse). In the pulse deck SLEEP_B closes on
+the old D, D moves 0.5 ns after that ramp ends, and SLEEP_B opens 0.5 ns after D's ramp ends. Every
+transient takes a maximum step of a fortieth of the shorter ramp of its bisection, at most 4 ps.
+
+## Timed paths, OpenSTA against ngspice
+
+synth/paths.v holds one module a path, so that a path can be linked only when every cell of it is in
+the library: a KAPWR clock path (clkbufkapwr_8 → clkinvkapwr_2 → clkinvkapwr_2) and an isolation path
+(inputiso1p_1 → isobufsrc_4 → lsbuf_lh_isowell_4). Each module runs from port in to port out, and
+every other input is an enable held at 0. `hidrift check paths` (hidrift/characterize/paths.py)
+traces each chain through the cells' functions in cells/lpflow.toml and times every path whose cells
+are all in the library. It prints the paths it timed and, for each path left out, the cells that the
+library lacks. A run in which no path can be timed fails.
+
+OpenSTA (sta/paths.tcl) times each path for a rising and a falling input on a virtual clock with zero
+input and output delays, so the arrival time at out is the path delay. The enables are held by
+set_case_analysis 0, every net's wire capacitance is set to 0 and out carries the stated load.
+ngspice (decks/path.sp) simulates the same chain on the session's netlists with the library's ramp at
+the input, the enables tied to ground, every pg pin at its voltage_map value, the corner's model
+section and `.temp`, reltol=1e-4 and a maximum step of a fortieth of the ramp, at most 4 ps. Both
+input edges run in one transient, and the delay goes from the 50% crossing of in to the 50% crossing
+of out, both measured with `meas`.
+
+| quantity | value |
+|---|---|
+| input transition | 0.05 ns |
+| output load | 0.01 pF |
+| internal nets | the next cell's pin, no wire load |
+| bound | \|sta − spice\| ≤ 10% of spice, for each input edge of each path |
+
+A result that cannot be trusted fails the run: an OpenSTA report whose points are not the chain of
+paths.v with the edges that the functions give, a net whose capacitance in the report is not the next
+pin's rise or fall capacitance or the stated load, a wire delay, a stage whose slew or load lies
+outside its arc's grid, an ngspice input transition other than the stated one, a net that does not
+settle at its rail, any output from sta, and any error line or failed measurement in ngspice's log.
+build/paths/report.csv holds a row for each path and input edge, and build/paths/stages.csv the stage
+delays of both tools. The tests run the check on tests/cases/paths/path_cells.lib, the five path cells
+of a written library, generated by tests/cases/paths/make_library.py, because CI runs the tests
+before it builds the library.
+
 ## Liberty
 
 Each cell is written to build/lib/CORNER/cells/CELL.lib as a whole library (our header and the cell)
 and the cells are joined under the same header into build/lib/CORNER/hidrift_lpflow_CORNER.lib. The
 first line of each file says that hidrift generated it. The header adds one lu_table_template for each
 grid shape in use (hidrift_delay_N1xN2), because the refined grids no longer fit the kit's 7×7
-templates.
+templates. The latch's constraints use hidrift_constraint_3x3 (related_pin_transition,
+constrained_pin_transition) and its pulse width hidrift_pulse_3 (related_pin_transition). Each
+constraint's timing group carries violation_delay_degrade_pct : 10, the degradation that its pass rule
+allows, and the pulse width's carries related_output_pin Q.
 
 ## Rules for parts not built yet
 
-These rules come from the second review of the plan (S1 to S5 in doc/design_review.rst). Each stands
+These rules come from the second review of the plan (S1 to S3 in doc/design_review.rst). Each stands
 on signoff/pending under the row named.
 
 - Stress (hidrift:release3:stress:hand-duty). A PMOS is stressed when its gate is low, so its duty is
@@ -133,9 +275,3 @@ on signoff/pending under the row named.
 - Early derates (hidrift:release3:aged:early-derates). derates.tcl writes `-early` derates with each
   cell's smallest delay derate beside the `-late` ones, and a CI check requires setup and hold slack
   with derates.tcl on the fresh library to be no better than with the aged library.
-- Minimum pulse width (hidrift:release2:constraints:pulse-width). A SLEEP_B pulse passes only where
-  the SLEEP_B→Q delay stays within (1 + violation_delay_degrade_pct) of its long-pulse value, the
-  larger width of D = 0 and D = 1 is kept, and a bench written apart from the session compares it.
-- Constraint edges (hidrift:release2:constraints:edge-bench). Both D edges of setup and hold are
-  measured in a bench written apart from the session and compared with rise_constraint and
-  fall_constraint read from the written library, at a point where the two differ.

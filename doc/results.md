@@ -2,9 +2,11 @@
 
 Each figure below names the run that made it. The characterisation runs of the first two cells (their
 grid study) were made on 2026-12-19 on the development machine, from the commit that added
-cells/grids.toml. The grid study of the isolation cells and the level shifter, and the session,
-check points, signoff, capacitance, mapping and histogram runs of all five cells, were made on
-2026-12-20 on the same machine from the working tree of the commit that added them. A run of
+cells/grids.toml. The grid study of the isolation cells and the level shifter was made on 2026-12-20 on
+the same machine from the working tree of the commit that added them. The grid study of the isolation
+latch, and the session, check points, constraint, timed-path, signoff, capacitance, mapping and
+histogram runs of all six cells, were made on 2026-12-20 on the same machine from the working tree of
+the commit that added the latch. A run of
 `.ci/run` repeats the session and every check after it and prints the same figures, because every
 input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on the same machine
 (8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
@@ -75,7 +77,7 @@ the ccsnoise corner.
 ## Grid study
 
 The error is the largest of any midpoint over every delay and slew table of the arc, as a share of the
-full bound (5% or 2 ps). Two runs wrote cells/grids.toml, each arc of which names its command.
+full bound (5% or 2 ps). Three runs wrote cells/grids.toml, each arc of which names its command.
 
 - `hidrift grid --corner tt_025C_1v80` for clkinvkapwr_2 and clkbufkapwr_8, in one session a round
   (build/runs/grid-tt_025C_1v80-1 to -4, 2026-12-19). Its rounds simulated 338, 974, 1074 and 1128
@@ -85,6 +87,9 @@ full bound (5% or 2 ps). Two runs wrote cells/grids.toml, each arc of which name
   2026-12-20). Its rounds simulated 845, 1701 and 1801 transients, the longest session of a round
   taking 189, 416 and 440 s. That run's code still ran a cell whose grids had stopped growing, so
   those cells show repeated rounds.
+- `hidrift grid --corner tt_025C_1v80 --cells sky130_fd_sc_hd__lpflow_inputisolatch_1`, one session a
+  round (build/runs/grid-tt_025C_1v80-1 and -2, 2026-12-20). Its rounds simulated 338 and 454
+  transients in 152 and 150 s.
 
 | cell | arc | round | grid | worst midpoint | midpoints over half the bound |
 |---|---|---|---|---|---|
@@ -104,6 +109,9 @@ full bound (5% or 2 ps). Two runs wrote cells/grids.toml, each arc of which name
 | | | 2 | 11×13 | 0.66 | 13 |
 | | | 3 | 13×13 | 0.43 | 0 |
 | lpflow_lsbuf_lh_isowell_4 | A→X | 1 to 3 | 7×7 (the kit's) | 0.33 | 0 |
+| lpflow_inputisolatch_1 | D→Q | 1 | 7×7 (the kit's) | 0.64 | 6 |
+| | | 2 | 8×10 | 0.45 | 0 |
+| | SLEEP_B→Q | 1 and 2 | 7×7 (the kit's) | 0.48 | 0 |
 
 On the kit's grid, clkinvkapwr_2 misses the full bound at midpoints (1.71 times it at worst), as
 finding R15 of the design review reports. Every arc but the level shifter's gained points:
@@ -120,23 +128,24 @@ finding R15 of the design review reports. Every arc but the level shifter's gain
 
 ## Session
 
-Run: `make library` (build/runs/tt_025C_1v80), all five cells in one ngspice session.
+Run: `make library` (build/runs/tt_025C_1v80), all six cells in one ngspice session.
 
 | figure | value |
 |---|---|
-| transients | 1072 |
-| wall time | 645.6 s |
-| sourcing the five benches (model load) | 215.2 s |
+| transients | 1824 (1072 for the five combinational cells, 752 for the latch) |
+| of which constraint steps | 562 |
+| wall time | 728.5 s |
+| sourcing the six benches (model load) | 212.1 s |
 
-Sourcing grows with each bench sourced, as finding A3 of the design review reports: 6.5, 19.7, 44.1,
-65.4 and 79.4 s for clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4 and lsbuf_lh_isowell_4,
-in that order.
+Sourcing grows with each bench sourced: 5.9, 15.8, 22.4, 37.9, 48.4 and 81.7 s for clkinvkapwr_2,
+clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order. A
+session of the latch alone (752 transients) took 185 s, of which 7.2 s were its model load.
 
 ## Check points
 
 Run: `make check-points` on the library of the session above. Each point's table value, interpolated
-from the written library, is compared with its own ngspice run. The session checks 184 midpoints and
-84 unseen points, 268 in all, each with four tables.
+from the written library, is compared with its own ngspice run. The session checks 221 midpoints and
+108 unseen points, 329 in all, each with four tables.
 
 | cell | arc | points | check points | table values checked | missed 5% or 2 ps | worst, share of the bound |
 |---|---|---|---|---|---|---|
@@ -154,6 +163,79 @@ from the written library, is compared with its own ngspice run. The session chec
 | | | unseen | 12 | 48 | 0 | 0.29 |
 | lpflow_lsbuf_lh_isowell_4 | A→X | midpoints | 16 | 64 | 0 | 0.33 |
 | | | unseen | 12 | 48 | 0 | 0.30 |
+| lpflow_inputisolatch_1 | D→Q | midpoints | 21 | 84 | 0 | 0.39 |
+| | | unseen | 12 | 48 | 0 | 0.23 |
+| | SLEEP_B→Q | midpoints | 16 | 64 | 0 | 0.48 |
+| | | unseen | 12 | 48 | 0 | 0.42 |
+
+## The isolation latch's constraints
+
+Run: the session above. Rows are the SLEEP_B transition (0.01, 0.5 and 1.5 ns) and columns the D
+transition (the same values), in ps. Every table is the passing end of a 1 ps bisection, with Q
+loaded by 0.5 fF. The kit's tables, of the same cell at the same corner, are beside ours for
+comparison only.
+
+| table | ours | kit |
+|---|---|---|
+| setup_falling rise_constraint | 5.0, 110.2, 171.8 / −153.0, −63.5, −1.5 / −325.6, −252.0, −195.6 | 0.8, 121.0, 220.3 / −170.7, −60.3, 32.9 / −342.0, −247.4, −165.2 |
+| setup_falling fall_constraint | 172.6, 333.4, 572.7 / 79.3, 229.3, 460.2 / 37.9, 138.7, 338.2 | 303.5, 436.0, 609.7 / 218.7, 362.1, 583.5 / 151.1, 288.5, 512.3 |
+| hold_falling rise_constraint | 4.7, −91.3, −139.0 / 163.5, 80.0, 32.9 / 339.4, 268.1, 225.0 | 13.0, −106.0, −209.0 / 185.7, 75.2, −24.0 / 361.9, 264.9, 176.6 |
+| hold_falling fall_constraint | −132.3, −289.2, −511.6 / −41.4, −191.8, −404.6 / 50.0, −81.5, −284.3 | −199.4, −352.6, −576.4 / −97.5, −248.2, −462.3 / −11.6, −151.4, −360.5 |
+| min_pulse_width rise_constraint | 167.1, 833.3, 2500.0 | 311.5, 833.3, 2500.0 |
+
+Setup plus hold is positive at every point of both edges' tables, from 9.7 ps (rise, 10 ps on both
+ramps) upwards. Our setup of the falling D edge is 37 to 174 ps shorter than the kit's. At a 10 ps
+SLEEP_B ramp that setup is set by capture, not by delay: just short of it Q crosses 50% and returns,
+while the D→Q delay of the last passing step is 0.4% to 1.1% below its long-offset value. At the
+slower SLEEP_B ramps its last passing delay is 2% to 10% above the long-offset value. The
+pulse widths at 0.5 and 1.5 ns are the shortest pulse (one full ramp), where the kit's table
+stands too. At 10 ps the pulse width comes from D = 0 (167.1 ps), and D = 1 needs 56.3 ps.
+
+tests/test_timestep.py runs the setup of the rising D edge at a 10 ps SLEEP_B ramp and a 1.5 ns D
+ramp with the time step cut tenfold, and the value does not move (171.76 ps both times). In a probe
+of that point a maximum step of a fortieth of the longer ramp (4 ps) gave 172.42 ps against 171.76 ps,
+which is why the step follows the shorter ramp.
+
+## Constraints against a second bench
+
+Run: `make check-constraints` on the library of the session above (about 50 s). The bench
+(decks/constraint_bench.sp) bisects with a 0.1 ps step and must agree with the library within 1 ps,
+the session's step. Its point for setup and hold is where the rise and fall tables differ most, so the
+swapped edge's difference is given beside each row.
+
+| table | edge | point | library | bench | difference | a swapped edge would give |
+|---|---|---|---|---|---|---|
+| setup_falling | rise_constraint | SLEEP_B 1.5 ns, D 1.5 ns | −195.587 ps | −196.004 ps | −0.417 ps | −534.2 ps |
+| setup_falling | fall_constraint | SLEEP_B 1.5 ns, D 1.5 ns | 338.171 ps | 337.824 ps | −0.347 ps | 533.4 ps |
+| hold_falling | rise_constraint | SLEEP_B 1.5 ns, D 1.5 ns | 225.024 ps | 224.677 ps | −0.347 ps | 509.0 ps |
+| hold_falling | fall_constraint | SLEEP_B 1.5 ns, D 1.5 ns | −284.296 ps | −284.296 ps | 0.000 ps | −509.3 ps |
+| min_pulse_width | rise_constraint | SLEEP_B 10 ps | 167.058 ps | 166.996 ps (D = 0; D = 1 gave 56.340 ps) | −0.061 ps | |
+
+Every difference is zero or negative, as a 1 ps search that stops at or above the 0.1 ps one gives.
+Both searches start from the same bracket ends, so the hold of the falling edge lands on the same
+midpoint.
+
+## Timed paths
+
+Run: `make paths` on the library of the session above (about 14 s), input transition 0.05 ns, load
+0.01 pF. Both paths were timed and none was left out. Every delay is within its bound, and OpenSTA is
+0.85% to 3.73% faster than ngspice on every path and edge.
+
+| path | input edge | output edge | OpenSTA | ngspice | error | bound |
+|---|---|---|---|---|---|---|
+| kapwr_clock | rise | rise | 149.80 ps | 155.17 ps | −3.46% | 10% |
+| kapwr_clock | fall | fall | 175.33 ps | 181.01 ps | −3.14% | 10% |
+| isolation | rise | rise | 336.39 ps | 349.41 ps | −3.73% | 10% |
+| isolation | fall | fall | 454.57 ps | 458.48 ps | −0.85% | 10% |
+
+Stages driven by the ideal ramp agree within 1.7%. Later stages, driven by the waveform of the stage
+before, differ by up to 10.3% (the last clkinvkapwr_2 of the clock path on a rising input, 39.91 ps in
+OpenSTA against 44.49 ps in ngspice), and only the whole path is judged. tests/test_paths.py compares
+the first stage of the clock path with the library table at the same slew and load: cell_rise at
+0.05 ns and 3.934 fF is 84.70 ps against 85.16 ps in ngspice, and cell_fall at 3.668 fF is 107.57 ps
+against 106.88 ps. The other edge's table would be 21% and 27% off, outside the test's 10%. With the
+maximum step cut tenfold in copies of both decks, the path delays moved by 0.041 ps at most (a run
+made once while the check was written, not a test).
 
 ## The level shifter's netlist
 
@@ -165,16 +247,28 @@ it never reaches either rail. The converted CDL gave 4.9 nV and 1.800 V.
 ## signoff
 
 Run: `signoff run signoff/fresh.toml` (signoff 1.6c) on the library of the session above. The verdict is
-SIGNOFF OPEN: liberty is open on the isolation latch, which is not characterised yet and stands on
-signoff/pending, and lock, logic, arcs and reference pass for the five cells. logic ran the level
+SIGNOFF PASS: lock, liberty, logic, reference and arcs pass for all six cells. logic ran the level
 shifter on the netlist that signoff/fresh.toml names (its note reads "run with the configured
 netlist").
 
 | figure | value |
 |---|---|
-| kit median error, tt_025C_1v80, plain netlists | 13.0% over 3216 entries (at most 25%) |
-| liberty items | 19 of 20 (the latch's present row is the one open) |
-| arcs items | 63 of 63 within their bounds, delays and slews on and between grid points |
+| kit median error, tt_025C_1v80, plain netlists | 13.57% over 3732 entries (at most 25%) |
+| kit median error of the latch's constraints | 22.0% (not judged, because constraint definitions vary) |
+| liberty items | 22 of 22 |
+| arcs items | 86 of 86 within their bounds, delays and slews on and between grid points, and the latch's setup, hold and pulse width |
+
+signoff's arcs check simulates the latch's constraints at one grid point (SLEEP_B 0.5 ns, D 10 ps, and
+SLEEP_B 10 ps for the pulse width). It finds the cell working a little past each table value and
+disturbed 30% short of it.
+
+| constraint | edge | table | works at | disturbed at |
+|---|---|---|---|---|
+| setup_falling | rise | −153.0 ps | −145.3 ps | −198.9 ps |
+| setup_falling | fall | 79.34 ps | 85.59 ps | 37.67 ps |
+| hold_falling | rise | 163.5 ps | 171.7 ps | 114.5 ps |
+| hold_falling | fall | −41.44 ps | −35.19 ps | −83.1 ps |
+| min_pulse_width | rise | 167.1 ps | 175.4 ps | 116.9 ps |
 
 Pin capacitance, our definition (charge over the input ramp, mean of rise and fall) beside the charge
 over swing that signoff's own ngspice run gives. signoff compares the two within a factor of 1.35.
@@ -189,11 +283,15 @@ The second simulation of our own definition is in the next section.
 | lpflow_isobufsrc_4 | A | 1.743 fF | 1.680 fF | 1.712 fF | 2.054 to 2.057 fF |
 | | SLEEP | 7.055 fF | 6.618 fF | 6.837 fF | 7.183 to 8.142 fF |
 | lpflow_lsbuf_lh_isowell_4 | A | 4.891 fF | 4.455 fF | 4.673 fF | 5.619 to 5.622 fF |
+| lpflow_inputisolatch_1 | D | 1.179 fF | 1.084 fF | 1.132 fF | 1.187 to 1.286 fF |
+| | SLEEP_B | 1.045 fF | 1.003 fF | 1.024 fF | 1.234 to 1.235 fF |
 
 ## Pin capacitance against a second simulation
 
-Run: `make check-capacitance` on the library of the session above (about 55 s, two benches at a
-time). Every value is within its bound. The bench reads slightly above the session on every value
+Run: `make check-capacitance` on the library of the session above (about 60 s, two benches at a
+time). Every one of the 27 values of the 9 pins is within its bound. The latch's enable is benched
+from each stored value, and the larger of D1_Q0 (1.0452 fF) and D0_Q1 (1.0444 fF) rising, and of
+D1_Q1 (1.0021 fF) and D0_Q0 (1.0032 fF) falling, is kept. The bench reads slightly above the session on every value
 (0.01% to 0.15%), which fits its shorter time step (a hundredth of the ramp against a fortieth) and
 ngspice's default reltol. We did not run the bench at the session's settings to confirm this.
 
@@ -206,6 +304,8 @@ ngspice's default reltol. We did not run the bench at the session's settings to 
 | lpflow_isobufsrc_4 | A | SLEEP = 0 | 1.743 / 1.680 fF | 1.744 / 1.683 fF | 2.057 / 2.056 fF | 0.100 fF |
 | | SLEEP | A = 1 | 7.055 / 6.618 fF | 7.058 / 6.628 fF | 8.103 / 8.100 fF | 0.353 / 0.331 fF |
 | lpflow_lsbuf_lh_isowell_4 | A | none | 4.891 / 4.455 fF | 4.893 / 4.461 fF | 5.622 / 5.621 fF | 0.245 / 0.223 fF |
+| lpflow_inputisolatch_1 | D | SLEEP_B = 1 | 1.179 / 1.084 fF | 1.180 / 1.086 fF | 1.288 / 1.274 fF | 0.100 fF |
+| | SLEEP_B | rise D1_Q0, fall D0_Q0 | 1.045 / 1.003 fF | 1.045 / 1.003 fF | 1.235 / 1.235 fF | 0.100 fF |
 
 The settled charge is 14% to 32% above the ramp charge, so a check with a window to the settled time
 would miss the bound. tests/test_capacitance.py runs the check on clkinvkapwr_2 with the window so
@@ -214,18 +314,21 @@ changed in a copy of the deck, and the check fails there on rise, fall and mean 
 
 ## Error against the kit's tables
 
-Run: `make histograms RUN="development run of the working tree on 2026-12-20"` on the
-models/reference.tt_025C_1v80.csv that the signoff run above wrote. The error of an entry is
-100 (ours − kit) / kit, so a negative error means that our table is faster than the kit's. The
-command also writes the same histograms as a PNG to build/histograms/, and CI runs it after signoff.
-Its median of the absolute error over all 3216 entries is 13.0434%, which is signoff's kit median
-figure (13.04347%) read from the rounded CSV.
+Run: `make histograms RUN="make library and signoff of 2026-12-20 on the development machine, working
+tree of the commit that added the latch"` on the models/reference.tt_025C_1v80.csv that the signoff
+run above wrote. The error of an entry is 100 (ours − kit) / kit, so a negative error means that our
+table is faster than the kit's. The command also writes the same histograms as a PNG to
+build/histograms/, and CI runs it after signoff. Its median of the absolute error over all 3732 delay
+and slew entries is 13.5690%, which is signoff's kit median figure (13.56898%) read from the rounded
+CSV. The CSV also holds the latch's 39 constraint entries. They pass through zero, so the command gives
+their difference in ps in a table of its own.
 
 | cell | entries | median absolute error | largest absolute error |
 |---|---|---|---|
 | lpflow_clkbufkapwr_8 | 440 | 17.24% | 37.34% |
 | lpflow_clkinvkapwr_2 | 784 | 8.56% | 115.02% |
 | lpflow_inputiso1p_1 | 720 | 14.83% | 49.33% |
+| lpflow_inputisolatch_1 | 516 | 16.43% | 49.50% |
 | lpflow_isobufsrc_4 | 1076 | 11.21% | 183.60% |
 | lpflow_lsbuf_lh_isowell_4 | 196 | 19.61% | 37.26% |
 
@@ -265,6 +368,17 @@ a value on an edge counts in the bin above it, and the end bins are open.
 | rise_transition | 0 | 0 | 0 | 6 | 3 | 17 | 24 | 10 | 20 | 14 | 6 | 16 | 10 | 36 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -6.69 | 14.62 | 37.62 |
 | fall_transition | 0 | 0 | 0 | 0 | 8 | 21 | 37 | 48 | 30 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -17.48 | 17.48 | 31.66 |
 
+### lpflow_inputisolatch_1
+
+516 rows, median absolute error 16.43 %, largest 49.50 %.
+
+| table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| cell_rise | 0 | 3 | 2 | 11 | 8 | 11 | 33 | 23 | 5 | 11 | 3 | 12 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -20.58 | 20.58 | 49.50 |
+| cell_fall | 0 | 0 | 0 | 3 | 3 | 6 | 18 | 37 | 30 | 17 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -15.24 | 15.24 | 38.91 |
+| rise_transition | 0 | 0 | 0 | 7 | 8 | 14 | 7 | 17 | 8 | 8 | 15 | 0 | 15 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -6.42 | 13.94 | 35.98 |
+| fall_transition | 0 | 0 | 0 | 0 | 0 | 12 | 33 | 38 | 16 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -18.57 | 18.57 | 27.31 |
+
 ### lpflow_isobufsrc_4
 
 1076 rows, median absolute error 11.21 %, largest 183.60 %.
@@ -287,6 +401,18 @@ a value on an edge counts in the bin above it, and the end bins are open.
 | rise_transition | 0 | 0 | 0 | 6 | 14 | 1 | 7 | 21 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -24.49 | 24.49 | 37.26 |
 | fall_transition | 0 | 0 | 0 | 0 | 0 | 2 | 12 | 9 | 5 | 7 | 7 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | -14.92 | 14.92 | 25.05 |
 
+### Constraints
+
+Setup, hold and pulse width pass through zero, so a relative error means little there. Each row gives own_ps - kit_ps over the table's entries.
+
+| cell | timing_type | table | rows | median ps | smallest ps | largest ps |
+| --- | --- | --- | ---: | ---: | ---: | ---: |
+| lpflow_inputisolatch_1 | hold_falling | fall_constraint | 9 | 63.40 | 56.06 | 76.25 |
+| lpflow_inputisolatch_1 | hold_falling | rise_constraint | 9 | 4.76 | -22.53 | 70.02 |
+| lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | 3 | 0.00 | -144.44 | 0.00 |
+| lpflow_inputisolatch_1 | setup_falling | fall_constraint | 9 | -130.95 | -174.08 | -37.04 |
+| lpflow_inputisolatch_1 | setup_falling | rise_constraint | 9 | -4.59 | -48.53 | 17.73 |
+
 Our tables are faster than the kit's in all but one table kind (clkinvkapwr_2 cell_rise). The
 largest errors sit at the largest slews and lightest loads of two cell_fall tables, where our delay
 passes through zero. At 1.5 ns and 0.5 fF we have −10.16 ps for clkinvkapwr_2 A→Y against the kit's
@@ -298,7 +424,7 @@ much of the difference that explains.
 ## Mapping
 
 Run: `make mapping`, which maps synth/lpflow.v (a 4-bit adder, a mux and a comparator) with Yosys
-(dfflibmap, then abc with -liberty) onto every library that hidrift has written, here the five-cell
+(dfflibmap, then abc with -liberty) onto every library that hidrift has written, here the six-cell
 library of the session above. No generic cell was left.
 
 | cell | instances |
@@ -308,5 +434,5 @@ library of the session above. No generic cell was left.
 | lpflow_isobufsrc_4 | 22 |
 
 ABC placed neither buffer (clkbufkapwr_8, lsbuf_lh_isowell_4), because its default script inserts no
-buffers. synth/small.v cannot be used for this run, because it holds flip-flops and hidrift's library
+buffers, and lpflow.v holds no latch for inputisolatch_1. synth/small.v cannot be used for this run, because it holds flip-flops and hidrift's library
 has none.
