@@ -38,6 +38,9 @@ else
   let qmid = out_fall_mid
   let data_share = 1 - ${in_fall_share}
 end
+* Each value that the loop sets after a transient and reads later is declared here in the const plot.
+* After a transient, let updates a vector that exists there but makes a new one in the transient's plot,
+* which destroy all removes.
 let tck_cross = 0
 let lead = 0
 let reference = 0

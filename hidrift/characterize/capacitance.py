@@ -11,7 +11,7 @@ from hidrift.characterize import logic
 from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES, load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
-from hidrift.characterize.header import read_header, read_kit
+from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header, read_kit
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -268,32 +268,6 @@ def _node(name):
     return name.lower()
 
 
-def ramp_share(header):
-    """Share of the swing that one library slew spans."""
-    spans = {edge: header.share(f"slew_upper_threshold_pct_{edge}") - header.share(f"slew_lower_threshold_pct_{edge}")
-             for edge in ("rise", "fall")}
-    if not math.isclose(spans["rise"], spans["fall"], rel_tol=1e-9):
-        raise CapacitanceError(f"{header.source}: slew thresholds span {spans['rise']:g} rising and "
-                               f"{spans['fall']:g} falling; the bench drives one ramp length")
-    return header.slew_derate * spans["rise"]
-
-
-def _voltage(cell, header, pg_name):
-    pg = cell.pg_pins.get(pg_name)
-    if pg is None:
-        raise BenchError(f"{cell.name}: no pg pin {pg_name}")
-    if pg.voltage_name not in header.voltages:
-        raise BenchError(f"{cell.name}: pg pin {pg_name}: no voltage_map {pg.voltage_name} in the kit header")
-    return header.voltages[pg.voltage_name]
-
-
-def rails(cell, header, pin):
-    """Low and high level of a signal pin: its related ground and power voltages."""
-    described = cell.pins[pin]
-    return (_voltage(cell, header, described.related_ground_pin),
-            _voltage(cell, header, described.related_power_pin))
-
-
 def _prelude(cell, bench):
     """Start level of the pin and of each side input; a stored value starts with the latch open on the
     data level that gives it."""
@@ -331,7 +305,7 @@ def expected_outputs(cell, header, bench):
 
 
 def render_bench(template, bench, cell, header, corner, models, netlist):
-    supplies = [f"v{_node(pg.name)} {_node(pg.name)} 0 {_voltage(cell, header, pg.name):g}"
+    supplies = [f"v{_node(pg.name)} {_node(pg.name)} 0 {pg_voltage(cell, header, pg.name):g}"
                 for pg in cell.pg_pins.values()]
     start = _prelude(cell, bench)
     sides = []
@@ -346,7 +320,7 @@ def render_bench(template, bench, cell, header, corner, models, netlist):
     values = dict(
         cell=cell.name, pin=bench.pin, state=bench.state_label, corner=corner.name,
         models=models, process=corner.process, netlist=str(netlist), temp=f"{corner.temp:g}",
-        slew=f"{bench.slew:.10g}", ramp_share=f"{ramp_share(header):.10g}", load=f"{bench.load:.10g}",
+        slew=f"{bench.slew:.10g}", ramp_share=f"{one_ramp_share(header):.10g}", load=f"{bench.load:.10g}",
         supplies="\n".join(supplies), sides="\n".join(sides) or "* none",
         low=f"{low:g}", high=f"{high:g}", start=f"{(high if start[bench.pin] else low):g}",
         pin_node=_node(bench.pin), output=_node(bench.output),
@@ -542,7 +516,7 @@ def check_capacitance(library, corner, out_dir, report, deck=DECK, cells=None, j
         raise CapacitanceError(f"{library}: nominal {library_header.voltage:g} V and "
                                f"{library_header.temperature:g} C are not corner {corner.name}")
     header, _ = read_kit(kit_liberty(corner.name), [])
-    share = ramp_share(header)
+    share = one_ramp_share(header)
     models = str(kit_paths()["models"])
     described = load_cells(CELLS_FILE)
     names = list(cells) if cells else [group.names[0] for group in parsed.groups("cell")]

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from hidrift.characterize.measure import TABLE_KINDS
-from hidrift.characterize.points import allowed_error, misses, study_midpoints
+from hidrift.characterize.points import allowed_error, misses
 from hidrift.liberty.tables import Table, interpolate
 
 HALF = 0.5                   # a midpoint must come within half the bound

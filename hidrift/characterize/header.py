@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -40,6 +41,32 @@ class Header:
         # Share of the full swing that one library slew spans, as the "ramp" driver waveform has it
         return self.slew_derate * (self.share("slew_upper_threshold_pct_rise")
                                    - self.share("slew_lower_threshold_pct_rise"))
+
+
+def one_ramp_share(header):
+    """The ramp share of a header whose slew thresholds span the same share on both edges, as a bench
+    that drives one ramp length needs."""
+    spans = {edge: header.share(f"slew_upper_threshold_pct_{edge}") - header.share(f"slew_lower_threshold_pct_{edge}")
+             for edge in ("rise", "fall")}
+    if not math.isclose(spans["rise"], spans["fall"], rel_tol=1e-9):
+        raise HeaderError(f"{header.source}: slew thresholds span {spans['rise']:g} rising and "
+                          f"{spans['fall']:g} falling; a bench drives one ramp length")
+    return header.ramp_share
+
+
+def pg_voltage(cell, header, pg_name):
+    pg = cell.pg_pins.get(pg_name)
+    if pg is None:
+        raise HeaderError(f"{cell.name}: no pg pin {pg_name}")
+    if pg.voltage_name not in header.voltages:
+        raise HeaderError(f"{cell.name}: pg pin {pg_name}: no voltage_map {pg.voltage_name} in {header.source}")
+    return header.voltages[pg.voltage_name]
+
+
+def rails(cell, header, pin):
+    """Low and high level of a signal pin: its related ground and power voltages."""
+    described = cell.pins[pin]
+    return pg_voltage(cell, header, described.related_ground_pin), pg_voltage(cell, header, described.related_power_pin)
 
 
 def _number(group, name, source):

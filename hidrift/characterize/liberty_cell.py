@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from hidrift.characterize.constraints import DEGRADE_PCT
 from hidrift.characterize.measure import TABLE_KINDS
 from hidrift.liberty.tree import Attribute, Comment, Group

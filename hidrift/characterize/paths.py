@@ -11,7 +11,7 @@ from hidrift.characterize import logic
 from hidrift.characterize.cells import load_cells, subckt_ports
 from hidrift.characterize.corner import kit_paths, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
-from hidrift.characterize.header import read_header
+from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header
 from hidrift.characterize.session import OPTIONS, DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -403,30 +403,6 @@ def arc_table(library, stage, edge, kind=None):
     return Table.from_group(tables[0], library)
 
 
-def ramp_share(header):
-    """Share of the swing that one library slew spans, one value for both edges."""
-    share = {edge: header.share(f"slew_upper_threshold_pct_{edge}") - header.share(f"slew_lower_threshold_pct_{edge}")
-             for edge in EDGES}
-    if not math.isclose(share["rise"], share["fall"], rel_tol=1e-9):
-        raise PathsError(f"{header.source}: slew thresholds span {share['rise']:g} rising and {share['fall']:g} "
-                         "falling; the input ramp has one length")
-    return header.ramp_share
-
-
-def _voltage(cell, header, pg_name):
-    pg = cell.pg_pins.get(pg_name)
-    if pg is None:
-        raise PathsError(f"{cell.name}: no pg pin {pg_name}")
-    if pg.voltage_name not in header.voltages:
-        raise PathsError(f"{cell.name}: pg pin {pg_name}: no voltage_map {pg.voltage_name} in {header.source}")
-    return header.voltages[pg.voltage_name]
-
-
-def rails(cell, header, pin):
-    described = cell.pins[pin]
-    return _voltage(cell, header, described.related_ground_pin), _voltage(cell, header, described.related_power_pin)
-
-
 # DECK
 
 def net_rails(design, described, header):
@@ -465,13 +441,13 @@ def render_deck(design, described, header, corner, models, netlists, slew=TRANSI
                 template=None):
     template = template if template is not None else DECK.read_text()
     cells = [described[name] for name in design.cells]
-    share = ramp_share(header)
+    share = one_ramp_share(header)
     found = net_rails(design, described, header)
 
     supplies = {}
     for cell in cells:
         for pg in cell.pg_pins.values():
-            volts = _voltage(cell, header, pg.name)
+            volts = pg_voltage(cell, header, pg.name)
             if supplies.setdefault(pg.name.lower(), volts) != volts:
                 raise PathsError(f"{design.name}: supply {pg.name} is at two voltages")
     nets = {name.lower() for _, name in design.module.ports} | {name.lower() for name in design.module.wires}

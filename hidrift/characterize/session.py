@@ -5,12 +5,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-import numpy as np
-
 from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES
 from hidrift.characterize.constraints import DEGRADE_PCT, SETTLE_SHARE, constraint_plan, read_steps
 from hidrift.characterize.logic import side_states
-from hidrift.spice.netlist import subckt_text
 from hidrift.spice.results import Key, read_session
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"

@@ -37,25 +37,27 @@ round-tripped copy.
 
 ## CI step times
 
-Run: `.ci/run` in a clean clone of commit 7c6cce5, held to two cores with taskset and with an empty
-HOME. It ended green in about 860 s, the sum of its steps.
+Run: `.ci/run` in a clean clone of commit 2410520, held to two cores with taskset and with an empty
+HOME. It ended green in about 1070 s, the sum of its steps.
 
 | step | time |
 |---|---|
-| install (with the plots extra) | 48 s |
-| tests (417) | 83 s |
-| round trip of 18 corners, two workers | 65 s |
-| report_checks | 3 s |
-| library (1072 transients; the session's wall time 592.5 s, of which 210.2 s model load) | 598 s |
+| install (with the plots extra) | 30 s |
+| tests (611) | 214 s |
+| round trip of 18 corners, two workers | 51 s |
+| report_checks | 2 s |
+| library (1824 transients; the session's wall time 651.3 s, of which 164.5 s model load) | 655 s |
 | check points | 0 s |
-| capacitance, second simulation | 47 s |
+| capacitance, second simulation | 45 s |
+| constraints, second bench | 45 s |
+| timed paths | 14 s |
 | mapping | 1 s |
 | signoff | 7 s |
 | histograms | 4 s |
 
-That run printed the same check-point, capacitance and mapping figures and the same kit median
-(13.04347%) as the development runs below. An earlier run of `.ci/run` on commit ea08f8d, with the
-first two cells only, took 212 s for its library step (393 transients).
+That run gave SIGNOFF PASS and the same kit medians (13.56898% for delays and slews, 22.03142% for
+the latch's constraints) as the development runs below. An earlier run of `.ci/run` on commit
+7c6cce5, with five cells, took about 860 s, 598 s of it for its library step (1072 transients).
 
 ## Round-trip benchmark
 
