@@ -12,6 +12,7 @@ from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES, load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
 from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header, read_kit
+from hidrift.characterize.measure import largest_entry
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -61,15 +62,7 @@ def within_bound(library, bench):
 
 def largest(entries):
     """The entry of largest value among (state, value, settled) entries, one per side state and arc."""
-    if not entries:
-        raise BenchError("no side state to pick from")
-    best = None
-    for entry in entries:
-        if not math.isfinite(entry[1]):
-            raise BenchError(f"side state {entry[0]} has no finite value")
-        if best is None or entry[1] > best[1]:
-            best = entry
-    return best
+    return largest_entry(entries, BenchError)
 
 
 # PLAN

@@ -12,6 +12,7 @@ from hidrift.characterize.cells import load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
 from hidrift.characterize.header import read_header, read_kit
+from hidrift.characterize.measure import largest_entry
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -145,15 +146,7 @@ def smallest_index(axis):
 
 def larger(entries):
     """The (label, value) entry of larger value; a tie keeps the first."""
-    if not entries:
-        raise ConstraintBenchError("no value to pick from")
-    best = None
-    for entry in entries:
-        if not math.isfinite(entry[1]):
-            raise ConstraintBenchError(f"{entry[0]} has no finite value")
-        if best is None or entry[1] > best[1]:
-            best = entry
-    return best
+    return largest_entry(entries, ConstraintBenchError, "value")
 
 
 # PLAN

@@ -10,7 +10,7 @@ from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_entries, read_grids,
                                        split, study_entries, write_grids)
 from hidrift.characterize.constraints import constraint_checks, constraint_tables
-from hidrift.characterize.header import read_kit_constraints
+from hidrift.characterize.header import rails, read_kit_constraints
 from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
@@ -109,9 +109,7 @@ def measure(inputs, session, folder):
     for plan in session.cells:
         result = cell_result(summary.values, plan, inputs.header)
         if plan.constraints:
-            latch = plan.cell.latch
-            vdd = inputs.header.voltages[plan.cell.pg_pins[plan.cell.pins[latch.data_in].related_power_pin]
-                                         .voltage_name]
+            vdd = rails(plan.cell, inputs.header, plan.cell.latch.data_in)[1]
             result.constraints = constraint_tables(plan.key, plan.constraints, summary.steps, vdd, plan.cell.name)
         results.append(result)
     return summary, results

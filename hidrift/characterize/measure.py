@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -36,17 +37,25 @@ class CellResult:
     constraints: dict = field(default_factory=dict)   # timing_type -> ConstraintTables
 
 
+def largest_entry(entries, error=None, what="side state"):
+    """The (label, value, ...) entry of largest value; a tie keeps the first. An empty list or a value that
+    is not a finite number raises error, naming the entry."""
+    error = error or MeasureError
+    if not entries:
+        raise error(f"no {what} to pick from")
+    best = None
+    for entry in entries:
+        if not math.isfinite(entry[1]):
+            raise error(f"{what} {entry[0]} has no finite value")
+        if best is None or entry[1] > best[1]:
+            best = entry
+    return best
+
+
 def slowest(values):
     """The slowest of a point's side states: the largest value, and which state gave it."""
-    if not values:
-        raise MeasureError("no side state to pick from")
-    best = None
-    for index, value in enumerate(values):
-        if not np.isfinite(value):
-            raise MeasureError(f"side state {index} has no finite value")
-        if best is None or value > values[best]:
-            best = index
-    return values[best], best
+    index, value = largest_entry(list(enumerate(values)))
+    return value, index
 
 
 def _value(values, plan_key, variant, group, slew, load, quantity):

@@ -588,6 +588,21 @@ def _tool(name):
     return found
 
 
+def _run(name, command, folder, log_path, environment, seconds):
+    """Run a tool in folder with its output in log_path; a time-out or a non-zero exit fails."""
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
+        except subprocess.TimeoutExpired:
+            raise PathsError(f"{name} ran over {seconds} s in {folder}") from None
+    output = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        tail = " | ".join(output.splitlines()[-8:])
+        raise PathsError(f"{name} exited with {process.returncode} in {folder}; its output ends: {tail}")
+    return output
+
+
 def _clear(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
@@ -601,16 +616,7 @@ def run_deck(text, folder, seconds=NGSPICE_SECONDS):
     deck.write_text(text)
     log_path = folder / "path.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            raise PathsError(f"ngspice ran over {seconds} s in {folder}") from None
-    log_text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = " | ".join(log_text.splitlines()[-8:])
-        raise PathsError(f"ngspice exited with {process.returncode} in {folder}; the log ends: {tail}")
+    log_text = _run("ngspice", [ngspice, "-b", deck.name], folder, log_path, environment, seconds)
     return log_text, log_path
 
 
@@ -804,16 +810,7 @@ def run_sta(design, liberty, folder, slew, load, seconds=STA_SECONDS):
                        MODULE=design.name, ENABLES=" ".join(design.enables), TRANSITION=f"{slew:.10g}",
                        LOAD=f"{load:.10g}", DIGITS=str(DIGITS), REPORT=str(report.resolve()))
     command = [sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            raise PathsError(f"sta ran over {seconds} s in {folder}") from None
-    output = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = " | ".join(output.splitlines()[-8:])
-        raise PathsError(f"sta exited with {process.returncode} in {folder}; its output ends: {tail}")
+    output = _run("sta", command, folder, log_path, environment, seconds)
 
     # A warning (a Liberty complaint, an unlinked cell, an unconstrained endpoint) fails the run.
     if output.strip():

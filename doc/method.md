@@ -148,8 +148,8 @@ and each further step halves the bracket until it is at most 1 ps wide. The valu
 
 The earlier of the two ramps starts 0.2 ns into each transient, so no time is spent waiting. The
 maximum time step is a tenth of the shorter ramp, at most 4 ps. A point with a 10 ps SLEEP_B ramp and
-a 1.5 ns D ramp gives the same setup when the step is cut tenfold (tests/test_timestep.py), and a
-fortieth gave the same bisection as a tenth in a probe.
+a 1.5 ns D ramp gives the same setup when the step is cut tenfold (tests/test_timestep.py).
+doc/results.md gives that figure and the probe behind the choice of the shorter ramp.
 
 The control script prints a CSTEP line for every step: the offset, the delay, whether Q crossed, the
 distance of Q from the new rail at the end, the excursion towards it, and the script's verdict.

@@ -141,7 +141,8 @@ Run: `make library` (build/runs/tt_025C_1v80), all six cells in one ngspice sess
 
 Sourcing grows with each bench sourced: 5.9, 15.8, 22.4, 37.9, 48.4 and 81.7 s for clkinvkapwr_2,
 clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order. A
-session of the latch alone (752 transients) took 185 s, of which 7.2 s were its model load.
+session of the latch alone (752 transients), run through hidrift's characterize function into a
+scratch folder on 2026-12-20 on the same machine, took 185 s, of which 7.2 s were its model load.
 
 ## Check points
 
@@ -194,9 +195,11 @@ pulse widths at 0.5 and 1.5 ns are the shortest pulse (one full ramp), where the
 stands too. At 10 ps the pulse width comes from D = 0 (167.1 ps), and D = 1 needs 56.3 ps.
 
 tests/test_timestep.py runs the setup of the rising D edge at a 10 ps SLEEP_B ramp and a 1.5 ns D
-ramp with the time step cut tenfold, and the value does not move (171.76 ps both times). In a probe
-of that point a maximum step of a fortieth of the longer ramp (4 ps) gave 172.42 ps against 171.76 ps,
-which is why the step follows the shorter ramp.
+ramp with the time step cut tenfold, and the value does not move (171.76 ps both times, in a run of
+that test on 2026-12-20). A probe of that point on the same day, with the session's constraint deck
+edited by hand and not committed, gave 172.42 ps with a maximum step of a fortieth of the longer ramp
+(4 ps), and 171.76 ps with a tenth, a fortieth and a twentieth of the shorter ramp. The step therefore
+follows the shorter ramp.
 
 ## Constraints against a second bench
 
@@ -237,7 +240,8 @@ the first stage of the clock path with the library table at the same slew and lo
 0.05 ns and 3.934 fF is 84.70 ps against 85.16 ps in ngspice, and cell_fall at 3.668 fF is 107.57 ps
 against 106.88 ps. The other edge's table would be 21% and 27% off, outside the test's 10%. With the
 maximum step cut tenfold in copies of both decks, the path delays moved by 0.041 ps at most (a run
-made once while the check was written, not a test).
+made once on 2026-12-20 while the check was written, with decks edited by hand and not committed,
+not a test).
 
 ## The level shifter's netlist
 
