@@ -2,7 +2,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +16,7 @@ from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
 from hidrift.spice.results import ERROR_LINE
+from hidrift.spice.run import clear_folder, run_tool
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "pincap.sp"
 FLOOR_PF = 1e-4               # 0.1 fF
@@ -406,25 +406,11 @@ def bench_result(values, bench, cell, header, source):
 
 
 def run_bench(text, folder, timeout=TIMEOUT_SECONDS):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*"):
-        if stale.is_file():
-            stale.unlink()
+    folder = clear_folder(folder)
     deck = folder / "pincap.sp"
     deck.write_text(text)
     log_path = folder / "pincap.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, env=environment, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran over {timeout} s in {folder}") from None
-    log_text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = " | ".join(log_text.splitlines()[-8:])
-        raise BenchError(f"ngspice exited with {process.returncode} in {folder}; the log ends: {tail}")
+    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, BenchError, timeout)
     return log_text, log_path
 
 

@@ -2,7 +2,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,6 +16,7 @@ from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
 from hidrift.spice.results import ERROR_LINE
+from hidrift.spice.run import clear_folder, run_tool
 
 DECK = Path(__file__).resolve().parents[2] / "decks" / "constraint_bench.sp"
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -558,22 +558,11 @@ def _replay(job, trials, where):
 # RUN
 
 def run_deck(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*"):
-        if stale.is_file():
-            stale.unlink()
+    folder = clear_folder(folder)
     deck = folder / "constraint_bench.sp"
     deck.write_text(text)
     log_path = folder / "constraint_bench.out"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, env=environment)
-    log_text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = " | ".join(log_text.splitlines()[-8:])
-        raise ConstraintBenchError(f"ngspice exited with {process.returncode} in {folder}; the log ends: {tail}")
+    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, ConstraintBenchError)
     return log_text, log_path
 
 

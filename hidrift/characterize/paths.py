@@ -2,8 +2,6 @@ import csv
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +14,7 @@ from hidrift.characterize.session import OPTIONS, DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
 from hidrift.spice.results import ERROR_LINE
+from hidrift.spice.run import clear_folder, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 VERILOG = ROOT / "synth" / "paths.v"
@@ -581,42 +580,11 @@ def spice_path(values, design, described, header, slew, source):
     return SpicePath(delays, stages)
 
 
-def _tool(name):
-    found = shutil.which(name)
-    if found is None:
-        raise PathsError(f"{name} is not on the path")
-    return found
-
-
-def _run(name, command, folder, log_path, environment, seconds):
-    """Run a tool in folder with its output in log_path; a time-out or a non-zero exit fails."""
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            raise PathsError(f"{name} ran over {seconds} s in {folder}") from None
-    output = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = " | ".join(output.splitlines()[-8:])
-        raise PathsError(f"{name} exited with {process.returncode} in {folder}; its output ends: {tail}")
-    return output
-
-
-def _clear(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*"):
-        if stale.is_file():
-            stale.unlink()
-
-
 def run_deck(text, folder, seconds=NGSPICE_SECONDS):
-    ngspice = _tool("ngspice")
     deck = folder / "path.sp"
     deck.write_text(text)
     log_path = folder / "path.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_text = _run("ngspice", [ngspice, "-b", deck.name], folder, log_path, environment, seconds)
+    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, PathsError, seconds)
     return log_text, log_path
 
 
@@ -801,16 +769,15 @@ def sta_stages(path, design, library, load, source):
 
 
 def run_sta(design, liberty, folder, slew, load, seconds=STA_SECONDS):
-    sta = _tool("sta")
     netlist = folder / "path.v"
     netlist.write_text(design.module.text)
     report = folder / "sta.report.txt"
     log_path = folder / "sta.out"
-    environment = dict(os.environ, LIBERTY=str(Path(liberty).resolve()), NETLIST=str(netlist.resolve()),
+    environment = dict(LIBERTY=str(Path(liberty).resolve()), NETLIST=str(netlist.resolve()),
                        MODULE=design.name, ENABLES=" ".join(design.enables), TRANSITION=f"{slew:.10g}",
                        LOAD=f"{load:.10g}", DIGITS=str(DIGITS), REPORT=str(report.resolve()))
-    command = [sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
-    output = _run("sta", command, folder, log_path, environment, seconds)
+    command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
+    output = run_tool(command, folder, log_path, PathsError, seconds, environment)
 
     # A warning (a Liberty complaint, an unlinked cell, an unconstrained endpoint) fails the run.
     if output.strip():
@@ -959,7 +926,7 @@ def run_paths(library, corner, out, verilog=VERILOG, netlist_dir=NETLIST_DIR, sl
     rows = []
     for design in timed:
         folder = out / design.name
-        _clear(folder)
+        clear_folder(folder)
         text = render_deck(design, described, header, corner, models, netlists, slew, load, template)
         log_text, log_path = run_deck(text, folder)
         values = read_deck_log(log_text, measure_names(design), str(log_path))

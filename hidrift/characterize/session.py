@@ -1,5 +1,3 @@
-import os
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +7,7 @@ from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES
 from hidrift.characterize.constraints import DEGRADE_PCT, SETTLE_SHARE, constraint_plan, read_steps
 from hidrift.characterize.logic import side_states
 from hidrift.spice.results import Key, read_session
+from hidrift.spice.run import clear_folder, run_tool
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
@@ -248,11 +247,7 @@ def _indent(text, width):
 
 
 def write_run(session, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*"):
-        if stale.is_file():
-            stale.unlink()
+    folder = clear_folder(folder)
     for plan in session.cells:
         if plan.netlist_file is not None:
             netlist = str(Path(plan.netlist_file).resolve())
@@ -278,16 +273,9 @@ class RunSummary:
 def run_session(session, folder):
     deck = write_run(session, folder)
     log_path = deck.parent / "session.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
-    with open(log_path, "w") as log:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                 stderr=subprocess.STDOUT, env=environment)
+    text = run_tool(["ngspice", "-b", deck.name], deck.parent, log_path, SessionError)
     wall = time.monotonic() - start
-    text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise SessionError(f"ngspice exited with {process.returncode} in {deck.parent}; the log ends:\n{tail}")
     result = read_session(text, session.expected(), str(log_path))
     if not any(mark == "session-done" for mark, _, _ in result.marks):
         raise SessionError(f"{log_path}: the session did not reach its end")

@@ -1,0 +1,35 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+def clear_folder(folder):
+    """The run folder, made if missing, with the files of an earlier run removed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*"):
+        if stale.is_file():
+            stale.unlink()
+    return folder
+
+
+def run_tool(command, folder, log_path, error, seconds=None, environment=None):
+    """Run a tool in folder on one thread with its output in log_path, and return the output. A tool that
+    is not on the path, a time-out or a non-zero exit raises error."""
+    name = command[0]
+    found = shutil.which(name)
+    if found is None:
+        raise error(f"{name} is not on the path")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.run([found, *command[1:]], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
+        except subprocess.TimeoutExpired:
+            raise error(f"{name} ran over {seconds} s in {folder}") from None
+    output = Path(log_path).read_text(errors="replace")
+    if process.returncode != 0:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise error(f"{name} exited with {process.returncode} in {folder}; its output ends:\n{tail}")
+    return output
