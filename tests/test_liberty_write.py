@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from hidrift.liberty import Attribute, Comment, Group, compare_trees, parse_file, parse_text, write_file, write_text
+from hidrift.liberty.writer import write_csv
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 TT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -160,3 +161,13 @@ def test_shipped_tt_corner_round_trip(tmp_path):
     copy = write_file(library, tmp_path / shipped.name)
     assert compare_trees(library, parse_file(copy)) == []
     assert len(library.groups("cell")) > 400
+
+
+def test_reports_are_written_as_csv_from_lists_or_dicts(tmp_path):
+    write_csv(tmp_path / "deep" / "lists.csv", ["a", "b"], [[1, "x"], [2, "y"]])
+    write_csv(tmp_path / "dicts.csv", ["a", "b"], [{"a": 1, "b": "x"}, {"a": 2, "b": "y"}])
+    assert (tmp_path / "deep" / "lists.csv").read_bytes() == (tmp_path / "dicts.csv").read_bytes() \
+        == b"a,b\r\n1,x\r\n2,y\r\n"
+    with pytest.raises(ValueError):
+        write_csv(tmp_path / "bad.csv", ["a"], [{"a": 1, "c": 2}])
+    assert not (tmp_path / "bad.csv").exists()

@@ -32,3 +32,4 @@ def test_clearing_a_folder_removes_files_and_keeps_folders(tmp_path):
     assert clear_folder(tmp_path) == tmp_path
     assert [entry.name for entry in tmp_path.iterdir()] == ["inner"]
     assert clear_folder(tmp_path / "new").is_dir()
+

@@ -1,6 +1,4 @@
-import csv
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,6 +13,7 @@ from hidrift.characterize.measure import largest_entry
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
+from hidrift.liberty.writer import write_csv
 from hidrift.spice.results import ERROR_LINE
 from hidrift.spice.run import clear_folder, run_tool
 
@@ -470,14 +469,7 @@ def _line(row):
 
 
 def write_report(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    with open(temporary, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(rows)
-    temporary.replace(path)
+    write_csv(path, COLUMNS, rows)
 
 
 # CHECK

@@ -1,6 +1,4 @@
-import csv
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +11,7 @@ from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_
 from hidrift.characterize.session import OPTIONS, DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
+from hidrift.liberty.writer import write_csv
 from hidrift.spice.results import ERROR_LINE
 from hidrift.spice.run import clear_folder, run_tool
 
@@ -853,20 +852,11 @@ def judge(design, sta_paths, spice, library, load, source):
     return rows
 
 
-def _write_csv(path, columns, records):
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    with open(temporary, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        writer.writerows(records)
-    temporary.replace(path)
-
-
 def write_reports(rows, out):
-    _write_csv(out / "report.csv", COLUMNS,
+    write_csv(out / "report.csv", COLUMNS,
                [[row.path, row.cells, row.input_edge, row.output_edge, f"{row.sta_ns:.5f}", f"{row.spice_ns:.5f}",
                  f"{row.error_pct:.2f}", f"{row.bound_pct:g}", row.passed] for row in rows])
-    _write_csv(out / "stages.csv", STAGE_COLUMNS,
+    write_csv(out / "stages.csv", STAGE_COLUMNS,
                [[row.path, row.input_edge, figure.instance, figure.cell, figure.related_pin, figure.pin,
                  figure.input_edge, figure.output_edge, f"{figure.sta_slew_ns:.5f}", f"{figure.sta_load_pf:.5f}",
                  f"{figure.sta_ns:.5f}", f"{figure.spice_ns:.5f}"] for row in rows for figure in row.stages])

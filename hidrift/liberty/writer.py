@@ -1,3 +1,5 @@
+import csv
+import io
 import os
 import re
 from pathlib import Path
@@ -125,6 +127,22 @@ def _document(group, header_comment=None):
 
 
 # PUBLIC API
+
+def write_csv(path, columns, rows):
+    """A report as CSV, written atomically into a folder made if missing; rows are lists or dicts."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.StringIO()
+    rows = list(rows)
+    if rows and isinstance(rows[0], dict):
+        writer = csv.DictWriter(buffer, fieldnames=columns)
+        writer.writeheader()
+    else:
+        writer = csv.writer(buffer)
+        writer.writerow(columns)
+    writer.writerows(rows)
+    return write_atomic(path, [buffer.getvalue()])
+
 
 def write_text(group, header_comment=None):
     return "".join(_document(group, header_comment))
