@@ -5,7 +5,7 @@ HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
+.PHONY: all library rd-check check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
 
 all: library
 
@@ -17,6 +17,9 @@ $(VENV)/installed: pyproject.toml
 
 library: $(VENV)/installed
 	$(HIDRIFT) characterize --corner $(CORNER)
+
+rd-check: $(VENV)/installed
+	$(HIDRIFT) rd check
 
 check-points: $(VENV)/installed
 	$(HIDRIFT) check points --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1 and the build of six cells at tt_025C_1v80: sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver of release 3. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R3
      - The periodic R-D solve runs long enough for much of the hydrogen to pass the end of the oxide at x = 40, so r(S) belongs to a truncated problem.
      - high
-     - Not built yet (release 3). Periodic and long solves will use a graded mesh that reaches L ≥ 5√(t_end).
-     - Doubling L moves Nit(t_end) and r(S) by less than 1e-4, and DC Nit stays within 0.5% of a·t^(1/4).
-     - no
+     - Periodic and long solves use a graded mesh (hidrift/aging/rd.py, ``graded_mesh``): dx = 0.02 at the interface, each interval 1.02 times the last, out to at least 6√(t_end). The model check keeps the uniform [0, 40].
+     - ``hidrift rd check`` in CI, whose mesh rows require that doubling L moves DC Nit(2560) and the cycled ratio at n = 640 for each duty by less than 1e-4, and that DC Nit on the graded mesh stays within 0.5% of a·t^(1/4) at t = 1, 10, 100, 1000 and 2560. tests/test_rd.py runs the whole check and the pass rule of each row just inside and just outside its bound. Figures in doc/aging.md.
+     - yes
    * - R4
      - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
      - high
@@ -88,9 +88,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R13
      - The recovery fraction at tr/ts = 0.1 sits just inside its bound, and the start time or step placement can move it by about the whole bound.
      - low
-     - Not built yet (release 3). rd.py will fix its start time and land a step exactly on ts.
-     - A regression test in the R-D test module pins the solver's fractions to 1e-4.
-     - no
+     - rd.py starts every solve at t0 = 1e-6 with no hydrogen in the oxide and lands a step exactly on every phase end, ts among them.
+     - tests/test_rd.py pins the solver's own fractions (0.76741, 0.45146, 0.34953) to 1e-4 beside the check's rows against 0.763, 0.453 and 0.350, and tests that every phase end is a step end.
+     - yes
    * - R14
      - ngspice simulates at 27 C by default, not at the 25 C of the tt corner.
      - medium
@@ -112,9 +112,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - S2
      - r(S) tends to √S over many cycles, the probe's 0.66 had not settled, and the planned cycle count cannot meet the 0.001 settling test.
      - high
-     - Not built yet. Lifetime shifts will use r(S) = √S, and the cycled solve stays as a check whose end-of-stress ratio, extrapolated against 1/√n, must land within 1% of √S.
-     - Pending row hidrift:release3:solver:cycled-ratio.
-     - no
+     - Lifetime shifts will use r(S) = √S (``stress_ratio`` in hidrift/aging/rd.py, which refuses S outside [0, 1]). The cycled solve stays as a check, with each step at most a tenth of its phase.
+     - The cycled rows of ``hidrift rd check`` in CI: the end-of-stress ratio at n = 10, 40, 160 and 640, extrapolated against 1/√n, is within 1% of √S for S = 0.25, 0.5 and 0.75. tests/test_rd.py (the rule just inside and outside, r(S) refused at −0.1 and 1.1).
+     - yes
    * - S3
      - derates.tcl holds only late derates, so a path that gets faster with age passes hold.
      - high
@@ -144,7 +144,7 @@ Second review
 -------------
 
 - S1, the hand check of stress duty and threshold shift, is not built yet.
-- S2, lifetime shifts from r(S) = √S with the cycled solve as a check, is not built yet.
+- S2, r(S) = √S with the cycled solve as a check, is fixed in the solver. Lifetime shifts that use it come with the stress stage.
 - S3, early derates in derates.tcl and the slack comparison, is not built yet.
 - S4, the minimum pulse width held to the setup degradation limit, is fixed.
 - S5, the edge bench for rise_constraint and fall_constraint, is fixed.

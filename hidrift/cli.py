@@ -8,6 +8,7 @@ from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.characterize.constraint_bench import run_constraint_bench
 from hidrift.characterize.paths import run_paths
+from hidrift.checks import rd_model
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
                                         subset)
 from hidrift.liberty.parser import ITEM, parse_file
@@ -144,6 +145,10 @@ def command_check_mapping(args):
     print(f"lpflow.v maps onto every library given ({len(counts)})")
 
 
+def command_rd_check(args):
+    return rd_model.main()
+
+
 def command_report_histograms(args):
     return histograms(args.reference, args.run_name, args.text, args.png)
 
@@ -246,6 +251,12 @@ def main(argv=None):
     mapped.add_argument("libraries", nargs="*", type=Path, metavar="LIB")
     mapped.add_argument("--out", type=Path, default=Path("build/mapping"))
     mapped.set_defaults(run=command_check_mapping)
+
+    solver = commands.add_parser("rd", help="the reaction-diffusion solver of the ageing stage")
+    solver_commands = solver.add_subparsers(dest="rd", required=True)
+    model = solver_commands.add_parser("check", help="the solver against the model's known results, and the "
+                                                     "cycled ratio against sqrt(S); non-zero on any miss")
+    model.set_defaults(run=command_rd_check)
 
     report = commands.add_parser("report", help="figures for the notes, from what signoff left in build/")
     reports = report.add_subparsers(dest="report", required=True)

@@ -21,6 +21,7 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 
 | target | what it does |
 |---|---|
+| `make rd-check` | runs the R-D solver's model check and its cycled-stress rows, and fails on any miss (doc/aging.md) |
 | `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
@@ -70,5 +71,6 @@ item stands on signoff/pending, which CI prints.
 
 - doc/liberty.md: the Liberty core, its commands and its proofs
 - doc/method.md: the characterisation method as built
+- doc/aging.md: the ageing stage as built, so far the R-D solver and its model check
 - doc/results.md: figures, each with the run that made it
 - doc/design_review.rst: the findings of the design reviews and the tests that cover them
