@@ -103,7 +103,7 @@ least-squares line in 1/√n.
 
 The uniform [0, 40] mesh of the model check gives Nit(100) 0.50% under a·100^(1/4), while the graded
 mesh gives 0.06% under at every time. Most of the model check's shortfall at t = 100 comes from the
-far end at x = 40: the same uniform mesh carried on to x = 80 or 120 gave 0.062% under (a run of
+far end at x = 40. The same uniform mesh carried on to x = 80 or 120 gave 0.062% under (a run of
 `solve` on those meshes on the development machine on 2026-12-20, not committed).
 
 ## A second computation

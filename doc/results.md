@@ -76,6 +76,22 @@ times, so the margin depends on the load. On the larger ccsnoise corner (ff_n40C
 71.3 MB) hidrift's peak memory was 511 MB, against a goal of under 1 GB. liberty-parser was not run on
 the ccsnoise corner.
 
+## R-D model check benchmark
+
+Run: `.venv/bin/hidrift rd check` pinned to one core (`taskset -c 5`), timed as a whole process from
+start to exit, five counted runs after one warm-up, on the development machine on 2026-12-20 from the
+working tree of the commit that added the solver, while two clean-clone CI runs used four other cores.
+The run covers every row of the check, the model rows, the cycled rows and the mesh rows, with
+Python's start and imports.
+
+| figure | min | median | max |
+|---|---|---|---|
+| wall time | 5.17 s | 5.58 s | 5.88 s |
+| user + system time | 5.17 s | 5.57 s | 5.87 s |
+| peak memory | 74.9 MiB | 75.0 MiB | 75.5 MiB |
+
+The median is 5.58 s against a goal of under 10 s on one core. It is a benchmark and no test times it.
+
 ## Grid study
 
 The error is the largest of any midpoint over every delay and slew table of the arc, as a share of the
