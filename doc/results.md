@@ -59,6 +59,13 @@ That run gave SIGNOFF PASS and the same kit medians (13.56898% for delays and sl
 the latch's constraints) as the development runs below. An earlier run of `.ci/run` on commit
 7c6cce5, with five cells, took about 860 s, 598 s of it for its library step (1072 transients).
 
+A clean-clone run of `.ci/run` on commit 14103a9, which added the R-D solver, ended green in about
+1790 s on two cores with an empty HOME. Its new step, `make rd-check`, took 6 s. That run shared the
+machine with a second clean-clone run on two other cores, and its other steps were slower than the
+table above (tests 336 s, library 1109 s with a session wall time of 1100.3 s, of which 349.3 s model
+load). A run of the commit before it (0e1bdde), made at the same time, took about the same (tests
+336 s, library 1088 s), so the slowdown belongs to the shared machine and not to the change.
+
 ## Round-trip benchmark
 
 Run: `make bench` (bench/roundtrip.py, three repeats, each run in a fresh process, the two tools
