@@ -232,13 +232,13 @@ def test_extrapolation_refused(cycles, ratios):
 # THE CHECK
 
 def test_every_row_passes(check):
-    rows, _ = check
+    rows, _, _ = check
     assert len(rows) == 20
     assert [row.figure for row in rows if not row.passes] == []
 
 
 def test_cycled_ratios_fall_towards_sqrt_s(check):
-    _, ratios = check
+    _, ratios, _ = check
     for duty in DUTIES:
         values = [ratios[duty][n] for n in CYCLES]
         assert values == sorted(values, reverse=True)
@@ -246,23 +246,23 @@ def test_cycled_ratios_fall_towards_sqrt_s(check):
 
 
 def test_report_fails_on_one_miss(check):
-    rows, ratios = check
+    rows, ratios, extrapolated = check
     lines = []
-    assert rd_model.report(rows, ratios, lines.append) == 0
+    assert rd_model.report(rows, ratios, extrapolated, lines.append) == 0
     assert lines[-1] == "R-D model check: 20 of 20 rows pass"
 
     missed = rows[:2] + [Row("model", "planted miss", 1.0, 0.0, 0.5)] + rows[2:]
     lines = []
-    assert rd_model.report(missed, ratios, lines.append) == 1
+    assert rd_model.report(missed, ratios, extrapolated, lines.append) == 1
     assert any(line.startswith("model") and "planted miss" in line and line.endswith("FAIL") for line in lines)
     assert lines[-1] == "R-D model check: 20 of 21 rows pass"
 
 
 def test_command_exit_status(monkeypatch, check, capsys):
-    rows, ratios = check
-    monkeypatch.setattr(rd_model, "run_check", lambda: (rows, ratios))
+    rows, ratios, extrapolated = check
+    monkeypatch.setattr(rd_model, "run_check", lambda: (rows, ratios, extrapolated))
     assert cli.main(["rd", "check"]) == 0
     missed = [Row("cycled", "planted miss", 0.6, 0.5, 0.01, relative=True)]
-    monkeypatch.setattr(rd_model, "run_check", lambda: (missed, ratios))
+    monkeypatch.setattr(rd_model, "run_check", lambda: (missed, ratios, extrapolated))
     assert cli.main(["rd", "check"]) == 1
     assert "FAIL" in capsys.readouterr().out

@@ -163,10 +163,10 @@ def run_check():
             *cycled_rows(extrapolated), *dc_rows(dc),
             *doubling_rows(dc[end], dc_doubled[end], {duty: ratios[duty][CYCLES[-1]] for duty in DUTIES},
                            {duty: doubled[duty][CYCLES[-1]] for duty in DUTIES})]
-    return rows, ratios
+    return rows, ratios, extrapolated
 
 
-def report(rows, ratios, out=print):
+def report(rows, ratios, extrapolated, out=print):
     out(f"{'part':6}  {'figure':66}  {'value':>10}  {'target':>10}  {'error':>9}  {'bound':15}  verdict")
     for row in rows:
         out(row.line())
@@ -176,12 +176,11 @@ def report(rows, ratios, out=print):
     for duty in DUTIES:
         values = [ratios[duty][n] for n in CYCLES]
         out(f"{duty:6g}  " + "  ".join(f"{value:9.5f}" for value in values)
-            + f"  {extrapolate(CYCLES, values):9.5f}  {math.sqrt(duty):9.5f}")
+            + f"  {extrapolated[duty]:9.5f}  {math.sqrt(duty):9.5f}")
     missed = [row for row in rows if not row.passes]
     out(f"R-D model check: {len(rows) - len(missed)} of {len(rows)} rows pass")
     return 1 if missed else 0
 
 
 def main(out=print):
-    rows, ratios = run_check()
-    return report(rows, ratios, out)
+    return report(*run_check(), out)
