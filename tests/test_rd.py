@@ -258,6 +258,12 @@ def test_report_fails_on_one_miss(check):
     assert lines[-1] == "R-D model check: 20 of 21 rows pass"
 
 
+def test_report_without_rows_fails(check):
+    _, ratios, extrapolated = check
+    with pytest.raises(ModelCheckError, match="no rows"):
+        rd_model.report([], ratios, extrapolated, print)
+
+
 def test_command_exit_status(monkeypatch, check, capsys):
     rows, ratios, extrapolated = check
     monkeypatch.setattr(rd_model, "run_check", lambda: (rows, ratios, extrapolated))

@@ -167,6 +167,8 @@ def run_check():
 
 
 def report(rows, ratios, extrapolated, out=print):
+    if not rows:
+        raise ModelCheckError("the R-D model check has no rows to judge")
     out(f"{'part':6}  {'figure':66}  {'value':>10}  {'target':>10}  {'error':>9}  {'bound':15}  verdict")
     for row in rows:
         out(row.line())

@@ -43,7 +43,7 @@ Two choices are not fixed by the model. They were settled by runs on the develop
 check (the scripts were not committed).
 
 - The start time. Moving t0 from 1e-6 to 1e-8 changes the slope by 1.2e-7 and each recovery fraction
-  by less than 1e-7, and moving it to 1e-4 changes them by up to 1.5e-5. t0 = 1e-6 is kept.
+  by at most 3e-7, and moving it to 1e-4 changes them by up to 1.5e-5. t0 = 1e-6 is kept.
 - The step in periodic histories. At 1% of t alone, a step outgrows the phase once t passes 25 to
   75, and each phase of a long periodic history becomes a single step. The cycled ratios then no
   longer fall along a line in 1/√n, and the extrapolated r(S) misses √S. Limiting each step to a
@@ -110,7 +110,7 @@ far end at x = 40. The same uniform mesh carried on to x = 80 or 120 gave 0.062%
 
 On a half-line with D = 1, Nit(t) is the integral of u(0, s)/√(π(t − s)) over s from 0 to t.
 tests/test_rd_second.py evaluates it from the solver's own boundary history, with u(0) held over each
-step and the kernel integrated exactly, and shares no code with the solver. It agrees with the
-solver's Nit within 4.6e-5 at t = 10 of a DC run and within 0.23% at the end of a stress of 1 followed
+step and the kernel integrated exactly, and shares no code with the solver. In a run of that test's
+computation on the development machine on 2026-12-20, it agreed with the solver's Nit within 4.6e-5 at t = 10 of a DC run and within 0.23% at the end of a stress of 1 followed
 by a recovery of 1, against a bound of 1%. The same test shows that a boundary history doubled, a
-swapped phase order and a kernel taken at the wrong time each miss by far more than 1%.
+swapped phase order and a kernel taken at the wrong time each missed by 19% or more in the same run.

@@ -64,7 +64,10 @@ A clean-clone run of `.ci/run` on commit 14103a9, which added the R-D solver, en
 machine with a second clean-clone run on two other cores, and its other steps were slower than the
 table above (tests 336 s, library 1109 s with a session wall time of 1100.3 s, of which 349.3 s model
 load). A run of the commit before it (0e1bdde), made at the same time, took about the same (tests
-336 s, library 1088 s), so the slowdown belongs to the shared machine and not to the change.
+336 s, library 1088 s), so the slowdown does not come from the change. A later clean-clone run of
+commit 3937487, alone on the machine, ended green in about 1580 s and was still slower than the table
+above (tests 327 s, rd-check 6 s, library 965 s with a session wall time of 959.9 s, of which 281.7 s
+model load), so the machine itself ran slower that day than on the day of the table.
 
 ## Round-trip benchmark
 
