@@ -1,13 +1,14 @@
 PYTHON ?= python3
 VENV ?= .venv
 CORNER ?= tt_025C_1v80
+PROFILE ?= profiles/ten_years.toml
 HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library rd-check check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
+.PHONY: all library rd-check stress check-idvg check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
 
-all: library
+all: library stress
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +21,13 @@ library: $(VENV)/installed
 
 rd-check: $(VENV)/installed
 	$(HIDRIFT) rd check
+
+stress: $(VENV)/installed
+	$(HIDRIFT) age stress --corner $(CORNER) --profile $(PROFILE)
+
+# reads what `make stress` leaves in build/aging
+check-idvg: $(VENV)/installed
+	$(HIDRIFT) check idvg --corner $(CORNER)
 
 check-points: $(VENV)/installed
 	$(HIDRIFT) check points --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver of release 3. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists and the Id-Vg check of release 3. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - S1
      - No check covers the stress duty or the size of the threshold shift, so a swapped stress sense or a factor of 2 would pass.
      - high
-     - Not built yet. A CI row will compare the duty and shift of clkinvkapwr_2 at P(A) = 0.9, with lifetime and temperature off their reference values, against figures worked by hand in the test.
-     - Pending row hidrift:release3:stress:hand-duty.
-     - no
+     - The stress stage (hidrift/aging/stress.py) reads each PMOS's gate and channel terminals in ngspice in every state of each cell and counts it stressed where Vgs < −VDD/2 against the higher terminal, so a series PMOS is stressed only while the devices above it conduct. The shift takes r(S) = √S from the solver.
+     - tests/test_stress.py works out by hand the duty and ΔVth of clkinvkapwr_2 (S = 0.1, 6.13 mV), clkbufkapwr_8 (0.1 and 0.9) and isobufsrc_4 (0.8 on SLEEP, 0.72 in series below) at P(A) = 0.9, P(SLEEP) = 0.2, 3 years and 85 C, and compares them with the stress stage on the kit's netlists. It also holds the stress rule just inside and just outside −VDD/2 with either channel terminal higher. tests/test_shift.py works out the shift and the implied Nit by hand and shows that a duty of 0.9 and a doubled shift miss.
+     - yes
    * - S2
      - r(S) tends to √S over many cycles, the probe's 0.66 had not settled, and the planned cycle count cannot meet the 0.001 settling test.
      - high
@@ -143,8 +143,8 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
 Second review
 -------------
 
-- S1, the hand check of stress duty and threshold shift, is not built yet.
-- S2, r(S) = √S with the cycled solve as a check, is fixed in the solver. Lifetime shifts that use it come with the stress stage.
+- S1, the hand check of stress duty and threshold shift, is fixed in the stress stage.
+- S2, r(S) = √S with the cycled solve as a check, is fixed in the solver, and the stress stage takes its shifts from it.
 - S3, early derates in derates.tcl and the slack comparison, is not built yet.
 - S4, the minimum pulse width held to the setup degradation limit, is fixed.
 - S5, the edge bench for rise_constraint and fall_constraint, is fixed.

@@ -8,7 +8,8 @@ from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.characterize.constraint_bench import run_constraint_bench
 from hidrift.characterize.paths import run_paths
-from hidrift.checks import rd_model
+from hidrift.aging.stress import age_stress
+from hidrift.checks import idvg, rd_model
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
                                         subset)
 from hidrift.liberty.parser import ITEM, parse_file
@@ -149,6 +150,14 @@ def command_rd_check(args):
     return rd_model.main()
 
 
+def command_age_stress(args):
+    age_stress(args.corner, args.cells, args.profile, args.out, args.runs)
+
+
+def command_check_idvg(args):
+    return idvg.run_idvg(args.stress, args.fresh, args.aged, args.corner, args.out, args.report)
+
+
 def command_report_histograms(args):
     return histograms(args.reference, args.run_name, args.text, args.png)
 
@@ -251,6 +260,27 @@ def main(argv=None):
     mapped.add_argument("libraries", nargs="*", type=Path, metavar="LIB")
     mapped.add_argument("--out", type=Path, default=Path("build/mapping"))
     mapped.set_defaults(run=command_check_mapping)
+
+    idvg_check = checks.add_parser("idvg", help="each PMOS of the aged netlists against its fresh twin in an "
+                                                "Id-Vg sweep; non-zero on any miss")
+    idvg_check.add_argument("--stress", type=Path, default=Path("build/aging/stress.csv"))
+    idvg_check.add_argument("--fresh", type=Path, default=flow.NETLIST_DIR, help="the fresh netlists")
+    idvg_check.add_argument("--aged", type=Path, default=Path("build/aging/netlists"))
+    idvg_check.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    idvg_check.add_argument("--out", type=Path, default=Path("build/runs/idvg"))
+    idvg_check.add_argument("--report", type=Path, default=Path("build/aging/idvg.csv"))
+    idvg_check.set_defaults(run=command_check_idvg)
+
+    age = commands.add_parser("age", help="the NBTI ageing stage")
+    age_commands = age.add_subparsers(dest="age", required=True)
+    stress = age_commands.add_parser("stress", help="PMOS stress duties from the cell states, their threshold "
+                                                    "shifts, and the aged netlists")
+    stress.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    stress.add_argument("--cells", type=_cells, default=list(flow.BUILT_CELLS))
+    stress.add_argument("--profile", type=Path, default=Path("profiles/ten_years.toml"))
+    stress.add_argument("--out", type=Path, default=Path("build/aging"))
+    stress.add_argument("--runs", type=Path, default=Path("build/runs"))
+    stress.set_defaults(run=command_age_stress)
 
     solver = commands.add_parser("rd", help="the reaction-diffusion solver of the ageing stage")
     solver_commands = solver.add_subparsers(dest="rd", required=True)

@@ -13,7 +13,7 @@ reference that the results are compared against.
 
 On a fresh machine with the tools below on the path and `PDK_ROOT` set, two commands do all the set-up:
 
-    make          # builds the fresh library at the default corner, tt_025C_1v80
+    make          # builds the fresh library at the default corner, tt_025C_1v80, and the aged netlists
     make test     # runs the tests
 
 Both create the virtual environment `.venv` and install hidrift into it first. `make test` also
@@ -22,6 +22,8 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 | target | what it does |
 |---|---|
 | `make rd-check` | runs the R-D solver's model check and its cycled-stress rows, and fails on any miss (doc/aging.md) |
+| `make stress` | runs the stress stage on the default profile (`PROFILE=` names another): the duty and threshold shift of every PMOS into build/aging/stress.csv, and the aged netlists into build/aging/netlists/ (doc/aging.md) |
+| `make check-idvg` | sweeps every PMOS of the aged netlists against its fresh twin in ngspice and fails unless each shift is the one asked for within 1 mV (run `make stress` first) |
 | `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
@@ -71,6 +73,7 @@ item stands on signoff/pending, which CI prints.
 
 - doc/liberty.md: the Liberty core, its commands and its proofs
 - doc/method.md: the characterisation method as built
-- doc/aging.md: the ageing stage as built, so far the R-D solver and its model check
+- doc/aging.md: the ageing stage as built, so far the R-D solver, the stress stage, the aged netlists
+  and their checks
 - doc/results.md: figures, each with the run that made it
 - doc/design_review.rst: the findings of the design reviews and the tests that cover them

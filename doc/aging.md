@@ -1,13 +1,15 @@
 # Ageing
 
 The ageing stage turns a mission profile into a threshold shift for every PMOS of the cells and runs
-the characterisation again on netlists that carry those shifts. This note describes the part built so
-far, the reaction-diffusion (R-D) solver of hidrift/aging/rd.py. Stress duties, the shifts and the aged
-library come with later releases and stand on signoff/pending until then.
+the characterisation again on netlists that carry those shifts. This note describes the parts built so
+far: the reaction-diffusion (R-D) solver of hidrift/aging/rd.py, the mission profile, the stress stage
+that gives each PMOS its duty and threshold shift, the aged netlists and the Id-Vg check of every
+shift. The aged session, the derates and the aged library come with later releases and stand on
+signoff/pending until then.
 
-The figures below were made by `hidrift rd check` on 2026-12-20 on the development machine, from the
-working tree of the commit that added the solver. The check has no input that varies, and CI prints
-the same rows on every run.
+The solver's figures below were made by `hidrift rd check` on 2026-12-20 on the development machine,
+from the working tree of the commit that added the solver. The check has no input that varies, and
+CI prints the same rows on every run.
 
 ## The solver
 
@@ -114,3 +116,147 @@ step and the kernel integrated exactly, and shares no code with the solver. In a
 computation on the development machine on 2026-12-20, it agreed with the solver's Nit within 4.6e-5 at t = 10 of a DC run and within 0.23% at the end of a stress of 1 followed
 by a recovery of 1, against a bound of 1%. The same test shows that a boundary history doubled, a
 swapped phase order and a kernel taken at the wrong time each missed by 19% or more in the same run.
+
+## The mission profile
+
+A profile (profiles/ten_years.toml is the default) states the lifetime and the conditions of stress.
+Every key is required, and hidrift/aging/profile.py refuses an unknown key with the file and the key
+named.
+
+| key | default | meaning | refused |
+|---|---|---|---|
+| lifetime_years | 10 | t_life | not positive |
+| reference_shift_mv | 40 (assumption) | ΔVth,ref, the DC shift after t_ref at T_ref and VDD | not positive |
+| reference_years | 10 | t_ref | not positive |
+| reference_temperature_c | 125 | T_ref | at or below absolute zero |
+| temperature_c | 125 | stress temperature T | at or below absolute zero |
+| activation_energy_ev | 0.13 (assumption) | Ea | negative |
+| signal_probability.default | 0.5 | P(pin = 1) of every input pin | outside [0, 1] |
+| signal_probability.pins | none | P(pin = 1) by pin name, over the default | outside [0, 1], or a pin that no cell of cells/lpflow.toml has |
+
+The kit gives no NBTI data, so the reference shift and the activation energy are assumptions, and
+the file says so beside them. A stress temperature above 125 C, the hottest corner of the kit's
+models, is accepted, and `hidrift age stress` prints a note that the shifts extrapolate the models.
+
+## Stress from cell states
+
+A PMOS is under NBTI stress while its gate is low and its source is high. The stress stage
+(hidrift/aging/stress.py, `hidrift age stress`, `make stress`) takes this as Vgs < −VDD/2 in a DC
+state of the cell, where the source is the higher of the two channel terminals. The gate, drain and
+source voltages come from ngspice.
+
+- A combinational cell is read in the operating point (`op`) of every input state.
+- The latch is read in every state of SLEEP_B, D and the stored value IQ. A short transient writes
+  the stored value with the latch open, SLEEP_B then takes its state at 1 ns and D at 3 ns, and the
+  nets are read at 8 ns. The stored value is not left to `.nodeset`.
+- Inputs are independent with the profile's probabilities, and the stored value is 1 as often as D
+  is. A transparent latch ignores its stored value, so its two states of IQ give the same operating
+  point and together carry the probability of their input state.
+- The duty S of a PMOS is the summed probability of the states in which it is stressed.
+
+All states of all cells are instances of one circuit in decks/stress.sp, so the models are loaded
+once, and the run goes to its own folder (build/runs/stress_tt_025C_1v80/). Every output must sit
+within 10% of its swing of the level that the cell's function gives, and the latch's output must
+move by less than 1 mV over the last 2 ns. A state that misses either stops the run with the cell
+and the state named. When the run of all states fails, each state is run on its own to name the
+first one that fails. A missing ngspice, a device that the netlist does not hold and a profile pin
+that no cell has stop the run too. The outputs of an earlier run are removed when the stage starts, and
+nothing is written to build/aging/ until every output is ready.
+
+| file | holds |
+|---|---|
+| build/aging/stress.csv | a row per PMOS: cell, device, gate net, model, duty, ΔVth in mV and the implied Nit |
+| build/aging/states.csv | a row per state: its probability, the output's voltage and the PMOS stressed in it |
+| build/aging/netlists/CELL.sp | the aged netlist of each cell |
+
+## Threshold shift
+
+ΔVth = ΔVth,ref · r(S) · (t_life/t_ref)^(1/4) · exp(−(Ea/k)(1/T − 1/T_ref)), with r(S) = √S from
+`stress_ratio` of the solver, k in eV/K from scipy.constants and the temperatures in kelvin.
+
+The Nit that each shift implies, q·Nit = ΔVth·Cox, is printed beside it as a sanity figure. Cox is
+εox·ε0/toxe with toxe and epsrox read from the kit's model of each device: the stage follows the
+includes of the corner's section of libs.tech/combined/sky130.lib.spice to the file that defines the
+device's subcircuit and requires every bin to give the same values. For sky130_fd_pr__pfet_01v8_hvt
+that is continuous/models_fet.spice, with toxe = 4.23 nm and epsrox = 3.9, so 40 mV implies
+2.04e11 cm⁻².
+
+The tests of tests/test_stress.py work the duty and the shift out by hand for a profile at
+P(A) = 0.9, P(SLEEP) = 0.2, 3 years and 85 C, and compare them with what the stress stage reports on
+the kit's netlists. A swapped stress sense, a missed series stack or a factor of 2 fails them.
+
+| cell | PMOS | S by hand | ΔVth by hand |
+|---|---|---|---|
+| clkinvkapwr_2 | all three (gate A) | 0.1 | 6.13 mV |
+| clkbufkapwr_8 | first stage (gate A) | 0.1 | 6.13 mV |
+| clkbufkapwr_8 | output stage | 0.9 | 18.39 mV |
+| isobufsrc_4 | on SLEEP | 0.8 | 17.34 mV |
+| isobufsrc_4 | in series below them, gate a_419_21# | 0.72, stressed only while the SLEEP pair conducts | 16.45 mV |
+
+## Aged netlists
+
+build/aging/netlists/CELL.sp is the fresh subcircuit of build/netlists/CELL.sp (the kit's SPICE, or our
+CDL conversion for the level shifter) with a voltage source in series with the gate of each stressed
+PMOS, so that V(gate inside) = V(gate) + ΔVth (hidrift/spice/aged.py). A PMOS with S = 0 is left as
+it is. The subcircuit's name, its ports and every other line stay as they were, so signoff and our
+decks include the file as it is. The first line names the profile and the fresh netlist.
+
+    Vnbti_X0 X0_nbti_gate a_419_21# 0.02
+    X0 a_27_297# X0_nbti_gate X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+
+## The Id-Vg check
+
+`hidrift check idvg` (`make check-idvg`, hidrift/checks/idvg.py) proves each shift in ngspice. For
+every PMOS of stress.csv, decks/idvg.sp holds two one-device subcircuits: the fresh twin as the fresh
+netlist holds it, and the aged device with its gate source, written by the same function that writes
+the aged netlist. Each is biased with source and bulk at VDD and its drain 0.05 V below, and one DC
+sweep takes every gate from VDD down to 0 in 1 mV steps. Vth is the gate-source voltage at which the
+drain current reaches 100 nA·W/L (W includes the multiplier m).
+
+| requirement | bound |
+|---|---|
+| \|Vth\| aged − \|Vth\| fresh of a shifted PMOS, against its ΔVth in stress.csv | within 1 mV |
+| the same difference for a PMOS with no shift | under 1 mV |
+| each aged netlist against what the writer gives for stress.csv, below its first line | identical |
+
+The last row ties the sweep to the files on disk. A missing netlist, a stress row for a device that the
+fresh netlist does not hold, a PMOS with no row, and a missing or garbled sweep result fail the check
+with the cell and device named. tests/test_idvg.py holds the bound with errors of 0.9 mV and 1.1 mV
+on either side and runs a deck in which the test writes the source on the drain instead of the
+gate, which misses (7.98 mV measured for 6.1 mV asked, in a run of that test on the development
+machine on 2026-12-20).
+
+## The stress table of the default profile
+
+`make stress` and `make check-idvg` on the development machine on 2026-12-20, from the working tree of
+the commit that added the stress stage, with profiles/ten_years.toml (every pin at P = 0.5, 10 years,
+125 C, so ΔVth = 40 mV·√S). PMOS of one cell with the same gate net and duty share a row.
+
+| cell | PMOS | gate | S | ΔVth (mV) | Nit (cm⁻²) |
+|---|---|---|---|---|---|
+| clkinvkapwr_2 | X0, X1, X2 | A | 0.5 | 28.284 | 1.441e11 |
+| clkbufkapwr_8 | X1, X3 | A | 0.5 | 28.284 | 1.441e11 |
+| clkbufkapwr_8 | X7, X8, X9, X12 to X16 | a_110_47# | 0.5 | 28.284 | 1.441e11 |
+| inputiso1p_1 | X0 | SLEEP | 0.5 | 28.284 | 1.441e11 |
+| inputiso1p_1 | X4 | A | 0.25 | 20.000 | 1.019e11 |
+| inputiso1p_1 | X5 | a_68_297# | 0.75 | 34.641 | 1.765e11 |
+| isobufsrc_4 | X2, X3, X6, X7 | SLEEP | 0.5 | 28.284 | 1.441e11 |
+| isobufsrc_4 | X0, X4, X10, X14 | a_419_21# | 0.25 | 20.000 | 1.019e11 |
+| isobufsrc_4 | X13 | A | 0.5 | 28.284 | 1.441e11 |
+| lsbuf_lh_isowell_4 | XMI2, XMI28 | cross1 | 0.5 | 28.284 | 1.441e11 |
+| lsbuf_lh_isowell_4 | XMI3 | net72 | 0.5 | 28.284 | 1.441e11 |
+| lsbuf_lh_isowell_4 | XMI20 | A | 0.5 | 28.284 | 1.441e11 |
+| lsbuf_lh_isowell_4 | XMI24 | net60 | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X0 | a_629_21# | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X1, X14 | a_476_47# | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X3 | a_193_47# | 0.25 | 20.000 | 1.019e11 |
+| inputisolatch_1 | X7 | D | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X8 | SLEEP_B | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X9 | a_27_47# | 0.5 | 28.284 | 1.441e11 |
+| inputisolatch_1 | X15 | a_27_47# | 0.25 | 20.000 | 1.019e11 |
+
+Every PMOS of the six cells is stressed in some state, so none is left unshifted on this profile. The
+PMOS in series below another (isobufsrc_4 X0, X4, X10 and X14, inputiso1p_1 X4, inputisolatch_1 X3
+and X15) have a quarter: their gate is low half the time, and their source is high only while the
+device above conducts. The Id-Vg check passed all 38 PMOS in the same run, with the largest error
+0.001 mV. The stress run took 14 s and the Id-Vg run 10 s, most of each in loading the models.

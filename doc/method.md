@@ -261,16 +261,12 @@ constrained_pin_transition) and its pulse width hidrift_pulse_3 (related_pin_tra
 constraint's timing group carries violation_delay_degrade_pct : 10, the degradation that its pass rule
 allows, and the pulse width's carries related_output_pin Q.
 
-## Rules for parts not built yet
+## A rule for a part not built yet
 
-These rules come from the second review of the plan (S1 and S3 in doc/design_review.rst). Each stands
-on signoff/pending under the row named. The rule for periodic stress (S2), r(S) = √S with the cycled
-solve as a check, is built in the R-D solver and described in doc/aging.md.
+This rule comes from the second review of the plan (S3 in doc/design_review.rst) and stands on
+signoff/pending under the row named. The rules for periodic stress (S2) and for the stress duty (S1)
+are built in the R-D solver and the stress stage, and doc/aging.md describes them.
 
-- Stress (hidrift:release3:stress:hand-duty). A PMOS is stressed when its gate is low, so its duty is
-  the probability of a low gate. A CI row computes the duty and the threshold shift of clkinvkapwr_2
-  at P(A) = 0.9, with a lifetime and a temperature away from the reference values, and compares both
-  with figures worked out by hand in the test.
 - Early derates (hidrift:release3:aged:early-derates). derates.tcl writes `-early` derates with each
   cell's smallest delay derate beside the `-late` ones, and a CI check requires setup and hold slack
   with derates.tcl on the fresh library to be no better than with the aged library.
