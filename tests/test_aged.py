@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from hidrift.spice.aged import AgedNetlistError, aged_netlist, read_subcircuit, shifted_lines, spice_number
+from hidrift.spice.aged import AgedNetlistError, aged_netlist, read_subcircuit, shifted_lines
+from hidrift.spice.netlist import NetlistError, spice_number
 
 CELL = """\
 * a two-stage buffer
@@ -76,7 +77,7 @@ def test_a_shift_whose_names_are_taken_is_refused():
     (lambda text: text.replace("X3 X mid", "X2 X mid"), "device X2 is given twice"),
 ])
 def test_a_netlist_the_writer_cannot_edit_is_refused(edit, message):
-    with pytest.raises(AgedNetlistError, match=message):
+    with pytest.raises(NetlistError, match=message):
         read_subcircuit(edit(CELL), "buffer")
 
 
@@ -85,5 +86,5 @@ def test_spice_numbers_take_their_suffix():
     assert spice_number("1e+06u") == pytest.approx(1.0)
     assert spice_number("4.23n") == pytest.approx(4.23e-9)
     assert spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(AgedNetlistError, match="is not a SPICE number"):
+    with pytest.raises(NetlistError, match="is not a SPICE number"):
         spice_number("1.2.3")

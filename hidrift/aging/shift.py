@@ -6,7 +6,7 @@ from pathlib import Path
 from scipy.constants import Boltzmann, e, epsilon_0, zero_Celsius
 
 from hidrift.aging.rd import stress_ratio
-from hidrift.spice.aged import AgedNetlistError, spice_number
+from hidrift.spice.netlist import NetlistError, spice_number
 
 BOLTZMANN_EV = Boltzmann / e  # eV/K
 TIME_EXPONENT = 0.25  # diffusion-limited R-D with atomic hydrogen
@@ -110,7 +110,7 @@ def oxide(models_path, section, model):
         for name, text in _OXIDE.findall(line):
             try:
                 values[name.lower()].append(spice_number(text, f"{path}: {model} {name.lower()}"))
-            except AgedNetlistError as error:
+            except NetlistError as error:
                 raise OxideError(str(error)) from None
     else:
         raise OxideError(f"{path}: {model} has no .ends")

@@ -1,4 +1,3 @@
-import csv
 import itertools
 import math
 import os
@@ -13,6 +12,7 @@ from hidrift.characterize.cells import load_cells
 from hidrift.characterize.flow import CELLS_FILE, Inputs
 from hidrift.characterize.header import rails
 from hidrift.characterize.session import number_text, render, spice_name
+from hidrift.liberty.writer import write_csv
 from hidrift.spice.aged import aged_netlist, read_subcircuit
 from hidrift.spice.results import ERROR_LINE
 from hidrift.spice.run import clear_folder, run_tool
@@ -404,19 +404,15 @@ def write_outputs(result, profile, netlists, out):
     shutil.rmtree(staging, ignore_errors=True)
     (staging / "netlists").mkdir(parents=True)
     try:
-        with open(staging / "stress.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(STRESS_COLUMNS)
-            for row in result.rows:
-                writer.writerow([row.cell, row.device, row.gate, row.model, f"{row.duty:.6g}", row.shift_text,
-                                 f"{row.nit:.4e}"])
-        with open(staging / "states.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(STATE_COLUMNS)
-            for state in result.states:
-                output = round(state.volts[state.output.lower()], 4) + 0.0   # no -0.0000
-                writer.writerow([state.cell.name, state.label(), f"{state.probability:.6g}", f"{output:.4f}",
-                                 " ".join(result.stressed_in.get(state.index, []))])
+        write_csv(staging / "stress.csv", STRESS_COLUMNS,
+                  [[row.cell, row.device, row.gate, row.model, f"{row.duty:.6g}", row.shift_text, f"{row.nit:.4e}"]
+                   for row in result.rows])
+        states = []
+        for state in result.states:
+            output = round(state.volts[state.output.lower()], 4) + 0.0   # no -0.0000
+            states.append([state.cell.name, state.label(), f"{state.probability:.6g}", f"{output:.4f}",
+                           " ".join(result.stressed_in.get(state.index, []))])
+        write_csv(staging / "states.csv", STATE_COLUMNS, states)
         shifts = {}
         for row in result.rows:
             if row.shift_volts > 0:

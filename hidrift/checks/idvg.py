@@ -1,7 +1,6 @@
 import csv
 import difflib
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from hidrift.characterize.session import render
 from hidrift.spice.aged import SHIFT_SOURCE, AgedNetlistError, aged_netlist, read_subcircuit, shifted_lines
 from hidrift.spice.netlist import NetlistError
 from hidrift.spice.results import ERROR_LINE
+from hidrift.liberty.writer import write_csv
 from hidrift.spice.run import clear_folder, run_tool
 
 SHIFT_LIMIT_MV = 1.0          # measured shift against requested, and the move an unshifted PMOS stays below
@@ -363,13 +363,7 @@ def report(rows, report_csv, out=print):
     for fields in table:
         out("  ".join(field.ljust(width) for field, width in zip(fields, widths)).rstrip())
 
-    report_csv = Path(report_csv)
-    report_csv.parent.mkdir(parents=True, exist_ok=True)
-    temporary = report_csv.with_name(f"{report_csv.name}.{os.getpid()}.tmp")
-    with open(temporary, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerows(table)
-    temporary.replace(report_csv)
+    write_csv(report_csv, REPORT_COLUMNS, table[1:])
 
     missed = [row for row in rows if not row.passes]
     worst = max(rows, key=lambda row: abs(row.error_mv))

@@ -2,28 +2,15 @@ import math
 import re
 from dataclasses import dataclass
 
-from hidrift.spice.netlist import NetlistError, subckt_text
+from hidrift.spice.netlist import NetlistError, spice_number, subckt_text
 
-_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[fpnumkgt])?$", re.IGNORECASE)
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
-          "mil": 25.4e-6}
 MOS_MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$", re.IGNORECASE)
 SHIFT_SOURCE = "Vnbti_{device}"
 SHIFT_NET = "{device}_nbti_gate"
 
 
-class AgedNetlistError(ValueError):
+class AgedNetlistError(NetlistError):
     pass
-
-
-def spice_number(text, where="value"):
-    match = _NUMBER.match(text.strip())
-    if not match:
-        raise AgedNetlistError(f"{where}: {text!r} is not a SPICE number")
-    value = float(match.group(1)) * _SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise AgedNetlistError(f"{where}: {text!r} is not finite")
-    return value
 
 
 @dataclass(frozen=True)

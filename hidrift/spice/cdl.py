@@ -1,6 +1,6 @@
 import re
 
-from hidrift.spice.netlist import NetlistError
+from hidrift.spice.netlist import NetlistError, spice_number
 
 # CDL device name to the subcircuit of the kit's ngspice models
 DEVICES = {
@@ -15,7 +15,6 @@ DEVICES = {
 KEPT = ("w", "l", "m", "mult", "nf", "sa", "sb", "sd", "ad", "as", "pd", "ps", "nrd", "nrs")
 DROPPED = ("topography", "area", "perim")
 
-_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|mil|[fpnumkgt])?", re.IGNORECASE)
 _NAME = re.compile(r"[A-Za-z0-9_#\[\]<>!.:$-]+")
 
 
@@ -59,8 +58,10 @@ def _device(number, line, source):
             continue
         if key not in KEPT:
             raise NetlistError(f"{source}:{number}: parameter {key} of {name} is not known")
-        if not _NUMBER.fullmatch(value):
-            raise NetlistError(f"{source}:{number}: parameter {key} of {name} is {value!r}, not a number")
+        try:
+            spice_number(value)
+        except NetlistError:
+            raise NetlistError(f"{source}:{number}: parameter {key} of {name} is {value!r}, not a number") from None
         kept.append(f"{key}={value}")
     for key in ("w", "l"):
         if key not in seen:
