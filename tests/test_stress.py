@@ -225,3 +225,8 @@ def test_a_missing_ngspice_stops_the_run(tmp_path, header, monkeypatch):
     cells = {PREFIX + "clkinvkapwr_2": CELLS[PREFIX + "clkinvkapwr_2"]}
     with pytest.raises(StressError, match="^ngspice is not on the path$"):
         run_stress(CORNER, header, cells, {}, "models", load_profile(CASES / "hand.toml"), tmp_path / "run")
+
+
+def test_a_run_without_cells_is_refused(tmp_path, header):
+    with pytest.raises(StressError, match="^no cell to stress$"):
+        run_stress(CORNER, header, {}, {}, "models", load_profile(CASES / "hand.toml"), tmp_path / "run")

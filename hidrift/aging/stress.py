@@ -329,6 +329,8 @@ def check_profile_pins(profile, cells):
 
 def run_stress(corner, header, cells, netlists, models, profile, folder):
     """Every state of the named cells in one ngspice run, and the duty and shift of every PMOS."""
+    if not cells:
+        raise StressError("no cell to stress")
     if shutil.which("ngspice") is None:
         raise StressError("ngspice is not on the path")
     circuits = {}
