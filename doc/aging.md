@@ -260,3 +260,6 @@ PMOS in series below another (isobufsrc_4 X0, X4, X10 and X14, inputiso1p_1 X4, 
 and X15) have a quarter: their gate is low half the time, and their source is high only while the
 device above conducts. The Id-Vg check passed all 38 PMOS in the same run, with the largest error
 0.001 mV. The stress run took 14 s and the Id-Vg run 10 s, most of each in loading the models.
+
+The clean-clone CI run of commit bfb7eaa on two cores on 2026-12-20 printed the same stress table,
+line for line, and the same Id-Vg summary. There the stress step took 12 s and the Id-Vg step 8 s.
