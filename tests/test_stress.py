@@ -172,7 +172,7 @@ def test_a_device_that_the_netlist_does_not_hold_writes_nothing(tmp_path):
     (tmp_path / "aging").mkdir()
     (tmp_path / "aging" / "stress.csv").write_text("an earlier run\n")
     with pytest.raises(ValueError, match="holds no device X9"):
-        write_outputs(StressResult(rows, [], {}, {}), profile, netlists, tmp_path / "aging")
+        write_outputs(StressResult(rows, [], {}), profile, netlists, tmp_path / "aging")
     assert list((tmp_path / "aging").iterdir()) == []
 
 

@@ -9,7 +9,7 @@ from hidrift.aging.profile import load_profile
 from hidrift.aging.shift import implied_nit, oxide, oxide_capacitance, threshold_shift
 from hidrift.characterize import logic
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.flow import CELLS_FILE, Inputs
+from hidrift.characterize.flow import CELLS_FILE, Inputs, shown
 from hidrift.characterize.header import rails
 from hidrift.characterize.session import number_text, render, spice_name
 from hidrift.liberty.writer import write_csv
@@ -316,7 +316,6 @@ class StressResult:
     rows: list          # DeviceStress, cell by cell in netlist order
     states: list
     stressed_in: dict
-    netlists: dict      # cell -> aged netlist path
 
 
 def check_profile_pins(profile, cells):
@@ -359,7 +358,7 @@ def run_stress(corner, header, cells, netlists, models, profile, folder):
             shift_text = f"{threshold_shift(profile, duty) * 1e3:.6f}"
             rows.append(DeviceStress(name, device.name, device.gate, device.model, duty, shift_text,
                                      implied_nit(float(shift_text) / 1000, capacitances[device.model])))
-    return StressResult(rows, states, stressed_in, {})
+    return StressResult(rows, states, stressed_in)
 
 
 def failing_state(states, circuits, netlists, header, corner, models, folder):
@@ -420,8 +419,8 @@ def write_outputs(result, profile, netlists, out):
             if row.shift_volts > 0:
                 shifts.setdefault(row.cell, {})[row.device] = row.shift_volts
         for name, path in netlists.items():
-            first = (f"{name}: aged by hidrift for profile {profile.name} ({_shown(profile.path)}), an NBTI "
-                     f"shift in series with the gate of each stressed PMOS, from {_shown(path)}")
+            first = (f"{name}: aged by hidrift for profile {profile.name} ({shown(profile.path)}), an NBTI "
+                     f"shift in series with the gate of each stressed PMOS, from {shown(path)}")
             text = aged_netlist(Path(path).read_text(), name, shifts.get(name, {}), first, str(path))
             (staging / "netlists" / f"{name}.sp").write_text(text)
         out.mkdir(parents=True, exist_ok=True)
@@ -429,13 +428,7 @@ def write_outputs(result, profile, netlists, out):
             (staging / path.name).replace(path)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    result.netlists = {name: out / "netlists" / f"{name}.sp" for name in netlists}
     return final
-
-
-def _shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd()) else str(path)
 
 
 def short_name(cell):

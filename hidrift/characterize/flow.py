@@ -115,7 +115,8 @@ def measure(inputs, session, folder):
     return summary, results
 
 
-def _shown(path):
+def shown(path):
+    """A path as the notes and file headers give it: from the repository's root where it lies inside, else its name."""
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
 
@@ -234,7 +235,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         stale.unlink(missing_ok=True)
     summary, results = measure(inputs, session, folder)
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    header = library_header(inputs.header, inputs.corner, results, _shown(folder))
+    header = library_header(inputs.header, inputs.corner, results, shown(folder))
     cell_files = []
     try:
         for name, result in zip(names, results):
@@ -263,7 +264,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         writer.writerows(rows)
     facts = {"corner": corner_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "transients": summary.transients,
-             "library": _shown(library_path)}
+             "library": shown(library_path)}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {corner_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s")

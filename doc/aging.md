@@ -178,8 +178,8 @@ The Nit that each shift implies, q·Nit = ΔVth·Cox, is printed beside it as a 
 εox·ε0/toxe with toxe and epsrox read from the kit's model of each device: the stage follows the
 includes of the corner's section of libs.tech/combined/sky130.lib.spice to the file that defines the
 device's subcircuit and requires every bin to give the same values. For sky130_fd_pr__pfet_01v8_hvt
-that is continuous/models_fet.spice, with toxe = 4.23 nm and epsrox = 3.9, so 40 mV implies
-2.04e11 cm⁻².
+that is continuous/models_fet.spice, with toxe = 4.23 nm and epsrox = 3.9 (tests/test_shift.py reads
+them from the kit), so 40 mV implies 2.04e11 cm⁻², as the same test works out by hand.
 
 The tests of tests/test_stress.py work the duty and the shift out by hand for a profile at
 P(A) = 0.9, P(SLEEP) = 0.2, 3 years and 85 C, and compare them with what the stress stage reports on
