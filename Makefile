@@ -6,7 +6,7 @@ HIDRIFT = $(VENV)/bin/hidrift
 LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-.PHONY: all library rd-check stress check-idvg check-points check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
+.PHONY: all library rd-check stress check-idvg check-points check-settled check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
 
 all: library stress
 
@@ -32,6 +32,15 @@ check-idvg: $(VENV)/installed
 check-points: $(VENV)/installed
 	$(HIDRIFT) check points --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib \
 		--points $(LIBDIR)/checkpoints.csv --report $(LIBDIR)/checkpoints.report.csv
+
+# isobufsrc_4 SLEEP->X rise, whose stack node settles only through leakage, and inputiso1p_1 A->X fall,
+# which has no such node, each at a grid point of tt_025C_1v80
+SETTLED_POINTS = sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP:X:cell_rise:0.122474:0.00141285 \
+	sky130_fd_sc_hd__lpflow_inputiso1p_1:A:X:cell_fall:0.122474:0.00131413
+
+check-settled: $(VENV)/installed
+	$(HIDRIFT) check settled --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
+		--out build/settled $(SETTLED_POINTS:%=--point %)
 
 check-capacitance: $(VENV)/installed
 	$(HIDRIFT) check capacitance --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists and the Id-Vg check of release 3. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists and the Id-Vg check of release 3. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,12 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - high
      - The session also runs seeded points at 0.15 to 0.38 and 0.62 to 0.85 of an interval in both axes, the first in the last interval of both axes. Midpoints are reported apart as "midpoint".
      - tests/test_points.py, and ``hidrift check points`` in CI.
+     - yes
+   * - H1
+     - Both edges of a point ran in one transient, so the second edge started after a hold of 2 ramps + 0.5 ns + 25 kΩ × load, before a node that settles only through leakage had settled. isobufsrc_4 SLEEP→X rise at 0.122474 ns and 1.41285 fF was 85.40 ps in the table against 87.82 ps from the DC state (2.8% fast).
+     - high
+     - Each edge of every combinational arc runs in a transient of its own from the DC operating point at the input's starting level (decks/char_point.sp). The latch's enable arc runs two transients from the DC state of the open latch (decks/char_edge.sp), each storing its value with its own closing edge.
+     - ``make check-settled`` in CI runs that isobufsrc_4 point from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1%. tests/test_edges.py renders both point blocks and runs a made-up inverter with a 1 ms leakage node against a hand calculation.
      - yes
 
 Second review

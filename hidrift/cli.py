@@ -10,13 +10,21 @@ from hidrift.characterize.constraint_bench import run_constraint_bench
 from hidrift.characterize.paths import run_paths
 from hidrift.aging.stress import age_stress
 from hidrift.checks import idvg, rd_model
+from hidrift.checks.settled import SettledError, check_settled, parse_point
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
-                                        subset)
+                                        subset, table_shifts)
 from hidrift.liberty.parser import ITEM, parse_file
 from hidrift.liberty import mapping, report_checks
 from hidrift.liberty.roundtrip import library_files, round_trip_all
-from hidrift.liberty.writer import write_file
+from hidrift.liberty.writer import write_csv, write_file
 from hidrift.report.histograms import histograms
+
+
+def _settled_point(text):
+    try:
+        return parse_point(text)
+    except SettledError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _cells(value):
@@ -24,6 +32,14 @@ def _cells(value):
 
 
 def command_grid(args):
+    if args.recheck:
+        rows = flow.grid_recheck(args.corner, args.cells, args.out, args.runs, jobs=args.jobs)
+        missed = sorted({row[0] for row in rows if row[5]})
+        if missed:
+            print(f"midpoints over half the bound in {', '.join(missed)}; run hidrift grid --cells {','.join(missed)}")
+            return 1
+        print(f"every midpoint of the grids in {args.out} within half the bound")
+        return 0
     flow.grid_study(args.corner, args.cells, args.out, args.runs, args.rounds,
                     command=f"hidrift grid --corner {args.corner} --cells {','.join(args.cells)}", jobs=args.jobs)
     print(f"grids written to {args.out}")
@@ -104,6 +120,20 @@ def command_scale(args):
     print(f"{len(places)} {args.kind} tables scaled, written to {args.output}")
 
 
+SHIFT_COLUMNS = ("table", "change", "index_1", "index_2", "before", "after")
+
+
+def command_shifts(args):
+    rows = table_shifts(parse_file(args.before), parse_file(args.after), args.kinds)
+    if args.report:
+        write_csv(args.report, SHIFT_COLUMNS, [["" if value is None else value for value in row] for row in rows])
+    for place, change, index_1, index_2, before, after in rows:
+        if change:
+            at = ", ".join(f"{value:g}" for value in (index_1, index_2) if value is not None)
+            print(f"{place}: {change:+.6g} at ({at}), {before:.6g} to {after:.6g}")
+    print(f"{len(rows)} tables, {sum(1 for row in rows if row[1])} changed")
+
+
 def command_edit(args):
     if not args.edits:
         raise OperationError("give at least one --set PATH=VALUE or --remove PATH")
@@ -128,6 +158,10 @@ def command_check_capacitance(args):
 
 def command_check_constraints(args):
     return run_constraint_bench(args.library, args.corner, args.out)
+
+
+def command_check_settled(args):
+    return check_settled(args.library, args.corner, args.points, args.out)
 
 
 def command_check_paths(args):
@@ -173,6 +207,8 @@ def main(argv=None):
     grid.add_argument("--runs", type=Path, default=Path("build/runs"))
     grid.add_argument("--rounds", type=int, default=6)
     grid.add_argument("--jobs", type=int, default=1, help="sessions at a time, one cell each")
+    grid.add_argument("--recheck", action="store_true",
+                      help="one round on the grids of --out as they stand, which writes no grid")
     grid.set_defaults(run=command_grid)
 
     build = commands.add_parser("characterize", help="run the corner's session and write its Liberty")
@@ -218,6 +254,14 @@ def main(argv=None):
     factor.add_argument("--related-pin")
     factor.set_defaults(run=command_scale)
 
+    shifts = commands.add_parser("shifts", help="the largest change of each table between two libraries on the same grids")
+    shifts.add_argument("before", type=Path)
+    shifts.add_argument("after", type=Path)
+    shifts.add_argument("--kinds", type=_cells, default=["delay", "slew", "constraint"],
+                        help=f"kinds separated by commas, of {', '.join(SCALE_KINDS)}")
+    shifts.add_argument("--report", type=Path, help="CSV of every table's largest change")
+    shifts.set_defaults(run=command_shifts)
+
     change = commands.add_parser("edit", help="set or remove attributes by path, in the order given")
     change.add_argument("input", type=Path)
     change.add_argument("output", type=Path)
@@ -245,6 +289,13 @@ def main(argv=None):
     constraints.add_argument("--corner", default=flow.DEFAULT_CORNER)
     constraints.add_argument("--out", type=Path, default=Path("build/constraint_bench"))
     constraints.set_defaults(run=command_check_constraints)
+    settled = checks.add_parser("settled", help="delays run again from the DC state in a deck of their own, within 1%")
+    settled.add_argument("--library", type=Path, required=True)
+    settled.add_argument("--corner", default=flow.DEFAULT_CORNER)
+    settled.add_argument("--point", dest="points", action="append", type=_settled_point, required=True,
+                         metavar="CELL:RELATED:PIN:KIND:SLEW:LOAD", help="slew in ns, load in pF; KIND cell_rise or cell_fall")
+    settled.add_argument("--out", type=Path, default=Path("build/settled"))
+    settled.set_defaults(run=command_check_settled)
     timed = checks.add_parser("paths", help="OpenSTA path delays against ngspice on the transistor netlists")
     timed.add_argument("--library", type=Path, required=True)
     timed.add_argument("--corner", default=flow.DEFAULT_CORNER)

@@ -104,24 +104,30 @@ def test_missing_corner_fails():
         read_grids(CASES / "twice.toml", "tt_100C_1v80")
 
 
-def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
+KIT = {"cella": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])},
+       "cellb": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])}}
+
+
+def delay(cell, slew, load, slews):
+    # cella is linear everywhere; cellb bends at its first slew midpoint until the grid holds three slews
+    bend = 0.05 if cell == "cellb" and len(slews) < 3 and abs(slew - 0.2) < 1e-9 else 0.0
+    return 0.1 + slew + 2 * load + bend
+
+
+def fake_flow(monkeypatch, tmp_path):
+    """The flow with its sessions replaced by the delay above; returns the list of run folders used."""
     from hidrift.characterize import flow
     from hidrift.characterize.measure import ArcTables, CellResult
 
-    kit = {"cella": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])},
-           "cellb": {("A", "Y"): ([0.1, 0.3], [0.01, 0.03])}}
-
     class FakeInputs:
         def __init__(self, corner_name, names):
-            self.kit_grids = kit
+            self.kit_grids = KIT
 
         def session(self, grids, checks, names, constraints):
             return [(name, grids[name], checks[name]) for name in names]
 
-    # cella is linear everywhere; cellb bends at its first slew midpoint until the grid holds three slews
-    def delay(cell, slew, load, slews):
-        bend = 0.05 if cell == "cellb" and len(slews) < 3 and abs(slew - 0.2) < 1e-9 else 0.0
-        return 0.1 + slew + 2 * load + bend
+    class Summary:
+        transients, wall_seconds = 1, 1.0
 
     sessions = []
 
@@ -139,11 +145,13 @@ def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
             results.append(result)
         return Summary, results
 
-    class Summary:
-        transients, wall_seconds = 1, 1.0
-
     monkeypatch.setattr(flow, "Inputs", FakeInputs)
     monkeypatch.setattr(flow, "measure", fake_measure)
+    return flow, sessions
+
+
+def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
+    flow, sessions = fake_flow(monkeypatch, tmp_path)
     out = tmp_path / "grids.toml"
     kept = {"cellc": {("B", "Z"): ([0.01, 0.05], [0.002, 0.003])}}
     write_grids(out, study_entries("tt_025C_1v80", kept, {"cellc": {("B", "Z"): ArcStudy([0.01, 0.05],
@@ -155,3 +163,44 @@ def test_study_reruns_only_the_cells_that_grew(tmp_path, monkeypatch):
     assert grids["cella"][("A", "Y")] == ([0.1, 0.3], [0.01, 0.03])
     assert grids["cellb"][("A", "Y")] == ([0.1, 0.2, 0.3], [0.01, 0.02, 0.03])
     assert read_grids(out, "tt_025C_1v80") == kept | grids
+
+
+def write_kit_grids(path):
+    studies = {cell: {key: ArcStudy(*axes) for key, axes in arcs.items()} for cell, arcs in KIT.items()}
+    write_grids(path, study_entries("tt_025C_1v80", KIT, studies, "earlier"))
+
+
+@pytest.mark.parametrize("jobs, folders", [(1, ["grid-recheck-tt_025C_1v80"]),
+                                           (2, ["grid-recheck-tt_025C_1v80/cella", "grid-recheck-tt_025C_1v80/cellb"])])
+def test_recheck_reports_each_arc_and_writes_no_grid(tmp_path, monkeypatch, jobs, folders):
+    flow, sessions = fake_flow(monkeypatch, tmp_path)
+    path = tmp_path / "grids.toml"
+    write_kit_grids(path)
+    before = path.read_bytes()
+    rows = flow.grid_recheck("tt_025C_1v80", ["cellb", "cella"], path, tmp_path / "runs", log=lambda _: None,
+                             jobs=jobs)
+    assert sorted(sessions) == sorted(folders)
+    missed = {row[0]: row[5] for row in rows}
+    assert missed["cella"] == 0 and missed["cellb"] > 0
+    assert [row[3] for row in rows] == ["2x2", "2x2"]
+    assert path.read_bytes() == before
+
+
+def test_recheck_of_a_cell_without_grids_fails(tmp_path, monkeypatch):
+    flow, sessions = fake_flow(monkeypatch, tmp_path)
+    path = tmp_path / "grids.toml"
+    write_kit_grids(path)
+    with pytest.raises(flow.FlowError, match="no grids for celld"):
+        flow.grid_recheck("tt_025C_1v80", ["cella", "celld"], path, tmp_path / "runs", log=lambda _: None)
+    assert sessions == []
+
+
+@pytest.mark.parametrize("missed, code, message", [(0, 0, "within half the bound"),
+                                                   (2, 1, "run hidrift grid --cells cellb")])
+def test_recheck_command_names_the_cells_to_study_again(monkeypatch, capsys, missed, code, message):
+    from hidrift import cli
+
+    rows = [("cella", "A", "Y", "2x2", 0.3, 0), ("cellb", "A", "Y", "2x2", 0.7, missed)]
+    monkeypatch.setattr(cli.flow, "grid_recheck", lambda *args, **kwargs: rows)
+    assert cli.main(["grid", "--recheck", "--cells", "cella,cellb"]) == code
+    assert message in capsys.readouterr().out

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hidrift.characterize.measure import MeasureError, pin_charge, point_tables, slowest
-from hidrift.characterize.session import POINT_QUANTITIES, Variant, number_text
+from hidrift.characterize.session import Variant, number_text
 from hidrift.spice.results import Key
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -29,10 +29,13 @@ def variant(sense="negative_unate"):
     return Variant("c0a0", CELL, "A", "Y", sense, None, {}, (0.01,), (0.0005,))
 
 
-def values(**overrides):
-    numbers = {"rise_from_rise": 5e-11, "rise_from_fall": 2e-11, "fall_from_rise": 3e-11, "fall_from_fall": 7e-11,
-               "rise_transition": 1.5e-11, "fall_transition": 1.2e-11,
-               "v_edge1": 1.8, "v_edge2": 0.0, "v_end": 1.8,
+SETTLED = {"v_before_rise": 0.0, "v_after_rise": 1.8, "v_before_fall": 1.8, "v_after_fall": 0.0}
+
+
+def values(sense="negative_unate", **overrides):
+    delays = {"negative_unate": {"rise_from_fall": 2e-11, "fall_from_rise": 3e-11},
+              "positive_unate": {"rise_from_rise": 5e-11, "fall_from_fall": 7e-11}}[sense]
+    numbers = {**delays, "rise_transition": 1.5e-11, "fall_transition": 1.2e-11, **SETTLED,
                "charge_rise_a": -9e-15, "charge_fall_a": 8.1e-15}
     numbers.update(overrides)
     return {Key(CELL, "c0a0", "grid", number_text(0.01), number_text(0.0005), name): value
@@ -47,17 +50,30 @@ def test_negative_unate_takes_the_output_edge_from_the_opposite_input_edge():
 
 
 def test_positive_unate_takes_the_same_edge():
-    settled = values(v_edge1=0.0, v_edge2=1.8, v_end=0.0)
-    tables = point_tables(settled, CELL, variant("positive_unate"), "grid", 0.01, 0.0005, 1.8)
+    tables = point_tables(values("positive_unate"), CELL, variant("positive_unate"), "grid", 0.01, 0.0005, 1.8)
     assert tables["cell_rise"] == pytest.approx(0.050)
     assert tables["cell_fall"] == pytest.approx(0.070)
 
 
-def test_output_that_has_not_settled_fails():
+def test_a_sense_needs_its_own_edges():
+    with pytest.raises(MeasureError, match="rise_from_rise: no value"):
+        point_tables(values(), CELL, variant("positive_unate"), "grid", 0.01, 0.0005, 1.8)
+
+
+@pytest.mark.parametrize("quantity", sorted(SETTLED))
+def test_output_that_has_not_settled_fails(quantity):
     # 2% of 1.8 V is 36 mV: 35 mV off the rail passes, 37 mV fails
-    point_tables(values(v_edge2=0.035), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
-    with pytest.raises(MeasureError, match="v_edge2"):
-        point_tables(values(v_edge2=0.037), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+    inside = SETTLED[quantity] + (0.035 if SETTLED[quantity] == 0 else -0.035)
+    past = SETTLED[quantity] + (0.037 if SETTLED[quantity] == 0 else -0.037)
+    point_tables(values(**{quantity: inside}), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+    with pytest.raises(MeasureError, match=quantity):
+        point_tables(values(**{quantity: past}), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
+
+
+def test_output_at_the_wrong_rail_fails():
+    swapped = {"v_before_rise": 1.8, "v_after_rise": 0.0}
+    with pytest.raises(MeasureError, match="v_before_rise"):
+        point_tables(values(**swapped), CELL, variant(), "grid", 0.01, 0.0005, 1.8)
 
 
 def test_missing_quantity_fails():
@@ -77,8 +93,11 @@ def test_pin_charge_of_the_wrong_sign_fails():
         pin_charge(values(charge_rise_a=9e-15), CELL, variant(), 0.01, 0.0005, "A", 1.8)
 
 
-def test_every_point_quantity_is_known():
-    assert set(POINT_QUANTITIES) <= {key.quantity for key in values()}
+def test_every_planned_quantity_is_known():
+    inputs = ["A"]
+    for sense in ("negative_unate", "positive_unate"):
+        assert set(variant(sense).quantities(inputs)) == {key.quantity for key in values(sense)}
+    assert set(edge_variant().quantities(["D", "SLEEP_B"])) == {key.quantity for key in edge_values()}
 
 
 # ENABLE ARC OF A LATCH
@@ -92,7 +111,7 @@ def edge_variant():
 
 def edge_values(**overrides):
     numbers = {"rise_from_rise": 1.2e-10, "fall_from_rise": 2.7e-10, "rise_transition": 3e-11,
-               "fall_transition": 4e-11, "v_edge1": 0.0, "v_edge2": 1.8, "v_end": 0.0,
+               "fall_transition": 4e-11, **SETTLED,
                "charge_rise_sleep_b": -3.0e-15, "charge_rise2_sleep_b": -3.2e-15,
                "charge_fall_sleep_b": 2.9e-15, "charge_fall2_sleep_b": 2.7e-15}
     numbers.update(overrides)
@@ -107,8 +126,8 @@ def test_enable_arc_rises_and_falls_on_enabling_edges():
 
 
 def test_enable_arc_output_must_start_each_edge_at_the_other_rail():
-    with pytest.raises(MeasureError, match="v_edge2"):
-        point_tables(edge_values(v_edge2=0.9), LATCH, edge_variant(), "grid", 0.01, 0.0005, 1.8)
+    with pytest.raises(MeasureError, match="v_before_fall"):
+        point_tables(edge_values(v_before_fall=0.9), LATCH, edge_variant(), "grid", 0.01, 0.0005, 1.8)
 
 
 def test_enable_pin_capacitance_keeps_the_larger_data_level_in_both_orders():

@@ -482,3 +482,77 @@ def test_cli_edit_refuses_a_garbled_set(tmp_path):
     with pytest.raises(SystemExit):
         main(["edit", str(CASES / "small.lib"), str(out), "--set", "capacitive_load_unit=(1.0, "])
     assert not out.exists()
+
+
+# SHIFTS
+
+def shifted(changes):
+    """small.lib with the inv cell_rise table changed by {(i, j): change}."""
+    library = small()
+    group, values = table(library, "inv", "Y", "timing", 1, "cell_rise")
+    new = values.values.copy()
+    for at, change in changes.items():
+        new[at] += change
+    rows = Table(values.kind, values.template, values.index_1, values.index_2, new).to_group()
+    group.attribute("values").values = rows.attribute("values").values
+    return library
+
+
+def test_shifts_of_equal_libraries_are_zero():
+    rows = operations.table_shifts(small(), small())
+    assert len(rows) == 13     # 7 delay, 2 slew and 4 constraint tables
+    assert all(row[1] == 0 for row in rows)
+
+
+@pytest.mark.parametrize("changes, expected", [({(0, 1): 0.003, (1, 2): -0.005}, (-0.005, 0.5, 0.1)),
+                                               ({(0, 1): -0.005, (1, 2): 0.003}, (-0.005, 0.01, 0.01)),
+                                               ({(0, 1): 0.005, (1, 2): -0.003}, (0.005, 0.01, 0.01))])
+def test_shift_is_the_largest_change_in_size_with_its_place(changes, expected):
+    rows = {row[0]: row for row in operations.table_shifts(small(), shifted(changes), kinds=("delay",))}
+    place, change, slew, load, before, after = rows["cell(inv)/pin(Y)/timing[1]/cell_rise"]
+    assert (change, slew, load) == pytest.approx(expected)
+    assert after - before == pytest.approx(change)
+    assert all(row[1] == 0 for key, row in rows.items() if key != place)
+
+
+def test_shifts_refuse_a_table_in_one_library_only():
+    library = small()
+    timing = library.group("cell", "inv").group("pin", "Y").groups("timing")[0]
+    timing.children = [child for child in timing.children if getattr(child, "type", None) != "cell_rise"]
+    with pytest.raises(OperationError, match=r"timing\[1\]/cell_rise is only in the library before"):
+        operations.table_shifts(small(), library, kinds=("delay",))
+    with pytest.raises(OperationError, match="only in the library after"):
+        operations.table_shifts(library, small(), kinds=("delay",))
+
+
+def test_shifts_refuse_other_grids_and_unknown_kinds():
+    library = small()
+    group, _ = table(library, "nand2", "Y", "timing", 1, "cell_rise")
+    group.attribute("index_1").values = ['"1.0e-2, 0.6"']
+    with pytest.raises(OperationError, match="index_1 differs"):
+        operations.table_shifts(small(), library, kinds=("delay",))
+    with pytest.raises(OperationError, match="unknown kind 'delays'"):
+        operations.table_shifts(small(), small(), kinds=("delays",))
+
+
+def test_shifts_refuse_a_garbled_table():
+    library = small()
+    group, _ = table(library, "inv", "Y", "timing", 1, "cell_rise")
+    group.attribute("values").values = ['"0.1, nan, 0.3"', '"0.4, 0.5, 0.6"']
+    with pytest.raises(OperationError, match="cell_rise"):
+        operations.table_shifts(small(), library, kinds=("delay",))
+
+
+def test_cli_shifts(tmp_path, capsys):
+    from hidrift.liberty.writer import write_file
+
+    after = tmp_path / "after.lib"
+    write_file(shifted({(1, 0): 0.004}), after)
+    report = tmp_path / "shifts.csv"
+    assert main(["shifts", str(CASES / "small.lib"), str(after), "--kinds", "delay", "--report", str(report)]) == 0
+    printed = capsys.readouterr().out
+    assert "cell(inv)/pin(Y)/timing[1]/cell_rise: +0.004 at (0.5, 0.001)" in printed
+    assert printed.rstrip().endswith("7 tables, 1 changed")
+    lines = report.read_text().splitlines()
+    assert lines[0] == "table,change,index_1,index_2,before,after" and len(lines) == 8
+    assert main(["shifts", str(CASES / "small.lib"), str(tmp_path / "none.lib")]) == 1

@@ -123,6 +123,30 @@ def shown(path):
 
 # GRID STUDY
 
+def study_round(inputs, grids, groups, folder, jobs=1):
+    """One round of the study: every grid point and study midpoint of each group of cells, a session a
+    group, each group in a run folder of its own when there are several. Returns ((name, result) of
+    every cell, transients, longest wall time)."""
+    names = [name for group in groups for name in group]
+    checks = {name: {key: study_midpoints(*grids[name][key]) for key in grids[name]} for name in names}
+
+    def run(group):
+        where = Path(folder) / group[0] if jobs > 1 else Path(folder)
+        return measure(inputs, inputs.session(grids, checks, names=group, constraints=False), where)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(run, groups))
+    results = [result for _, cell_results in runs for result in cell_results]
+    transients = sum(summary.transients for summary, _ in runs)
+    wall = max(summary.wall_seconds for summary, _ in runs)
+    return list(zip(names, results)), transients, wall
+
+
+def midpoint_errors(arc):
+    direct = {kind: {(s, c): v for s, c, v in arc.checks[kind]} for kind in TABLE_KINDS}
+    return flagged_intervals(arc.slews, arc.loads, arc.tables, direct)
+
+
 def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hidrift grid", log=print, jobs=1):
     """Grow each cell's grids round by round. With jobs over 1, every cell runs in a session of its own,
     that many at a time, each in its own run folder. Other cells' grids in out_path are kept as they stand."""
@@ -133,25 +157,13 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
     active = list(names)
     for round_number in range(1, max_rounds + 1):
         groups = [[name] for name in active] if jobs > 1 else [active]
-        checks = {name: {key: study_midpoints(*grids[name][key]) for key in grids[name]} for name in names}
-
-        def run(group):
-            folder = Path(run_root) / f"grid-{corner_name}-{round_number}"
-            if jobs > 1:
-                folder = folder / group[0]
-            return measure(inputs, inputs.session(grids, checks, names=group, constraints=False), folder)
-
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            runs = list(pool.map(run, groups))
-        results = [result for _, cell_results in runs for result in cell_results]
-        transients = sum(summary.transients for summary, _ in runs)
-        wall = max(summary.wall_seconds for summary, _ in runs)
+        folder = Path(run_root) / f"grid-{corner_name}-{round_number}"
+        results, transients, wall = study_round(inputs, grids, groups, folder, jobs)
         log(f"round {round_number}: {transients} transients, longest session {wall:.0f} s")
         grown = set()
-        for name, result in zip([name for group in groups for name in group], results):
+        for name, result in results:
             for key, arc in result.arcs.items():
-                direct = {kind: {(s, c): v for s, c, v in arc.checks[kind]} for kind in TABLE_KINDS}
-                split_1, split_2, worst, missed = flagged_intervals(arc.slews, arc.loads, arc.tables, direct)
+                split_1, split_2, worst, missed = midpoint_errors(arc)
                 slews, loads = grids[name][key]
                 studies[name][key].history.append((f"{len(slews)}x{len(loads)}", worst, missed))
                 log(f"  {name} {key[0]}->{key[1]} {len(slews)}x{len(loads)}: worst midpoint "
@@ -172,6 +184,35 @@ def grid_study(corner_name, names, out_path, run_root, max_rounds=6, command="hi
             if not (entry["corner"] == corner_name and entry["cell"] in names)]
     write_grids(out_path, kept + study_entries(corner_name, grids, studies, command))
     return grids, studies
+
+
+def file_grids(grids_path, corner_name, names):
+    """The grids of the named cells as the grids file holds them; a cell without grids is refused."""
+    grids = read_grids(grids_path, corner_name)
+    missing = [name for name in names if name not in grids]
+    if missing:
+        raise FlowError(f"{grids_path}: no grids for {', '.join(missing)}; run hidrift grid")
+    return {name: grids[name] for name in names}
+
+
+def grid_recheck(corner_name, names, grids_path, run_root, log=print, jobs=1):
+    """One study round on the grids as the grids file holds them; it writes no grid. Returns a row
+    (cell, related_pin, pin, shape, worst share of the bound, midpoints over half the bound) an arc."""
+    inputs = Inputs(corner_name, names)
+    grids = file_grids(grids_path, corner_name, names)
+    groups = [[name] for name in names] if jobs > 1 else [list(names)]
+    folder = Path(run_root) / f"grid-recheck-{corner_name}"
+    results, transients, wall = study_round(inputs, grids, groups, folder, jobs)
+    log(f"recheck: {transients} transients, longest session {wall:.0f} s")
+    rows = []
+    for name, result in results:
+        for key, arc in result.arcs.items():
+            _, _, worst, missed = midpoint_errors(arc)
+            shape = f"{len(arc.slews)}x{len(arc.loads)}"
+            rows.append((name, key[0], key[1], shape, worst, missed))
+            log(f"  {name} {key[0]}->{key[1]} {shape}: worst midpoint {worst:.2f} of the bound, "
+                f"{missed} missed half the bound")
+    return rows
 
 
 # CHARACTERISATION
@@ -212,11 +253,7 @@ def session_points(grids):
 
 def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
     inputs = Inputs(corner_name, names)
-    grids_all = read_grids(grids_path, corner_name)
-    missing = [name for name in names if name not in grids_all]
-    if missing:
-        raise FlowError(f"{grids_path}: no grids for {', '.join(missing)}; run hidrift grid")
-    grids = {name: grids_all[name] for name in names}
+    grids = file_grids(grids_path, corner_name, names)
     for name in names:
         delay_arcs = {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs if arc.timing_type in DELAY_TYPES}
         if delay_arcs != set(grids[name]):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from hidrift.characterize.session import number_text, spice_name
+from hidrift.characterize.session import DELAYS, SETTLING, number_text, spice_name
 from hidrift.spice.results import Key
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -67,25 +67,19 @@ def _value(values, plan_key, variant, group, slew, load, quantity):
 
 
 def point_tables(values, plan_key, variant, group, slew, load, swing):
-    """Delays and transitions of one point of one variant, in ns, after checking the output settled."""
+    """Delays and transitions of one point of one variant, in ns, after checking that the output started
+    each edge at one rail and settled at the other."""
     get = lambda quantity: _value(values, plan_key, variant, group, slew, load, quantity)
-    edge = variant.kind == "rising_edge"
-    positive = edge or variant.sense == "positive_unate"
-    start, middle = (0.0, swing) if positive else (swing, 0.0)
     where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {group} slew {slew:g} load {load:g}"
-    for quantity, rail in (("v_edge1", start), ("v_edge2", middle), ("v_end", start)):
+    rails = {"v_before_rise": 0.0, "v_after_rise": swing, "v_before_fall": swing, "v_after_fall": 0.0}
+    for quantity in SETTLING:
         level = get(quantity)
-        if abs(level - rail) > SETTLED_SHARE * swing:
-            raise MeasureError(f"{where}: output at {level:.4g} V for {quantity}, not settled at {rail:g} V")
-    if edge:
-        rise, fall = get("rise_from_rise"), get("fall_from_rise")
-    elif positive:
-        rise, fall = get("rise_from_rise"), get("fall_from_fall")
-    else:
-        rise, fall = get("rise_from_fall"), get("fall_from_rise")
+        if abs(level - rails[quantity]) > SETTLED_SHARE * swing:
+            raise MeasureError(f"{where}: output at {level:.4g} V for {quantity}, not settled at {rails[quantity]:g} V")
+    rise, fall = DELAYS["rising_edge" if variant.kind == "rising_edge" else variant.sense]
     result = {
-        "cell_rise": rise / SECONDS_PER_NS,
-        "cell_fall": fall / SECONDS_PER_NS,
+        "cell_rise": get(rise) / SECONDS_PER_NS,
+        "cell_fall": get(fall) / SECONDS_PER_NS,
         "rise_transition": get("rise_transition") / SECONDS_PER_NS,
         "fall_transition": get("fall_transition") / SECONDS_PER_NS,
     }

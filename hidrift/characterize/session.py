@@ -11,15 +11,15 @@ from hidrift.spice.run import clear_folder, run_tool
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
-POINT_QUANTITIES = (
-    "rise_from_rise", "rise_from_fall", "fall_from_rise", "fall_from_fall",
-    "rise_transition", "fall_transition", "v_edge1", "v_edge2", "v_end",
-)
-EDGE_QUANTITIES = (
-    "rise_from_rise", "fall_from_rise", "rise_transition", "fall_transition", "v_edge1", "v_edge2", "v_end",
-)
+SETTLING = ("v_before_rise", "v_after_rise", "v_before_fall", "v_after_fall")
+TRANSITIONS = ("rise_transition", "fall_transition")
+DELAYS = {                         # the output edge from the active input's edge, by timing_sense
+    "positive_unate": ("rise_from_rise", "fall_from_fall"),
+    "negative_unate": ("rise_from_fall", "fall_from_rise"),
+    "rising_edge": ("rise_from_rise", "fall_from_rise"),
+}
 CHARGE_WINDOWS = ("rise", "fall")
-EDGE_CHARGE_WINDOWS = ("rise", "fall", "rise2", "fall2")   # second enabling edge and first closing edge
+EDGE_CHARGE_WINDOWS = ("rise", "fall", "rise2", "fall2")   # opening with the data high and low, closing likewise
 MODE_LOW, MODE_HIGH, MODE_ACTIVE, MODE_DATA = 0, 1, 2, 3
 KIND_COMBINATIONAL, KIND_EDGE = 0, 1
 
@@ -58,11 +58,12 @@ class Variant:
         return grid + [("check", s, c) for s, c in self.checks]
 
     def quantities(self, inputs):
+        delays = DELAYS["rising_edge" if self.kind == "rising_edge" else self.sense]
         if self.kind == "rising_edge":
             charges = [f"charge_{window}_{spice_name(self.related_pin)}" for window in EDGE_CHARGE_WINDOWS]
-            return list(EDGE_QUANTITIES) + charges
-        charges = [f"charge_{window}_{spice_name(pin)}" for pin in inputs for window in CHARGE_WINDOWS]
-        return list(POINT_QUANTITIES) + charges
+        else:
+            charges = [f"charge_{window}_{spice_name(pin)}" for pin in inputs for window in CHARGE_WINDOWS]
+        return list(delays + TRANSITIONS + SETTLING) + charges
 
 
 @dataclass
@@ -195,6 +196,8 @@ def render_bench(plan, session, netlist_file):
         lines.append(_compose(f"check_loads_{variant.key}", [c for _, c in checks] + [0]))
         kind = KIND_EDGE if variant.kind == "rising_edge" else KIND_COMBINATIONAL
         lines.append(_compose(f"kind_{variant.key}", [kind]))
+        if kind == KIND_COMBINATIONAL:
+            lines.append(_compose(f"sense_{variant.key}", [int(variant.sense == "positive_unate")]))
         for pin in cell.inputs:
             if pin == variant.related_pin:
                 mode = MODE_ACTIVE

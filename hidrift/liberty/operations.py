@@ -178,7 +178,12 @@ def _pins(group):
 
 
 def _tables(library, kind, cell=None, pin=None, related_pin=None):
-    """Each selected table of the kind with its place, written as an edit path."""
+    """Each selected table of the kind with its place, written as an edit path with the table's line."""
+    for place, group in _placed_tables(library, kind, cell, pin, related_pin):
+        yield f"{place} (line {group.line})", group
+
+
+def _placed_tables(library, kind, cell=None, pin=None, related_pin=None):
     arc_type, table_types = SCALE_KINDS[kind]
     cells = library.groups("cell")
     if cell is not None:
@@ -197,9 +202,8 @@ def _tables(library, kind, cell=None, pin=None, related_pin=None):
                         continue
                 for table in arc.groups():
                     if table.type in table_types:
-                        where = (f"cell({_cell_name(cell_group)})/pin({_cell_name(pin_group)})/"
-                                 f"{arc_type}[{number}]/{table.type} (line {table.line})")
-                        yield where, table
+                        yield (f"cell({_cell_name(cell_group)})/pin({_cell_name(pin_group)})/"
+                               f"{arc_type}[{number}]/{table.type}"), table
 
 
 def _check_factor(factor):
@@ -271,6 +275,48 @@ def scale(library, kind, factor, cell=None, pin=None, related_pin=None):
     for _, attribute, rows in changes:
         attribute.values = rows
     return [where for where, _, _ in changes]
+
+
+# SHIFTS
+
+def table_shifts(before, after, kinds=("delay", "slew", "constraint")):
+    """The largest change of each table of the kinds from one library to the other, which must hold the
+    same tables on the same grids. Returns a row a table: (place, largest change, its index_1 and index_2
+    values, the value before, the value after), the change being the largest in size, after - before."""
+    rows = []
+    for kind in kinds:
+        if kind not in SCALE_KINDS:
+            raise OperationError(f"unknown kind {kind!r}; the kinds are {', '.join(SCALE_KINDS)}")
+        tables = []
+        for library in (before, after):
+            found = {}
+            for place, group in _placed_tables(library, kind):
+                if place in found:
+                    raise OperationError(f"{library.label}: {place} is given twice")
+                try:
+                    found[place] = Table.from_group(group, library)
+                except ValueError as error:
+                    raise OperationError(f"{library.label}: {place}: {error}") from None
+            tables.append(found)
+        alone = sorted(set(tables[0]) ^ set(tables[1]))
+        if alone:
+            side = "before" if alone[0] in tables[0] else "after"
+            raise OperationError(f"{alone[0]} is only in the library {side}")
+        for place, old in tables[0].items():
+            new = tables[1][place]
+            for name in ("index_1", "index_2"):
+                ours, theirs = getattr(old, name), getattr(new, name)
+                if (ours is None) != (theirs is None) or (ours is not None and not np.array_equal(ours, theirs)):
+                    raise OperationError(f"{place}: {name} differs between the libraries")
+            if old.values.shape != new.values.shape:
+                raise OperationError(f"{place}: values of shape {old.values.shape} before and {new.values.shape} after")
+            change = new.values - old.values
+            at = np.unravel_index(np.argmax(np.abs(change)), change.shape)
+            axes = [axis[position] if axis is not None else None
+                    for axis, position in zip((old.index_1, old.index_2), at + (None,) * (2 - len(at)))]
+            rows.append((place, float(change[at]), *[None if value is None else float(value) for value in axes],
+                         float(old.values[at]), float(new.values[at])))
+    return rows
 
 
 def read_factor_table(path):

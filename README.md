@@ -25,7 +25,8 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 | `make stress` | runs the stress stage on the default profile (`PROFILE=` names another): the duty and threshold shift of every PMOS into build/aging/stress.csv, and the aged netlists into build/aging/netlists/ (doc/aging.md) |
 | `make check-idvg` | sweeps every PMOS of the aged netlists against its fresh twin in ngspice and fails unless each shift is the one asked for within 1 mV (run `make stress` first) |
 | `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
-| `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml |
+| `make check-settled` | runs isobufsrc_4 SLEEP→X rise and inputiso1p_1 A→X fall from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1% |
+| `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml; `hidrift grid --recheck` runs one round on the grids as they stand and names the cells whose midpoints miss |
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
 | `make report-checks` | maps synth/small.v onto the kit's tt file with Yosys and requires identical OpenSTA report_checks for the original and its round-tripped copy (run `make roundtrip` first) |
 | `make check-capacitance` | measures every input pin's capacitance again in decks/pincap.sp and compares it with the written library |
@@ -53,6 +54,7 @@ it refuses.
 | `hidrift merge OUT IN ...` | join per-cell files whose headers are equal |
 | `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table |
 | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | set or remove attributes by path |
+| `hidrift shifts BEFORE AFTER` | the largest change of each delay, slew and constraint table between two libraries on the same grids |
 | `hidrift check mapping LIB ...` | map synth/lpflow.v onto each library with Yosys; fails on a cell left unmapped or a Yosys warning |
 | `hidrift check paths --library LIB` | OpenSTA path delays of synth/paths.v against ngspice on the transistor netlists |
 | `hidrift check constraints --library LIB` | a latch's setup, hold and pulse width against a second ngspice bench |

@@ -41,19 +41,30 @@ its supplies from the header's voltage maps, one PWL source for each input, the 
 where they stay visible after each transient: the grid of each arc, its check points, and for every
 input pin its role in the arc (the active input, or a side input held high or low).
 
-Each point (decks/char_point.sp) sets the load and the input waveforms with `alter` and runs one
-transient that holds both edges. The active input ramps linearly rail to rail in
-slew / (slew_derate_from_library × (upper − lower threshold)), rises, waits for the output to settle,
-and falls. The time between edges is 2 ramps + 0.5 ns + 25 kΩ × load. The maximum time step is a
-fortieth of the ramp, at most 4 ps, and reltol is 1e-4; tests/test_timestep.py holds that a tenfold
-cut moves a delay by less than 0.2 ps.
+Each point (decks/char_point.sp) sets the load with `alter` and runs two transients, one for each
+edge of the active input. Each starts from the DC operating point at the input's starting level, as a
+cell sits after the input has been held for a long time, and the side inputs hold their `when` state.
+The active input ramps linearly rail to rail in
+slew / (slew_derate_from_library × (upper − lower threshold)) from 0.1 ns, and the transient runs on
+for 2 ramps + 0.5 ns + 25 kΩ × load after the ramp. The maximum time step is a fortieth of the ramp,
+at most 4 ps, and reltol is 1e-4. tests/test_timestep.py holds that a tenfold cut moves a delay by
+less than 0.2 ps.
 
 | quantity | measured as |
 |---|---|
-| cell_rise, cell_fall | from the input's crossing of input_threshold_pct (computed from the ramp) to the output's crossing of output_threshold_pct; a negative_unate arc's output rise follows the input fall |
+| cell_rise, cell_fall | from the input's crossing of input_threshold_pct (computed from the ramp) to the output's crossing of output_threshold_pct, in the transient of the input edge that moves the output that way (the input fall for a negative_unate arc's output rise) |
 | rise_transition, fall_transition | output time between the slew thresholds, times slew_derate_from_library |
-| settling | the output at each input edge and at the end lies within 2% of the swing of its rail, or the point fails |
+| settling | the output lies within 2% of the swing of its starting rail when the input edge starts and of the other rail at the end, or the point fails |
 | pin capacitance | charge delivered by the input's source over the ramp (0% to 100% of its swing) divided by the swing, at the smallest slew and load index, for rise and fall; `capacitance` is their mean |
+
+Before this rule, both edges ran in one transient and the second edge came after a hold of
+2 ramps + 0.5 ns + 25 kΩ × load. A node that settles only through leakage had not settled by then.
+isobufsrc_4 has one between the two PMOS of its stack while SLEEP is high, and its SLEEP→X output
+rise came 2.8% faster than from the settled state (finding H1 in doc/design_review.rst). At the
+heaviest loads the output itself was still 4 to 15 mV short of its rail when the second edge began,
+inside the 2% settling limit, and those falls came up to 1.1% early (doc/results.md).
+tests/test_edges.py runs a made-up inverter whose output resistance follows a node with a 1 ms
+time constant, and holds each delay to a hand calculation from the settled resistance.
 
 A side state is every state of the other inputs that the arc's `when` allows. Each runs as its own
 variant of the arc, and the largest value of each table at each point is kept (the slowest state).
@@ -103,18 +114,21 @@ and compares it with the direct run. CI fails when any point misses 5% or 2 ps.
 inputisolatch_1 is a latch (IQ, IQ_N) with data_in D and enable SLEEP_B, transparent while SLEEP_B is
 high, and Q = IQ. Its D→Q arc is a combinational positive_unate arc held to its `when` "SLEEP_B", and
 runs as every other arc does. Its SLEEP_B→Q arc is a rising_edge arc (non_unate), and SLEEP_B is a clock
-pin. The session runs it from its own point block (decks/char_edge.sp), one transient a point:
+pin. The session runs it from its own point block (decks/char_edge.sp), two transients a point. Each
+starts from the DC state of the open latch (SLEEP_B high) with D at the level that Q is to leave, so
+that Q follows D at the operating point:
 
-1. SLEEP_B starts high with D low, so Q is low at the operating point, and SLEEP_B falls.
-2. D rises 0.5 ns later, and SLEEP_B rises 0.5 ns after D's ramp. Q rises from the stored low level, and
-   cell_rise and rise_transition are taken from this edge.
-3. SLEEP_B falls, D falls, and SLEEP_B rises again. Q falls from the stored high level, and cell_fall and
-   fall_transition are taken from this edge.
+1. SLEEP_B falls, and D moves to the other level 0.5 ns after SLEEP_B's ramp.
+2. SLEEP_B rises 0.5 ns after D's ramp, and Q moves from the value that the closing edge stored.
+   cell_rise and rise_transition come from the transient that starts with D low, cell_fall and
+   fall_transition from the one that starts with D high.
 
-D moves with the same ramp as SLEEP_B. Q must lie within 2% of the swing of its rail before each
-rising SLEEP_B edge and at the end. SLEEP_B's capacitance is the larger of the charges over its two
-rising ramps (D = 1 and D = 0) and the larger over its two falling ramps (D = 0 with Q = 0, and D = 1
-with Q = 1).
+A latch has no settled state from which its enable edge moves the output, so the stored value is set
+by the closing edge in the same transient. D moves with the same ramp as SLEEP_B. Q must lie within
+2% of the swing of its rail before the rising SLEEP_B edge and at the end. SLEEP_B's capacitance is
+the larger of the charges over its two rising ramps (D = 1 and D = 0) and the larger over its two
+falling ramps (D = 0 with Q = 0, and D = 1 with Q = 1), each falling ramp the first edge of its
+transient.
 
 ### Constraints
 
@@ -249,6 +263,28 @@ build/paths/report.csv holds a row for each path and input edge, and build/paths
 delays of both tools. The tests run the check on tests/cases/paths/path_cells.lib, the five path cells
 of a written library, generated by tests/cases/paths/make_library.py, because CI runs the tests
 before it builds the library.
+
+## Where each transient starts
+
+The library's delays, transitions and charges come from cells that have settled at their input
+levels, so every deck that checks the library starts its measured edges the same way where it can.
+
+| deck | a measured edge starts from | reason |
+|---|---|---|
+| char_point.sp (session) | the DC operating point at the input's starting level, one transient an edge | the rule itself |
+| char_edge.sp (session) | the DC state of the open latch, then the latch's own closing edge and data edge | a latch has no settled state from which its enable moves the output |
+| char_constraint.sp (session) | the DC state of the open latch with D at its old level. Setup and hold move SLEEP_B and D from there, and the pulse width closes the latch on the old D first | the pulse width, as for char_edge.sp |
+| constraint_bench.sp | the same states as char_constraint.sp, in a deck written apart from the session | as above |
+| settled_edge.sp | the DC operating point, one transient a point | the second simulation of the rule |
+| pincap.sp | the rise from the levels held since the DC point, the fall 2 ns after the rise | the fall's charge flows into gate capacitance within the ramp, and the check's 5% bound takes up the difference (below) |
+| path.sp | the rising input from the DC point, the falling input 2 ns after the rise | the enables are held at 0, so no stack node of the path settles only through leakage |
+
+The last two keep both edges in one transient. Two probes measured what that costs on 2026-12-20. A
+run of `hidrift check paths` with the wait between the edges raised from 2 ns to 500 ns moved the
+falling-input path delays by −0.01 ps (kapwr_clock) and −0.48 ps (isolation, 0.1%), against the check's
+bound of 10%. In `make check-capacitance` on the library of the session of doc/results.md, the pin
+capacitance bench's falling edges, each 2 ns after its rise, came within 0.0054 fF (isobufsrc_4 SLEEP,
+0.08%) of the session's falling edges from the DC state, where the bound is 0.33 fF.
 
 ## Liberty
 

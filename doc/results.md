@@ -4,9 +4,11 @@ Each figure below names the run that made it. The characterisation runs of the f
 grid study) were made on 2026-12-19 on the development machine, from the commit that added
 cells/grids.toml. The grid study of the isolation cells and the level shifter was made on 2026-12-20 on
 the same machine from the working tree of the commit that added them. The grid study of the isolation
-latch, and the session, check points, constraint, timed-path, signoff, capacitance, mapping and
-histogram runs of all six cells, were made on 2026-12-20 on the same machine from the working tree of
-the commit that added the latch. A run of
+latch was made on 2026-12-20 on the same machine from the working tree of the commit that added the
+latch. The recheck of every grid, and the session, check points, settled-state, constraint,
+timed-path, signoff, capacitance, mapping and histogram runs of all six cells, were made on 2026-12-20
+on the same machine from the working tree of the commit that runs each edge from its settled state
+(finding H1 in doc/design_review.rst). A run of
 `.ci/run` repeats the session and every check after it and prints the same figures, because every
 input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on the same machine
 (8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
@@ -154,21 +156,33 @@ finding R15 of the design review reports. Every arc but the level shifter's gain
 - The level shifter's delays are long (80 ps and more at the lightest load), so 2.5% is a wide margin
   and its kit grid held every midpoint within 0.33 of the bound.
 
+The study above ran both edges of a point in one transient. Once each edge ran from its settled
+state, `hidrift grid --recheck --jobs 6` ran one round of the study's midpoints on the grids of
+cells/grids.toml as they stand (build/runs/grid-recheck-tt_025C_1v80, 6766 transients, the longest
+session 419 s, with isobufsrc_4's). Every arc's worst midpoint came out as in its last round above,
+from 0.33 (lsbuf_lh_isowell_4) to 0.49 (clkinvkapwr_2, clkbufkapwr_8) of the bound, and no midpoint
+missed half the bound, so no grid was studied again.
+
 ## Session
 
 Run: `make library` (build/runs/tt_025C_1v80), all six cells in one ngspice session.
 
 | figure | value |
 |---|---|
-| transients | 1824 (1072 for the five combinational cells, 752 for the latch) |
+| transients | 3086 (2144 for the five combinational cells, 942 for the latch) |
 | of which constraint steps | 562 |
-| wall time | 728.5 s |
-| sourcing the six benches (model load) | 212.1 s |
+| wall time | 958.5 s |
+| sourcing the six benches (model load) | 274.7 s |
 
-Sourcing grows with each bench sourced: 5.9, 15.8, 22.4, 37.9, 48.4 and 81.7 s for clkinvkapwr_2,
-clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order. A
-session of the latch alone (752 transients), run through hidrift's characterize function into a
-scratch folder on 2026-12-20 on the same machine, took 185 s, of which 7.2 s were its model load.
+Each point now runs two transients, one an edge, each about half as long as the one transient that
+held both edges before. A session of the commit before, run from a clean clone on the same machine
+and day, took 914.6 s for 1824 transients, of which 277.9 s were model load. Both sessions shared the
+machine with other runs, so the two compare only roughly. The simulation time beyond the model load grew from 636.7 s to 683.8 s (7%). Each point
+now solves two DC operating points instead of one, and we did not measure how much of the growth that
+explains. CI STEP TIMES
+
+Sourcing grows with each bench sourced: 7.5, 18.0, 28.1, 45.3, 82.2 and 93.7 s for clkinvkapwr_2,
+clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order.
 
 ## Check points
 
@@ -176,26 +190,64 @@ Run: `make check-points` on the library of the session above. Each point's table
 from the written library, is compared with its own ngspice run. The session checks 221 midpoints and
 108 unseen points, 329 in all, each with four tables.
 
-| cell | arc | points | check points | table values checked | missed 5% or 2 ps | worst, share of the bound |
+| cell | arc | points | check points | table values checked | missed 5% or 2 ps | worst, share of the bound | worst table and point (ns, pF) |
+|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | A→Y | midpoints | 37 | 148 | 0 | 0.49 | cell_fall 0.374419, 0.0212385 |
+| | | unseen | 12 | 48 | 0 | 0.26 | fall_transition 0.075804, 0.010868 |
+| lpflow_clkbufkapwr_8 | A→X | midpoints | 26 | 104 | 0 | 0.47 | fall_transition 1.28768, 0.173368 |
+| | | unseen | 12 | 48 | 0 | 0.17 | cell_rise 0.39679, 0.0043341 |
+| lpflow_inputiso1p_1 | A→X | midpoints | 23 | 92 | 0 | 0.36 | cell_rise 0.202392, 0.00291892 |
+| | | unseen | 12 | 48 | 0 | 0.32 | cell_rise 0.098103, 0.0006448 |
+| | SLEEP→X | midpoints | 23 | 92 | 0 | 0.36 | cell_rise 0.202392, 0.00291892 |
+| | | unseen | 12 | 48 | 0 | 0.35 | cell_rise 0.22506, 0.0015701 |
+| lpflow_isobufsrc_4 | A→X | midpoints | 25 | 100 | 0 | 0.33 | fall_transition 1.28768, 0.172301 |
+| | | unseen | 12 | 48 | 0 | 0.22 | fall_transition 1.1683, 0.20001 |
+| | SLEEP→X | midpoints | 34 | 136 | 0 | 0.40 | cell_fall 0.374419, 0.0164301 |
+| | | unseen | 12 | 48 | 0 | 0.29 | cell_fall 0.59241, 0.142 |
+| lpflow_lsbuf_lh_isowell_4 | A→X | midpoints | 16 | 64 | 0 | 0.33 | cell_fall 1.07537, 0.0349048 |
+| | | unseen | 12 | 48 | 0 | 0.30 | cell_fall 0.41355, 0.0028762 |
+| lpflow_inputisolatch_1 | D→Q | midpoints | 21 | 84 | 0 | 0.39 | cell_rise 0.466527, 0.00482632 |
+| | | unseen | 12 | 48 | 0 | 0.23 | cell_rise 0.35533, 0.013237 |
+| | SLEEP_B→Q | midpoints | 16 | 64 | 0 | 0.48 | cell_rise 1.07537, 0.000905225 |
+| | | unseen | 12 | 48 | 0 | 0.42 | fall_transition 0.012489, 0.0018985 |
+
+Each worst share is the one that the session of the commit before gave, to two decimals.
+
+## Tables moved by the settled state
+
+Run: `hidrift shifts` of the library of the commit before (made in a clean clone at commit 866924a on
+the same day) against the library of the session above. Of the 41 delay, slew and constraint tables,
+18 changed and no constraint table did. The table below gives each arc's largest change. The other
+changed tables moved by 0.2 ps or less.
+
+| cell | arc | table | largest change | at slew, load | before | after |
 |---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_2 | A→Y | midpoints | 37 | 148 | 0 | 0.49 |
-| | | unseen | 12 | 48 | 0 | 0.26 |
-| lpflow_clkbufkapwr_8 | A→X | midpoints | 26 | 104 | 0 | 0.47 |
-| | | unseen | 12 | 48 | 0 | 0.17 |
-| lpflow_inputiso1p_1 | A→X | midpoints | 23 | 92 | 0 | 0.36 |
-| | | unseen | 12 | 48 | 0 | 0.32 |
-| | SLEEP→X | midpoints | 23 | 92 | 0 | 0.36 |
-| | | unseen | 12 | 48 | 0 | 0.35 |
-| lpflow_isobufsrc_4 | A→X | midpoints | 25 | 100 | 0 | 0.33 |
-| | | unseen | 12 | 48 | 0 | 0.22 |
-| | SLEEP→X | midpoints | 34 | 136 | 0 | 0.40 |
-| | | unseen | 12 | 48 | 0 | 0.29 |
-| lpflow_lsbuf_lh_isowell_4 | A→X | midpoints | 16 | 64 | 0 | 0.33 |
-| | | unseen | 12 | 48 | 0 | 0.30 |
-| lpflow_inputisolatch_1 | D→Q | midpoints | 21 | 84 | 0 | 0.39 |
-| | | unseen | 12 | 48 | 0 | 0.23 |
-| | SLEEP_B→Q | midpoints | 16 | 64 | 0 | 0.48 |
-| | | unseen | 12 | 48 | 0 | 0.42 |
+| lpflow_inputiso1p_1 | A→X | cell_fall | +7.06 ps (+1.00%) | 0.01 ns, 0.164805 pF | 703.20 ps | 710.26 ps |
+| | SLEEP→X | cell_fall | +7.92 ps (+1.11%) | 0.01 ns, 0.164805 pF | 713.80 ps | 721.72 ps |
+| lpflow_isobufsrc_4 | SLEEP→X | cell_rise | +3.65 ps (+2.46%) | 0.466527 ns, 0.0005 pF | 148.63 ps | 152.28 ps |
+| | | rise_transition | −2.96 ps (−3.34%) | 0.650743 ns, 0.0005 pF | 88.66 ps | 85.70 ps |
+| lpflow_inputisolatch_1 | D→Q | cell_fall | +7.93 ps (+0.98%) | 0.01 ns, 0.162058 pF | 807.10 ps | 815.04 ps |
+| | SLEEP_B→Q | cell_fall | +1.66 ps (+0.21%) | 0.01 ns, 0.162058 pF | 807.47 ps | 809.13 ps |
+
+Each delay that moved by more than 0.2 ps grew, so the earlier tables were optimistic there. The
+isobufsrc_4 rise is the leakage node of finding H1. The three falls at 0.16 pF have a second cause. In
+the old transient the output had not reached its rail when the second edge began, though it was
+inside the 2% settling limit: the session log of the commit before gives 1.7865 V (inputiso1p_1
+A→X), 1.7853 V (D→Q) and 1.7965 V (SLEEP_B→Q) against 1.8 V, so each fall started early.
+
+## Settled-state second simulation
+
+Run: `make check-settled` on the library of the session above, and the same command on the library
+of the commit before. decks/settled_edge.sp runs each point from the DC state with a 1 ps step and
+measures the input's crossing as well as the output's.
+
+| point | library before | library after | settled_edge.sp | before against it | after against it |
+|---|---|---|---|---|---|
+| isobufsrc_4 SLEEP→X cell_rise, 0.122474 ns, 1.41285 fF | 85.400 ps | 87.831 ps | 87.820 ps | −2.756% (miss) | +0.012% (pass) |
+| inputiso1p_1 A→X cell_fall, 0.122474 ns, 1.31413 fF | 185.759 ps | 185.757 ps | 185.779 ps | −0.011% (pass) | −0.012% (pass) |
+
+The check fails on the library of the deck that held both edges in one transient and passes on the
+new one, within the 1% that it requires.
 
 ## The isolation latch's constraints
 
@@ -257,7 +309,7 @@ Run: `make paths` on the library of the session above (about 14 s), input transi
 | kapwr_clock | rise | rise | 149.80 ps | 155.17 ps | −3.46% | 10% |
 | kapwr_clock | fall | fall | 175.33 ps | 181.01 ps | −3.14% | 10% |
 | isolation | rise | rise | 336.39 ps | 349.41 ps | −3.73% | 10% |
-| isolation | fall | fall | 454.57 ps | 458.48 ps | −0.85% | 10% |
+| isolation | fall | fall | 454.60 ps | 458.48 ps | −0.85% | 10% |
 
 Stages driven by the ideal ramp agree within 1.7%. Later stages, driven by the waveform of the stage
 before, differ by up to 10.3% (the last clkinvkapwr_2 of the clock path on a rising input, 39.91 ps in
@@ -285,7 +337,7 @@ netlist").
 
 | figure | value |
 |---|---|
-| kit median error, tt_025C_1v80, plain netlists | 13.57% over 3732 entries (at most 25%) |
+| kit median error, tt_025C_1v80, plain netlists | 13.52% over 3732 entries (at most 25%) |
 | kit median error of the latch's constraints | 22.0% (not judged, because constraint definitions vary) |
 | liberty items | 22 of 22 |
 | arcs items | 86 of 86 within their bounds, delays and slews on and between grid points, and the latch's setup, hold and pulse width |
@@ -308,14 +360,14 @@ The second simulation of our own definition is in the next section.
 
 | cell | pin | rise | fall | capacitance | signoff's charge over swing |
 |---|---|---|---|---|---|
-| lpflow_clkinvkapwr_2 | A | 3.934 fF | 3.668 fF | 3.801 fF | 4.49 to 4.496 fF |
-| lpflow_clkbufkapwr_8 | A | 2.947 fF | 2.790 fF | 2.869 fF | 3.416 to 3.418 fF |
-| lpflow_inputiso1p_1 | A | 0.907 fF | 0.825 fF | 0.866 fF | 0.7226 to 1.09 fF |
-| | SLEEP | 0.907 fF | 0.885 fF | 0.896 fF | 0.944 to 1.081 fF |
-| lpflow_isobufsrc_4 | A | 1.743 fF | 1.680 fF | 1.712 fF | 2.054 to 2.057 fF |
-| | SLEEP | 7.055 fF | 6.618 fF | 6.837 fF | 7.183 to 8.142 fF |
-| lpflow_lsbuf_lh_isowell_4 | A | 4.891 fF | 4.455 fF | 4.673 fF | 5.619 to 5.622 fF |
-| lpflow_inputisolatch_1 | D | 1.179 fF | 1.084 fF | 1.132 fF | 1.187 to 1.286 fF |
+| lpflow_clkinvkapwr_2 | A | 3.934 fF | 3.672 fF | 3.803 fF | 4.49 to 4.496 fF |
+| lpflow_clkbufkapwr_8 | A | 2.947 fF | 2.793 fF | 2.870 fF | 3.416 to 3.418 fF |
+| lpflow_inputiso1p_1 | A | 0.907 fF | 0.826 fF | 0.867 fF | 0.7226 to 1.09 fF |
+| | SLEEP | 0.907 fF | 0.886 fF | 0.896 fF | 0.944 to 1.081 fF |
+| lpflow_isobufsrc_4 | A | 1.743 fF | 1.682 fF | 1.713 fF | 2.054 to 2.057 fF |
+| | SLEEP | 7.055 fF | 6.633 fF | 6.844 fF | 7.183 to 8.142 fF |
+| lpflow_lsbuf_lh_isowell_4 | A | 4.891 fF | 4.460 fF | 4.675 fF | 5.619 to 5.622 fF |
+| lpflow_inputisolatch_1 | D | 1.179 fF | 1.086 fF | 1.133 fF | 1.187 to 1.286 fF |
 | | SLEEP_B | 1.045 fF | 1.003 fF | 1.024 fF | 1.234 to 1.235 fF |
 
 ## Pin capacitance against a second simulation
@@ -323,20 +375,23 @@ The second simulation of our own definition is in the next section.
 Run: `make check-capacitance` on the library of the session above (about 60 s, two benches at a
 time). Every one of the 27 values of the 9 pins is within its bound. The latch's enable is benched
 from each stored value, and the larger of D1_Q0 (1.0452 fF) and D0_Q1 (1.0444 fF) rising, and of
-D1_Q1 (1.0021 fF) and D0_Q0 (1.0032 fF) falling, is kept. The bench reads slightly above the session on every value
-(0.01% to 0.15%), which fits its shorter time step (a hundredth of the ramp against a fortieth) and
-ngspice's default reltol. We did not run the bench at the session's settings to confirm this.
+D1_Q1 (1.0021 fF) and D0_Q0 (1.0032 fF) falling, is kept. The bench and the session differ by −0.08%
+to +0.06% of the session's value. The bench reads above the session on every rise, which fits its
+shorter time step (a hundredth of the ramp against a fortieth) and ngspice's default reltol. It reads
+below on the falls of isobufsrc_4 SLEEP (−0.08%) and the latch's D (−0.07%), whose bench edge comes 2 ns
+after the rise while the session's starts from the DC state (doc/method.md). We did not run the bench
+at the session's settings to confirm either.
 
 | cell | pin | side state | library rise / fall | bench rise / fall | settled charge over swing | bound |
 |---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_2 | A | none | 3.934 / 3.668 fF | 3.935 / 3.673 fF | 4.496 / 4.494 fF | 0.197 / 0.184 fF |
-| lpflow_clkbufkapwr_8 | A | none | 2.947 / 2.790 fF | 2.948 / 2.794 fF | 3.418 / 3.417 fF | 0.147 / 0.140 fF |
-| lpflow_inputiso1p_1 | A | SLEEP = 0 | 0.907 / 0.825 fF | 0.907 / 0.827 fF | 1.090 / 1.090 fF | 0.100 fF |
-| | SLEEP | A = 0 | 0.907 / 0.885 fF | 0.907 / 0.886 fF | 1.077 / 1.077 fF | 0.100 fF |
-| lpflow_isobufsrc_4 | A | SLEEP = 0 | 1.743 / 1.680 fF | 1.744 / 1.683 fF | 2.057 / 2.056 fF | 0.100 fF |
-| | SLEEP | A = 1 | 7.055 / 6.618 fF | 7.058 / 6.628 fF | 8.103 / 8.100 fF | 0.353 / 0.331 fF |
-| lpflow_lsbuf_lh_isowell_4 | A | none | 4.891 / 4.455 fF | 4.893 / 4.461 fF | 5.622 / 5.621 fF | 0.245 / 0.223 fF |
-| lpflow_inputisolatch_1 | D | SLEEP_B = 1 | 1.179 / 1.084 fF | 1.180 / 1.086 fF | 1.288 / 1.274 fF | 0.100 fF |
+| lpflow_clkinvkapwr_2 | A | none | 3.934 / 3.672 fF | 3.935 / 3.673 fF | 4.496 / 4.494 fF | 0.197 / 0.184 fF |
+| lpflow_clkbufkapwr_8 | A | none | 2.947 / 2.793 fF | 2.948 / 2.794 fF | 3.417 / 3.416 fF | 0.147 / 0.140 fF |
+| lpflow_inputiso1p_1 | A | SLEEP = 0 | 0.907 / 0.826 fF | 0.907 / 0.827 fF | 1.090 / 1.090 fF | 0.100 fF |
+| | SLEEP | A = 0 | 0.907 / 0.886 fF | 0.907 / 0.886 fF | 1.077 / 1.077 fF | 0.100 fF |
+| lpflow_isobufsrc_4 | A | SLEEP = 0 | 1.743 / 1.682 fF | 1.744 / 1.683 fF | 2.057 / 2.056 fF | 0.100 fF |
+| | SLEEP | A = 1 | 7.055 / 6.633 fF | 7.058 / 6.628 fF | 8.102 / 8.100 fF | 0.353 / 0.331 fF |
+| lpflow_lsbuf_lh_isowell_4 | A | none | 4.891 / 4.460 fF | 4.893 / 4.460 fF | 5.622 / 5.621 fF | 0.245 / 0.223 fF |
+| lpflow_inputisolatch_1 | D | SLEEP_B = 1 | 1.179 / 1.086 fF | 1.179 / 1.086 fF | 1.287 / 1.274 fF | 0.100 fF |
 | | SLEEP_B | rise D1_Q0, fall D0_Q0 | 1.045 / 1.003 fF | 1.045 / 1.003 fF | 1.235 / 1.235 fF | 0.100 fF |
 
 The settled charge is 14% to 32% above the ramp charge, so a check with a window to the settled time
@@ -347,11 +402,11 @@ changed in a copy of the deck, and the check fails there on rise, fall and mean 
 ## Error against the kit's tables
 
 Run: `make histograms RUN="make library and signoff of 2026-12-20 on the development machine, working
-tree of the commit that added the latch"` on the models/reference.tt_025C_1v80.csv that the signoff
+tree of the commit that runs each edge from its settled state"` on the models/reference.tt_025C_1v80.csv that the signoff
 run above wrote. The error of an entry is 100 (ours − kit) / kit, so a negative error means that our
 table is faster than the kit's. The command also writes the same histograms as a PNG to
 build/histograms/, and CI runs it after signoff. Its median of the absolute error over all 3732 delay
-and slew entries is 13.5690%, which is signoff's kit median figure (13.56898%) read from the rounded
+and slew entries is 13.5247%, which is signoff's kit median figure (13.52457%) read from the rounded
 CSV. The CSV also holds the latch's 39 constraint entries. They pass through zero, so the command gives
 their difference in ps in a table of its own.
 
@@ -359,9 +414,9 @@ their difference in ps in a table of its own.
 |---|---|---|---|
 | lpflow_clkbufkapwr_8 | 440 | 17.24% | 37.34% |
 | lpflow_clkinvkapwr_2 | 784 | 8.56% | 115.02% |
-| lpflow_inputiso1p_1 | 720 | 14.83% | 49.33% |
-| lpflow_inputisolatch_1 | 516 | 16.43% | 49.50% |
-| lpflow_isobufsrc_4 | 1076 | 11.21% | 183.60% |
+| lpflow_inputiso1p_1 | 720 | 14.76% | 49.33% |
+| lpflow_inputisolatch_1 | 516 | 16.13% | 49.50% |
+| lpflow_isobufsrc_4 | 1076 | 11.24% | 183.60% |
 | lpflow_lsbuf_lh_isowell_4 | 196 | 19.61% | 37.26% |
 
 The tables below are the command's text output. A column is headed by the lower edge of its 5% bin,
@@ -391,35 +446,35 @@ a value on an edge counts in the bin above it, and the end bins are open.
 
 ### lpflow_inputiso1p_1
 
-720 rows, median absolute error 14.83 %, largest 49.33 %.
+720 rows, median absolute error 14.76 %, largest 49.33 %.
 
 | table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | cell_rise | 0 | 2 | 2 | 6 | 11 | 27 | 33 | 25 | 14 | 13 | 6 | 12 | 10 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -18.25 | 18.25 | 49.33 |
-| cell_fall | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 42 | 56 | 59 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -11.62 | 11.62 | 23.16 |
+| cell_fall | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 40 | 58 | 61 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -11.37 | 11.37 | 22.27 |
 | rise_transition | 0 | 0 | 0 | 6 | 3 | 17 | 24 | 10 | 20 | 14 | 6 | 16 | 10 | 36 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -6.69 | 14.62 | 37.62 |
-| fall_transition | 0 | 0 | 0 | 0 | 8 | 21 | 37 | 48 | 30 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -17.48 | 17.48 | 31.66 |
+| fall_transition | 0 | 0 | 0 | 0 | 8 | 22 | 39 | 45 | 30 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | -17.52 | 17.52 | 31.66 |
 
 ### lpflow_inputisolatch_1
 
-516 rows, median absolute error 16.43 %, largest 49.50 %.
+516 rows, median absolute error 16.13 %, largest 49.50 %.
 
 | table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | cell_rise | 0 | 3 | 2 | 11 | 8 | 11 | 33 | 23 | 5 | 11 | 3 | 12 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -20.58 | 20.58 | 49.50 |
-| cell_fall | 0 | 0 | 0 | 3 | 3 | 6 | 18 | 37 | 30 | 17 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -15.24 | 15.24 | 38.91 |
+| cell_fall | 0 | 0 | 0 | 3 | 3 | 6 | 18 | 31 | 33 | 19 | 16 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -14.72 | 14.72 | 38.91 |
 | rise_transition | 0 | 0 | 0 | 7 | 8 | 14 | 7 | 17 | 8 | 8 | 15 | 0 | 15 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -6.42 | 13.94 | 35.98 |
-| fall_transition | 0 | 0 | 0 | 0 | 0 | 12 | 33 | 38 | 16 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -18.57 | 18.57 | 27.31 |
+| fall_transition | 0 | 0 | 0 | 0 | 0 | 12 | 33 | 38 | 16 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 129 | -18.58 | 18.58 | 27.02 |
 
 ### lpflow_isobufsrc_4
 
-1076 rows, median absolute error 11.21 %, largest 183.60 %.
+1076 rows, median absolute error 11.24 %, largest 183.60 %.
 
 | table | < -50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | >= 50 | rows | median % | median abs % | largest abs % |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| cell_rise | 0 | 0 | 0 | 2 | 12 | 27 | 53 | 65 | 58 | 47 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -17.03 | 17.03 | 36.75 |
+| cell_rise | 0 | 0 | 0 | 0 | 11 | 21 | 55 | 68 | 62 | 47 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -16.38 | 16.38 | 34.27 |
 | cell_fall | 6 | 1 | 0 | 1 | 2 | 5 | 9 | 28 | 26 | 33 | 69 | 47 | 25 | 17 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -2.87 | 6.19 | 183.60 |
-| rise_transition | 0 | 0 | 0 | 2 | 21 | 28 | 28 | 37 | 60 | 83 | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -13.26 | 13.26 | 35.54 |
+| rise_transition | 0 | 0 | 0 | 2 | 22 | 27 | 30 | 40 | 60 | 88 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -13.28 | 13.28 | 35.53 |
 | fall_transition | 0 | 0 | 1 | 2 | 2 | 6 | 6 | 24 | 119 | 80 | 29 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 269 | -10.37 | 10.37 | 40.45 |
 
 ### lpflow_lsbuf_lh_isowell_4
@@ -439,11 +494,11 @@ Setup, hold and pulse width pass through zero, so a relative error means little 
 
 | cell | timing_type | table | rows | median ps | smallest ps | largest ps |
 | --- | --- | --- | ---: | ---: | ---: | ---: |
-| lpflow_inputisolatch_1 | hold_falling | fall_constraint | 9 | 63.40 | 56.06 | 76.25 |
-| lpflow_inputisolatch_1 | hold_falling | rise_constraint | 9 | 4.76 | -22.53 | 70.02 |
-| lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | 3 | 0.00 | -144.44 | 0.00 |
-| lpflow_inputisolatch_1 | setup_falling | fall_constraint | 9 | -130.95 | -174.08 | -37.04 |
-| lpflow_inputisolatch_1 | setup_falling | rise_constraint | 9 | -4.59 | -48.53 | 17.73 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | 9 | 63.40 | 56.06 | 76.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | 9 | 4.76 | -22.53 | 70.02 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | 3 | 0.00 | -144.44 | 0.00 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | 9 | -130.95 | -174.08 | -37.04 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | 9 | -4.59 | -48.53 | 17.73 |
 
 Our tables are faster than the kit's in all but one table kind (clkinvkapwr_2 cell_rise). The
 largest errors sit at the largest slews and lightest loads of two cell_fall tables, where our delay
