@@ -289,7 +289,7 @@ def main(argv=None):
     constraints.add_argument("--corner", default=flow.DEFAULT_CORNER)
     constraints.add_argument("--out", type=Path, default=Path("build/constraint_bench"))
     constraints.set_defaults(run=command_check_constraints)
-    settled = checks.add_parser("settled", help="delays run again from the DC state in a deck of their own, within 1%")
+    settled = checks.add_parser("settled", help="delays run again from the DC state in a deck of their own, within 1%%")
     settled.add_argument("--library", type=Path, required=True)
     settled.add_argument("--corner", default=flow.DEFAULT_CORNER)
     settled.add_argument("--point", dest="points", action="append", type=_settled_point, required=True,
