@@ -179,7 +179,11 @@ held both edges before. A session of the commit before, run from a clean clone o
 and day, took 914.6 s for 1824 transients, of which 277.9 s were model load. Both sessions shared the
 machine with other runs, so the two compare only roughly. The simulation time beyond the model load grew from 636.7 s to 683.8 s (7%). Each point
 now solves two DC operating points instead of one, and we did not measure how much of the growth that
-explains. CI STEP TIMES
+explains. In a clean-clone run of `.ci/run` on commit 2ec7521 (two cores, empty HOME),
+the session took 983.4 s for 3086 transients, of which 296.9 s model load, and the library step 991 s.
+The last clean-clone run of the commit before (866924a), on the same machine earlier the same day in the
+same way, took 953 s for the library step. The whole run of 2ec7521 ended green in 1684 s, the sum of
+its steps, against the 60 minutes allowed.
 
 Sourcing grows with each bench sourced: 7.5, 18.0, 28.1, 45.3, 82.2 and 93.7 s for clkinvkapwr_2,
 clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order.
@@ -306,16 +310,16 @@ Run: `make paths` on the library of the session above (about 14 s), input transi
 
 | path | input edge | output edge | OpenSTA | ngspice | error | bound |
 |---|---|---|---|---|---|---|
-| kapwr_clock | rise | rise | 149.80 ps | 155.17 ps | −3.46% | 10% |
-| kapwr_clock | fall | fall | 175.33 ps | 181.01 ps | −3.14% | 10% |
+| kapwr_clock | rise | rise | 149.82 ps | 155.17 ps | −3.45% | 10% |
+| kapwr_clock | fall | fall | 175.34 ps | 181.01 ps | −3.13% | 10% |
 | isolation | rise | rise | 336.39 ps | 349.41 ps | −3.73% | 10% |
 | isolation | fall | fall | 454.60 ps | 458.48 ps | −0.85% | 10% |
 
 Stages driven by the ideal ramp agree within 1.7%. Later stages, driven by the waveform of the stage
-before, differ by up to 10.3% (the last clkinvkapwr_2 of the clock path on a rising input, 39.91 ps in
+before, differ by up to 10.3% (the last clkinvkapwr_2 of the clock path on a rising input, 39.92 ps in
 OpenSTA against 44.49 ps in ngspice), and only the whole path is judged. tests/test_paths.py compares
 the first stage of the clock path with the library table at the same slew and load: cell_rise at
-0.05 ns and 3.934 fF is 84.70 ps against 85.16 ps in ngspice, and cell_fall at 3.668 fF is 107.57 ps
+0.05 ns and 3.934 fF is 84.70 ps against 85.16 ps in ngspice, and cell_fall at 3.672 fF is 107.57 ps
 against 106.88 ps. The other edge's table would be 21% and 27% off, outside the test's 10%. With the
 maximum step cut tenfold in copies of both decks, the path delays moved by 0.041 ps at most (a run
 made once on 2026-12-20 while the check was written, with decks edited by hand and not committed,
