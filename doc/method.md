@@ -297,10 +297,11 @@ levels, so every deck that checks the library starts its measured edges the same
 | pincap.sp | the rise from the levels held since the DC point, the fall 2 ns after the rise | the fall's charge flows into gate capacitance within the ramp, and the check's 5% bound takes up the difference (below) |
 | path.sp | the rising input from the DC point, the falling input 2 ns after the rise | the enables are held at 0, so no stack node of the path settles only through leakage |
 
-The last two keep both edges in one transient. Two probes measured what that costs on 2026-12-20. A
-run of `hidrift check paths` with the wait between the edges raised from 2 ns to 500 ns moved the
-falling-input path delays by −0.01 ps (kapwr_clock) and −0.48 ps (isolation, 0.1%), against the check's
-bound of 10%. In `make check-capacitance` on the library of the session of doc/results.md, the pin
+The last two keep both edges in one transient. Two runs measured what that costs on 2026-12-20. A
+run of `hidrift check paths` on the library of commit 866924a, with HOLD_NS of
+hidrift/characterize/paths.py set to 500 ns in a script that was not committed, moved the
+falling-input path delays against the 2 ns run by −0.01 ps (kapwr_clock) and −0.48 ps (isolation,
+0.1%), against the check's bound of 10%. In `make check-capacitance` on the library of the session of doc/results.md, the pin
 capacitance bench's falling edges, each 2 ns after its rise, came within 0.0054 fF (isobufsrc_4 SLEEP,
 0.08%) of the session's falling edges from the DC state, where the bound is 0.33 fF.
 
