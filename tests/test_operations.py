@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -486,6 +487,8 @@ def test_cli_edit_refuses_a_garbled_set(tmp_path):
 
 # SHIFTS
 
+INV_RISE = "cell(inv)/pin(Y)/timing(related_pin A, timing_type combinational)/cell_rise"
+
 def shifted(changes):
     """small.lib with the inv cell_rise table changed by {(i, j): change}."""
     library = small()
@@ -509,17 +512,34 @@ def test_shifts_of_equal_libraries_are_zero():
                                                ({(0, 1): 0.005, (1, 2): -0.003}, (0.005, 0.01, 0.01))])
 def test_shift_is_the_largest_change_in_size_with_its_place(changes, expected):
     rows = {row[0]: row for row in operations.table_shifts(small(), shifted(changes), kinds=("delay",))}
-    place, change, slew, load, before, after = rows["cell(inv)/pin(Y)/timing[1]/cell_rise"]
+    place, change, slew, load, before, after = rows[INV_RISE]
     assert (change, slew, load) == pytest.approx(expected)
     assert after - before == pytest.approx(change)
     assert all(row[1] == 0 for key, row in rows.items() if key != place)
+
+
+def test_shifts_pair_arcs_by_related_pin_not_by_position():
+    library = small()
+    pin = library.group("cell", "nand2").group("pin", "Y")
+    timings = [child for child in pin.children if getattr(child, "type", None) == "timing"]
+    first, second = (pin.children.index(group) for group in timings)
+    pin.children[first], pin.children[second] = timings[1], timings[0]
+    assert all(row[1] == 0 for row in operations.table_shifts(small(), library))
+
+
+def test_shifts_refuse_an_arc_given_twice():
+    library = small()
+    timing = library.group("cell", "nand2").group("pin", "Y").groups("timing")[1]
+    timing.attribute("related_pin").values = '"A"'
+    with pytest.raises(OperationError, match="related_pin A, timing_type combinational\\)/cell_fall is given twice"):
+        operations.table_shifts(library, small(), kinds=("delay",))
 
 
 def test_shifts_refuse_a_table_in_one_library_only():
     library = small()
     timing = library.group("cell", "inv").group("pin", "Y").groups("timing")[0]
     timing.children = [child for child in timing.children if getattr(child, "type", None) != "cell_rise"]
-    with pytest.raises(OperationError, match=r"timing\[1\]/cell_rise is only in the library before"):
+    with pytest.raises(OperationError, match=re.escape(f"{INV_RISE} is only in the library before")):
         operations.table_shifts(small(), library, kinds=("delay",))
     with pytest.raises(OperationError, match="only in the library after"):
         operations.table_shifts(library, small(), kinds=("delay",))
@@ -551,7 +571,7 @@ def test_cli_shifts(tmp_path, capsys):
     report = tmp_path / "shifts.csv"
     assert main(["shifts", str(CASES / "small.lib"), str(after), "--kinds", "delay", "--report", str(report)]) == 0
     printed = capsys.readouterr().out
-    assert "cell(inv)/pin(Y)/timing[1]/cell_rise: +0.004 at (0.5, 0.001)" in printed
+    assert f"{INV_RISE}: +0.004 at (0.5, 0.001)" in printed
     assert printed.rstrip().endswith("7 tables, 1 changed")
     lines = report.read_text().splitlines()
     assert lines[0] == "table,change,index_1,index_2,before,after" and len(lines) == 8

@@ -179,7 +179,7 @@ def _pins(group):
 
 def _tables(library, kind, cell=None, pin=None, related_pin=None):
     """Each selected table of the kind with its place, written as an edit path with the table's line."""
-    for place, group in _placed_tables(library, kind, cell, pin, related_pin):
+    for place, _, group in _placed_tables(library, kind, cell, pin, related_pin):
         yield f"{place} (line {group.line})", group
 
 
@@ -203,7 +203,18 @@ def _placed_tables(library, kind, cell=None, pin=None, related_pin=None):
                 for table in arc.groups():
                     if table.type in table_types:
                         yield (f"cell({_cell_name(cell_group)})/pin({_cell_name(pin_group)})/"
-                               f"{arc_type}[{number}]/{table.type}"), table
+                               f"{arc_type}[{number}]/{table.type}"), arc, table
+
+
+ARC_KEYS = ("related_pin", "timing_type", "when")
+
+
+def _arc_place(place, arc):
+    """A table's place with its arc named by related_pin, timing_type and when instead of its position,
+    so that two libraries that order their arcs differently still pair the same arcs."""
+    head, position, table = place.rsplit("/", 2)
+    named = ", ".join(f"{key} {arc.value(key)}" for key in ARC_KEYS if arc.attribute(key) is not None)
+    return f"{head}/{position.split('[')[0]}({named})/{table}"
 
 
 def _check_factor(factor):
@@ -290,7 +301,8 @@ def table_shifts(before, after, kinds=("delay", "slew", "constraint")):
         tables = []
         for library in (before, after):
             found = {}
-            for place, group in _placed_tables(library, kind):
+            for position, arc, group in _placed_tables(library, kind):
+                place = _arc_place(position, arc)
                 if place in found:
                     raise OperationError(f"{library.label}: {place} is given twice")
                 try:

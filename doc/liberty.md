@@ -70,7 +70,7 @@ a library writes through the atomic writer and refuses to write over one of its 
 | merge | `hidrift merge OUT IN ...` | joins per-cell files under one header | any difference in the library group but its cells, naming the attribute and both files (R9); a cell given twice |
 | scale | `hidrift scale IN OUT --kind K (--factor X \| --factor-table F)` | multiplies the tables of a kind by a number or by a factor table on the same grid, optionally for one cell, pin and related_pin | an unknown kind, a factor or factor entry that is not finite, a factor table off the table's grid (floats compared exactly), a selection with no table |
 | edit | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | sets or removes attributes by path | a path that names nothing, naming the step that failed |
-| shifts | `hidrift shifts BEFORE AFTER [--kinds K,K] [--report CSV]` | gives each table's largest change in size (after − before), with its index values and both values, and prints the tables that changed | a table in one library only, a table given twice, an index that differs (floats compared exactly), a table that does not read |
+| shifts | `hidrift shifts BEFORE AFTER [--kinds K,K] [--report CSV]` | pairs each table with its twin by cell, pin, related_pin, timing_type and `when`, gives its largest change in size (after − before) with its index values and both values, and prints the tables that changed | a table in one library only, two arcs of the same pairing in one library, an index that differs (floats compared exactly), a table that does not read |
 
 Split renders and measures every file before it writes the first, so a refused cell leaves nothing
 behind. Run on the kit's tt corner (`hidrift split` of sky130_fd_sc_hd__tt_025C_1v80.lib into
