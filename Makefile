@@ -2,13 +2,32 @@ PYTHON ?= python3
 VENV ?= .venv
 CORNER ?= tt_025C_1v80
 PROFILE ?= profiles/ten_years.toml
+AGED ?= $(CORNER)_aged
 HIDRIFT = $(VENV)/bin/hidrift
-LIBDIR = build/lib/$(CORNER)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+PROFILE_NAME = $(basename $(notdir $(PROFILE)))
 
-.PHONY: all library rd-check stress check-idvg check-points check-settled check-capacitance check-constraints paths test grid roundtrip report-checks mapping bench histograms signoff clean
+# Each session leaves session.json last, so that file stands for the whole session
+SOURCES := $(shell find hidrift -name '*.py' -o -name '*.lark') $(wildcard decks/*.sp cells/*.toml)
+FRESH_DIR = build/lib/$(CORNER)
+FRESH_LIB = $(FRESH_DIR)/hidrift_lpflow_$(CORNER).lib
+FRESH = $(FRESH_DIR)/session.json
+STRESS = build/aging/stress.csv
+SESSION_DIR = build/aging/$(AGED)
+SESSION = $(SESSION_DIR)/session.json
+DERATES = $(SESSION_DIR)/derate_points.csv
+AGED_DIR = build/lib/$(AGED)
+AGED_LIB = $(AGED_DIR)/hidrift_lpflow_$(CORNER)_aged_$(PROFILE_NAME).lib
+AGED_DONE = $(AGED_DIR)/session.json
 
-all: library stress
+# With STEP=.ci/step each step prints its time
+step = $(if $(STEP),$(STEP) $(1) )
+
+.PHONY: all library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
+	check-capacitance check-constraints paths aged-check-points aged-check-capacitance aged-check-constraints test \
+	grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
+
+all: library stress aged-library
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,57 +35,94 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-library: $(VENV)/installed
-	$(HIDRIFT) characterize --corner $(CORNER)
+# SESSIONS AND LIBRARIES
 
-rd-check: $(VENV)/installed
-	$(HIDRIFT) rd check
+library: $(FRESH)
+$(FRESH): $(VENV)/installed $(SOURCES)
+	$(call step,library)$(HIDRIFT) characterize --corner $(CORNER)
 
-stress: $(VENV)/installed
-	$(HIDRIFT) age stress --corner $(CORNER) --profile $(PROFILE)
+stress: $(STRESS)
+$(STRESS): $(VENV)/installed $(SOURCES) $(PROFILE)
+	$(call step,stress)$(HIDRIFT) age stress --corner $(CORNER) --profile $(PROFILE)
 
-# reads what `make stress` leaves in build/aging
-check-idvg: $(VENV)/installed
-	$(HIDRIFT) check idvg --corner $(CORNER)
+aged-session: $(SESSION)
+$(SESSION): $(STRESS) $(SOURCES)
+	$(call step,aged-session)$(HIDRIFT) characterize --corner $(CORNER) --name $(AGED) \
+		--netlists build/aging/netlists --profile $(PROFILE) --lib build/aging
 
-check-points: $(VENV)/installed
-	$(HIDRIFT) check points --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib \
-		--points $(LIBDIR)/checkpoints.csv --report $(LIBDIR)/checkpoints.report.csv
+derates: $(DERATES)
+$(DERATES): $(FRESH) $(SESSION)
+	$(call step,derates)$(HIDRIFT) age derates --fresh $(FRESH_LIB) \
+		--aged $(SESSION_DIR)/hidrift_lpflow_$(AGED)_$(PROFILE_NAME)_direct.lib --out $@
+
+aged-library: $(AGED_DONE)
+$(AGED_DONE): $(DERATES)
+	$(call step,aged-library)$(HIDRIFT) age library --corner $(CORNER) --fresh $(FRESH_DIR) --direct $(SESSION_DIR) \
+		--derates $(DERATES) --profile $(PROFILE) --out $(AGED_DIR)
+
+# CHECKS OF THE FRESH LIBRARY
+
+check-points: $(FRESH)
+	$(call step,check-points)$(HIDRIFT) check points --library $(FRESH_LIB) --points $(FRESH_DIR)/checkpoints.csv \
+		--report $(FRESH_DIR)/checkpoints.report.csv
 
 # isobufsrc_4 SLEEP->X rise, whose stack node settles only through leakage, and inputiso1p_1 A->X fall,
 # which has no such node, each at a grid point of tt_025C_1v80
 SETTLED_POINTS = sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP:X:cell_rise:0.122474:0.00141285 \
 	sky130_fd_sc_hd__lpflow_inputiso1p_1:A:X:cell_fall:0.122474:0.00131413
 
-check-settled: $(VENV)/installed
-	$(HIDRIFT) check settled --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
+check-settled: $(FRESH)
+	$(call step,check-settled)$(HIDRIFT) check settled --library $(FRESH_LIB) --corner $(CORNER) \
 		--out build/settled $(SETTLED_POINTS:%=--point %)
 
-check-capacitance: $(VENV)/installed
-	$(HIDRIFT) check capacitance --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
-		--out build/capacitance --report build/capacitance/report.csv
+check-capacitance: $(FRESH)
+	$(call step,check-capacitance)$(HIDRIFT) check capacitance --library $(FRESH_LIB) --corner $(CORNER) \
+		--out build/capacitance/$(CORNER) --report build/capacitance/$(CORNER)/report.csv
 
-check-constraints: $(VENV)/installed
-	$(HIDRIFT) check constraints --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) \
-		--out build/constraint_bench
+check-constraints: $(FRESH)
+	$(call step,check-constraints)$(HIDRIFT) check constraints --library $(FRESH_LIB) --corner $(CORNER) \
+		--out build/constraint_bench/$(CORNER)
 
-paths: $(VENV)/installed
-	$(HIDRIFT) check paths --library $(LIBDIR)/hidrift_lpflow_$(CORNER).lib --corner $(CORNER) --out build/paths
+paths: $(FRESH)
+	$(call step,paths)$(HIDRIFT) check paths --library $(FRESH_LIB) --corner $(CORNER) --out build/paths
+
+# CHECKS OF THE AGED LIBRARY
+
+# the aged session's own runs at the midpoints and unseen points
+aged-check-points: $(AGED_DONE)
+	$(call step,aged-check-points)$(HIDRIFT) check points --library $(AGED_LIB) \
+		--points $(SESSION_DIR)/checkpoints.csv --report $(AGED_DIR)/checkpoints.report.csv
+
+# the benches simulate the aged netlists that session.json beside the aged library records
+aged-check-capacitance: $(AGED_DONE)
+	$(call step,aged-check-capacitance)$(HIDRIFT) check capacitance --library $(AGED_LIB) --corner $(CORNER) \
+		--out build/capacitance/$(AGED) --report build/capacitance/$(AGED)/report.csv
+
+aged-check-constraints: $(AGED_DONE)
+	$(call step,aged-check-constraints)$(HIDRIFT) check constraints --library $(AGED_LIB) --corner $(CORNER) \
+		--out build/constraint_bench/$(AGED)
+
+# CHECKS OF BOTH
+
+rd-check: $(VENV)/installed
+	$(call step,rd-check)$(HIDRIFT) rd check
+
+# reads what `make stress` leaves in build/aging
+check-idvg: $(STRESS)
+	$(call step,check-idvg)$(HIDRIFT) check idvg --corner $(CORNER)
+
+mapping: $(FRESH) $(AGED_DONE)
+	$(call step,mapping)$(HIDRIFT) check mapping $(FRESH_LIB) $(AGED_LIB) --out build/mapping
 
 test: $(VENV)/plots-installed
-	$(VENV)/bin/python -m pytest -q
+	$(call step,test)$(VENV)/bin/python -m pytest -q
 
 roundtrip: $(VENV)/installed
-	$(HIDRIFT) roundtrip $(KIT_LIB) --out build/roundtrip --jobs 2 --report build/roundtrip.csv
+	$(call step,roundtrip)$(HIDRIFT) roundtrip $(KIT_LIB) --out build/roundtrip --jobs 2 --report build/roundtrip.csv
 
-# reads the copy that `make roundtrip` leaves in build/roundtrip
-report-checks: $(VENV)/installed
-	$(HIDRIFT) check report-checks --original $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib \
+report-checks: roundtrip
+	$(call step,report-checks)$(HIDRIFT) check report-checks --original $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib \
 		--roundtrip build/roundtrip/sky130_fd_sc_hd__$(CORNER).lib --out build/report_checks
-
-# every library that hidrift has written
-mapping: $(VENV)/installed
-	$(HIDRIFT) check mapping $(wildcard build/lib/*/hidrift_lpflow_*.lib) --out build/mapping
 
 $(VENV)/bench-installed: $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[test,bench]'
@@ -79,17 +135,33 @@ $(VENV)/plots-installed: $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[test,plots]'
 	touch $@
 
-# reads what `make signoff` leaves in build/signoff; RUN names the run, e.g. RUN="CI run of commit abc1234"
-histograms: $(VENV)/plots-installed
-	$(if $(RUN),,$(error give RUN="..." to name the run in the titles))
-	$(HIDRIFT) report histograms --reference build/signoff/fresh/models/reference.$(CORNER).csv \
-		--run "$(RUN)" --text build/histograms/reference.$(CORNER).md --png build/histograms/reference.$(CORNER).png
-
 grid: $(VENV)/installed
 	$(HIDRIFT) grid --corner $(CORNER)
 
-signoff:
-	signoff run signoff/fresh.toml
+# SIGNOFF
+
+# SIGNOFF OPEN leaves every failing item on signoff/pending, so it passes here
+signoff-fresh: $(FRESH)
+signoff-aged: $(AGED_DONE) $(STRESS)
+signoff-fresh signoff-aged: signoff-%:
+	mkdir -p build
+	$(call step,signoff-$*)sh -c 'signoff run signoff/$*.toml > build/signoff.$*.out 2>&1'; \
+		cat build/signoff.$*.out; tail -n 1 build/signoff.$*.out | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+signoff: signoff-fresh
+
+# reads what signoff left in build/signoff/fresh; RUN names the run, e.g. RUN="CI run of commit abc1234"
+histograms: $(VENV)/plots-installed signoff-fresh
+	$(if $(RUN),,$(error give RUN="..." to name the run in the titles))
+	$(call step,histograms)$(HIDRIFT) report histograms --reference build/signoff/fresh/models/reference.$(CORNER).csv \
+		--run "$(RUN)" --text build/histograms/reference.$(CORNER).md --png build/histograms/reference.$(CORNER).png
+
+# CI
+
+# The two sessions come first, so that they start together and the rest runs beside them
+ci: library aged-session test rd-check check-idvg report-checks check-points check-settled check-capacitance \
+	check-constraints paths signoff-fresh histograms aged-check-points aged-check-capacitance aged-check-constraints \
+	mapping signoff-aged
 
 clean:
 	rm -rf build

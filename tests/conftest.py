@@ -1,10 +1,13 @@
+import json
 from pathlib import Path
 
 import pytest
 
 from hidrift.characterize.cells import load_cells
 from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.flow import cell_netlists
 from hidrift.characterize.header import Header
+from hidrift.characterize.recorded import RecordError, netlist_record
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants
 from hidrift.liberty.tree import Group
 from hidrift.spice.netlist import subckt_text
@@ -33,6 +36,36 @@ def inverter_session(corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=
     grids = {("A", "Y"): (slews, loads)}
     plan.variants = make_variants(cell, grids, {("A", "Y"): list(checks)}, "c0a")
     return SessionPlan(parse_corner(corner), small_header(), [plan], str(paths["models"]), step_cut)
+
+
+def write_session(folder, names):
+    """folder/session.json recording the kit's netlists of the named cells, written to folder/netlists."""
+    folder = Path(folder)
+    cells = load_cells(ROOT / "cells" / "lpflow.toml")
+    netlists = cell_netlists([cells[name] for name in names], folder / "netlists")
+    session = folder / "session.json"
+    session.write_text(json.dumps({"netlists": netlist_record(netlists)}, indent=1))
+    return session
+
+
+def change_one_byte(path):
+    data = bytearray(Path(path).read_bytes())
+    data[0] ^= 0x01
+    Path(path).write_bytes(bytes(data))
+
+
+SPOILED = {"changed": (change_one_byte, "the netlist .* changed since the session ran"),
+           "missing": (Path.unlink, "the recorded netlist .* is missing$")}
+
+
+def refused_before_any_run(monkeypatch, module, folder, names, spoiled, how, run):
+    """run(session) on a session whose netlist of spoiled is then changed or removed is refused, with no tool run."""
+    session = write_session(folder, names)
+    spoil, message = SPOILED[how]
+    spoil(Path(folder) / "netlists" / f"{spoiled}.sp")
+    monkeypatch.setattr(f"{module}.run_tool", lambda *args, **kwargs: pytest.fail("a tool ran"))
+    with pytest.raises(RecordError, match=f"session.json: {spoiled}: {message}"):
+        run(session)
 
 
 @pytest.fixture

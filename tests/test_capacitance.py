@@ -12,7 +12,7 @@ from hidrift.characterize.capacitance import (DECK, Bench, BenchError, BenchResu
 from hidrift.characterize.cells import load_cells
 from hidrift.characterize.corner import parse_corner
 from hidrift.liberty.parser import parse_file
-from tests.conftest import ROOT, small_header
+from tests.conftest import ROOT, SPOILED, refused_before_any_run, small_header, write_session
 
 CASES = ROOT / "tests" / "cases" / "capacitance"
 LIBRARY = CASES / "clkinvkapwr_2.lib"
@@ -350,8 +350,9 @@ def run_check(tmp_path, deck, library=LIBRARY):
     assert shutil.which("ngspice"), "ngspice is not on the PATH; the capacitance bench needs it"
     lines = []
     report = tmp_path / "report.csv"
-    status = check_capacitance(library, "tt_025C_1v80", tmp_path / "runs", report, deck=deck,
-                               netlist_dir=tmp_path / "netlists", out=lines.append)
+    session = write_session(tmp_path, [INVERTER, LATCH])
+    status = check_capacitance(library, "tt_025C_1v80", tmp_path / "runs", report, session, deck=deck,
+                               out=lines.append)
     with open(report, newline="") as handle:
         rows = list(csv.DictReader(handle))
     return status, rows, lines
@@ -407,3 +408,14 @@ def test_deck_that_closes_the_latch_after_the_data_moves_fails(tmp_path):
         assert all(f"state {state} rise: output Q at" in row["note"] and f"before the edge, not settled at {level} V"
                    in row["note"] for row in enable), "\n".join(lines)
     assert [row["passed"] for row in rows if row["pin"] == "D"] == ["True"] * 3
+
+
+
+# SESSION RECORD
+
+@pytest.mark.parametrize("how", SPOILED)
+def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
+    refused_before_any_run(monkeypatch, "hidrift.characterize.capacitance", tmp_path, [INVERTER], INVERTER, how,
+                           lambda session: check_capacitance(LIBRARY, "tt_025C_1v80", tmp_path / "runs",
+                                                             tmp_path / "report.csv", session, out=print))
+    assert not (tmp_path / "runs").exists() and not (tmp_path / "report.csv").exists()

@@ -87,7 +87,7 @@ def shifter_levels(tmp_path, netlist_text):
     deck = tmp_path / "dc.sp"
     deck.write_text(DeckTemplate((CASES / "shifter_dc.sp").read_text()).substitute(
         models=kit_paths()["models"], netlist=netlist))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:]
     levels = dict(line.split()[1:3] for line in run.stdout.splitlines() if line.startswith("LEVEL "))
     return float(levels["low"]), float(levels["high"])

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hidrift.characterize.check import POINT_COLUMNS, CheckError, check_points_file
+from hidrift.characterize.check import POINT_COLUMNS, CheckError, check_points_file, worst_unseen
 
 LIBRARY = Path(__file__).parent / "cases" / "check" / "small.lib"
 
@@ -76,3 +76,14 @@ def test_no_points_fail(tmp_path):
     points = write_points(tmp_path / "points.csv", [])
     with pytest.raises(CheckError, match="no points"):
         check_points_file(LIBRARY, points, tmp_path / "report.csv")
+
+
+def test_the_worst_unseen_point_of_an_arc_is_picked_from_unequal_shares_in_both_orders():
+    smaller = {"cell": "inv", "related_pin": "A", "pin": "Y", "table": "cell_rise", "origin": "unseen",
+               "slew_ns": "0.3", "load_pf": "0.03", "ngspice_ns": "0.2", "table_ns": "0.201", "error_of_bound": "0.100"}
+    larger = dict(smaller, table="cell_fall", error_of_bound="0.700")
+    midpoint = dict(smaller, origin="midpoint", error_of_bound="0.900")
+    for rows in ([smaller, larger, midpoint], [midpoint, larger, smaller]):
+        lines = worst_unseen(rows)
+        assert len(lines) == 1 and lines[0].startswith("worst unseen inv A->Y: cell_fall at slew 0.3 ns")
+        assert lines[0].endswith("0.700 of the bound")

@@ -10,13 +10,13 @@ from hidrift.characterize.cells import load_cells
 from hidrift.characterize.constraint_bench import (CELL, DECK, ConstraintBenchError, Job, LibraryConstraints,
                                                    Trial, difference_ps, excursion_of, judge, larger, plan_jobs,
                                                    read_constraints, read_log, render_deck, run_deck,
-                                                   smallest_index, trial_passes, widest_gap, within_step,
-                                                   write_report)
+                                                   run_constraint_bench, smallest_index, trial_passes, widest_gap,
+                                                   within_step, write_report)
 from hidrift.characterize.corner import kit_paths, parse_corner
 from hidrift.characterize.flow import cell_netlists
 from hidrift.liberty.parser import LibertyError, parse_file
 from hidrift.liberty.tables import Table
-from tests.conftest import ROOT, small_header
+from tests.conftest import ROOT, SPOILED, refused_before_any_run, small_header
 
 CASES = ROOT / "tests" / "cases" / "constraint_bench"
 LIBRARY = CASES / "latch.lib"
@@ -451,3 +451,12 @@ def test_deck_that_runs_the_opposite_d_edge_fails_its_bracket(tmp_path):
     job = case_plan().jobs[1]
     with pytest.raises(ConstraintBenchError, match="setup_falling fall_constraint D=0 .* the wide end .* fails"):
         run_single(tmp_path, job, patched)
+
+
+# SESSION RECORD
+
+@pytest.mark.parametrize("how", SPOILED)
+def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
+    refused_before_any_run(monkeypatch, "hidrift.characterize.constraint_bench", tmp_path, [CELL], CELL, how,
+                           lambda session: run_constraint_bench(LIBRARY, "tt_025C_1v80", tmp_path / "out", session))
+    assert not (tmp_path / "out").exists()

@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from hidrift.characterize.session import SessionError, load_seconds, render_bench, render_session
+from hidrift.characterize.session import (Progress, SessionError, SessionPlan, Variant, CellPlan, source_seconds,
+                                          render_bench, render_session)
 from tests.conftest import inverter_session
 
 
@@ -41,14 +42,36 @@ def test_session_sources_each_bench_and_removes_it():
     assert "${" not in text
 
 
-def test_load_time_comes_from_the_source_marks():
+def test_source_times_come_from_the_source_marks():
     marks = [("source-start", "a", 1.0), ("source-done", "a", 7.5), ("source-start", "b", 20.0),
              ("source-done", "b", 26.0), ("session-done", None, 90.0)]
-    assert load_seconds(marks) == 12.5
+    assert source_seconds(marks) == {"a": 6.5, "b": 6.0}
     with pytest.raises(SessionError, match="without a start"):
-        load_seconds([("source-done", "a", 7.5)])
+        source_seconds([("source-done", "a", 7.5)])
     with pytest.raises(SessionError, match="no end mark"):
-        load_seconds([("source-start", "a", 1.0), ("session-done", None, 9.0)])
+        source_seconds([("source-start", "a", 1.0), ("session-done", None, 9.0)])
+
+
+def _progress_session():
+    variant = Variant("c0a0", "inv", "A", "Y", "negative_unate", None, {}, (0.1, 0.2), (0.001, 0.002),
+                      ((0.15, 0.0015),))
+    return SessionPlan(None, None, [CellPlan(None, "inv", "", variants=[variant])], "models")
+
+
+def test_progress_reports_each_share_of_the_points_once():
+    reports = []
+    progress = Progress(_progress_session(), reports.append, step_pct=20)
+    assert progress.total == 5
+    progress.line("MARK source-start inv")
+    for slew, load in ((0.1, 0.001), (0.1, 0.002), (0.2, 0.001)):
+        for quantity in ("fall_from_rise", "rise_from_fall"):
+            progress.line(f"RESULT inv c0a0 grid {slew} {load} {quantity} 1e-11")
+    progress.line("No. of Data Rows : 2047")
+    assert reports == ["1 of 5 points (20%), cell inv", "2 of 5 points (40%), cell inv",
+                       "3 of 5 points (60%), cell inv"]
+    progress.line("RESULT inv c0a0 grid 0.2 0.002 fall_from_rise 1e-11")
+    progress.line("RESULT inv c0a0 check 0.15 0.0015 fall_from_rise 1e-11")
+    assert reports[-2:] == ["4 of 5 points (80%), cell inv", "5 of 5 points (100%), cell inv"]
 
 
 # LATCH

@@ -97,7 +97,7 @@ def test_enable_arc_is_a_rising_edge(written):
 def test_opensta_reads_the_latch_without_a_warning(written, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {written[0]}\nreport_lib_cell {LATCH}\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     text = run.stdout + run.stderr
     assert "Warning" not in text and "Error" not in text, text

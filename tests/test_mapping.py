@@ -93,13 +93,6 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
         check_mapping(SMALL, tmp_path / "out")
 
 
-def test_tool_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(mapping, "YOSYS_SECONDS", 0.05)
-    with pytest.raises(MappingError, match="yosys on .*small.lib did not end within 0.05 s"):
-        check_mapping(SMALL, tmp_path)
-    assert not outputs(tmp_path)
-
-
 # LIBRARY SETS
 
 def test_empty_library_list_fails(tmp_path):

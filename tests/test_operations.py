@@ -236,6 +236,22 @@ def test_scale_selects_pin_and_related_pin():
                                   as_written(table(before, "nand2", "Y", "timing", 2, "cell_rise")[1].values * 3.0))
 
 
+def test_scale_narrows_to_one_table_type_timing_type_and_when():
+    library = small()
+    before = small()
+    places = scale(library, "delay", 2.0, cell="nand2", related_pin="B", table="cell_rise")
+    assert places == ["cell(nand2)/pin(Y)/timing[2]/cell_rise (line 135)"]
+    np.testing.assert_array_equal(table(library, "nand2", "Y", "timing", 2, "cell_fall")[1].values,
+                                  table(before, "nand2", "Y", "timing", 2, "cell_fall")[1].values)
+    assert len(scale(small(), "delay", 2.0, cell="inv", timing_type="combinational", when="")) == 2
+    with pytest.raises(OperationError, match="no delay table .* in cell inv, timing_type rising_edge"):
+        scale(small(), "delay", 2.0, cell="inv", timing_type="rising_edge")
+    with pytest.raises(OperationError, match="no delay table .* in cell inv, when 'A'"):
+        scale(small(), "delay", 2.0, cell="inv", when="A")
+    with pytest.raises(OperationError, match="table 'rise_transition' is not of kind delay"):
+        scale(small(), "delay", 2.0, table="rise_transition")
+
+
 def test_scale_of_constraints_and_power_with_a_negative_number():
     library = small()
     assert len(scale(library, "constraint", -1.5, cell="dfxtp")) == 4

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hidrift.liberty import parse_file, report_checks, write_file
+from hidrift.liberty import parse_file, write_file
 from hidrift.liberty.report_checks import (
     ReportChecksError, TimingPath, compare_reports, count_paths, mapped_cells, read_report, read_report_file, run)
 
@@ -164,13 +164,6 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ReportChecksError, match="yosys is not on the path"):
         run(LIBERTY_CASES / "small.lib", LIBERTY_CASES / "small.lib", tmp_path / "out")
-
-
-def test_tool_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(report_checks, "YOSYS_SECONDS", 0.05)
-    with pytest.raises(ReportChecksError, match="yosys on .* did not end within 0.05 s"):
-        run(shipped_tt(), shipped_tt(), tmp_path)
-    assert not (tmp_path / "small.mapped.v").exists()
 
 
 def test_garbled_roundtrip_library_fails(tmp_path):

@@ -33,3 +33,15 @@ def test_clearing_a_folder_removes_files_and_keeps_folders(tmp_path):
     assert [entry.name for entry in tmp_path.iterdir()] == ["inner"]
     assert clear_folder(tmp_path / "new").is_dir()
 
+
+
+def test_each_line_is_seen_as_the_tool_prints_it_and_logged(tmp_path):
+    seen = []
+    with pytest.raises(ToolError, match="exited with 2"):
+        run_tool(["sh", "-c", "echo first; echo second; exit 2"], tmp_path, tmp_path / "run.out", ToolError,
+                 on_line=seen.append)
+    assert seen == ["first\n", "second\n"]
+    assert (tmp_path / "run.out").read_text() == "first\nsecond\n"
+    seen.clear()
+    output = run_tool(["sh", "-c", "echo only"], tmp_path, tmp_path / "run.out", ToolError, on_line=seen.append)
+    assert output == "only\n" and seen == ["only\n"]

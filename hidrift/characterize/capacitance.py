@@ -7,9 +7,10 @@ from pathlib import Path
 from hidrift.characterize import logic
 from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES, load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
-from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
+from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header, read_kit
 from hidrift.characterize.measure import largest_entry
+from hidrift.characterize.recorded import recorded_netlists
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -22,7 +23,6 @@ FLOOR_PF = 1e-4               # 0.1 fF
 SHARE = 0.05
 SETTLED_SHARE = 0.02          # output within 2% of its swing of the expected rail at the end of a wait
 MAX_JOBS = 2
-TIMEOUT_SECONDS = 900
 FF_PER_PF = 1e3
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_ARCS = ("combinational", "rising_edge")
@@ -404,12 +404,12 @@ def bench_result(values, bench, cell, header, source):
     return result
 
 
-def run_bench(text, folder, timeout=TIMEOUT_SECONDS):
+def run_bench(text, folder):
     folder = clear_folder(folder)
     deck = folder / "pincap.sp"
     deck.write_text(text)
     log_path = folder / "pincap.log"
-    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, BenchError, timeout)
+    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, BenchError)
     return log_text, log_path
 
 
@@ -474,9 +474,9 @@ def write_report(rows, path):
 
 # CHECK
 
-def check_capacitance(library, corner, out_dir, report, deck=DECK, cells=None, jobs=MAX_JOBS,
-                      netlist_dir=NETLIST_DIR, out=print):
-    """Every input pin's capacitance in a written library against the pincap bench; 1 when any pin fails."""
+def check_capacitance(library, corner, out_dir, report, session, deck=DECK, cells=None, jobs=MAX_JOBS, out=print):
+    """Every input pin's capacitance in a written library against the pincap bench, on the netlists that
+    the session recorded; 1 when any pin fails."""
     if not 1 <= jobs <= MAX_JOBS:
         raise CapacitanceError(f"jobs {jobs}: at most {MAX_JOBS} ngspice processes run at a time")
     corner = parse_corner(corner)
@@ -497,7 +497,7 @@ def check_capacitance(library, corner, out_dir, report, deck=DECK, cells=None, j
 
     plans = plan_pins(parsed, described, names)
     benched = {plan.cell for plan in plans if plan.benches and plan.problem is None}
-    netlists = cell_netlists([described[name] for name in names if name in benched], netlist_dir)
+    netlists = recorded_netlists(session, [name for name in names if name in benched])
     benches = [bench for plan in plans if plan.problem is None for bench in plan.benches]
     folders = folder_names(benches)
     texts = {}

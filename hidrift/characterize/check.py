@@ -53,6 +53,20 @@ def check_points(library, rows):
     return results
 
 
+def worst_unseen(results):
+    """A line an arc: its unseen point of largest share of the bound, with the table and the values."""
+    worst = {}
+    for row in results:
+        if row["origin"] != "unseen":
+            continue
+        arc = (row["cell"], row["related_pin"], row["pin"])
+        if arc not in worst or float(row["error_of_bound"]) > float(worst[arc]["error_of_bound"]):
+            worst[arc] = row
+    return [f"worst unseen {cell} {related}->{pin}: {row['table']} at slew {row['slew_ns']} ns, load "
+            f"{row['load_pf']} pF, table {row['table_ns']} ns, ngspice {row['ngspice_ns']} ns, "
+            f"{row['error_of_bound']} of the bound" for (cell, related, pin), row in worst.items()]
+
+
 def check_points_file(library_path, points_path, report_path, out=print):
     library = parse_file(library_path)
     try:
@@ -78,6 +92,8 @@ def check_points_file(library_path, points_path, report_path, out=print):
         worst = max((float(row["error_of_bound"]) for row in chosen), default=0.0)
         missed = sum(1 for row in chosen if not row["passed"])
         out(f"points {origin}: {len(chosen)} checked, {missed} missed 5% or 2 ps, worst {worst:.2f} of the bound")
+    for line in worst_unseen(results):
+        out(line)
     for row in failed:
         out(f"MISS {row['cell']} {row['related_pin']}->{row['pin']} {row['table']} {row['origin']} "
             f"slew {row['slew_ns']} load {row['load_pf']}: table {row['table_ns']} ns, "

@@ -7,9 +7,10 @@ import numpy as np
 
 from hidrift.characterize.cells import load_cells
 from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
-from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
+from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import read_header, read_kit
 from hidrift.characterize.measure import largest_entry
+from hidrift.characterize.recorded import recorded_netlists
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -618,9 +619,9 @@ def write_report(rows, path):
 
 # CHECK
 
-def run_constraint_bench(library, corner, out, deck=DECK, netlist_dir=NETLIST_DIR, print_line=print):
+def run_constraint_bench(library, corner, out, session, deck=DECK, print_line=print):
     """setup, hold and pulse width of the isolation latch in a written library against this bench's own
-    bisections; 1 when any value misses the session's step."""
+    bisections on the netlist that the session recorded; 1 when any value misses the session's step."""
     corner = parse_corner(corner)
     parsed = parse_file(library)
     library_header = read_header(parsed, library)
@@ -633,7 +634,7 @@ def run_constraint_bench(library, corner, out, deck=DECK, netlist_dir=NETLIST_DI
     cell = load_cells(CELLS_FILE)[CELL]
     plan = plan_jobs(constraints, header.ramp_share, rail(cell, header))
 
-    netlist = cell_netlists([cell], netlist_dir)[CELL].resolve()
+    netlist = recorded_netlists(session, [CELL])[CELL].resolve()
     text = render_deck(Path(deck).read_text(), plan.jobs, cell, header, corner, str(kit_paths()["models"]),
                        netlist)
     log_text, log_path = run_deck(text, out)

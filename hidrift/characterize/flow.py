@@ -14,6 +14,7 @@ from hidrift.characterize.header import rails, read_kit_constraints
 from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
+from hidrift.characterize.recorded import netlist_record
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, run_session
 from hidrift.liberty.operations import CELL_FILE_LIMIT, merge
 from hidrift.liberty.tree import Group
@@ -41,7 +42,10 @@ class FlowError(RuntimeError):
 
 
 class Inputs:
-    def __init__(self, corner_name, names, netlist_dir=NETLIST_DIR):
+    """What a session of the named cells reads. Without a netlist folder, each cell's netlist is written from
+    the kit into build/netlists; with one, the folder's CELL.sp files are simulated as they lie."""
+
+    def __init__(self, corner_name, names, netlist_dir=NETLIST_DIR, netlists=None):
         self.corner = parse_corner(corner_name)
         self.names = list(names)
         self.paths = kit_paths()
@@ -56,7 +60,10 @@ class Inputs:
         if unknown:
             raise FlowError(f"{CELLS_FILE}: no description of {', '.join(unknown)}")
         self.cells = {name: cells[name] for name in self.names}
-        self.netlists = cell_netlists(self.cells.values(), netlist_dir)
+        if netlists is None:
+            self.netlists = cell_netlists(self.cells.values(), netlist_dir)
+        else:
+            self.netlists = given_netlists(self.names, netlists)
 
     def session(self, grids, checks, step_cut=1, names=None, constraints=True):
         """The session of the named cells; with constraints, a latch's setup, hold and pulse width too,
@@ -103,8 +110,27 @@ def cell_netlists(cells, folder):
     return files
 
 
-def measure(inputs, session, folder):
-    summary = run_session(session, folder)
+def given_netlists(names, folder):
+    """The CELL.sp file of each named cell in a folder, refused where one is missing."""
+    files = {name: Path(folder) / f"{name}.sp" for name in names}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise FlowError(f"no netlist {', '.join(missing)}")
+    return files
+
+
+def aged_for(netlists, profile):
+    """Refuse an aged netlist that its first line does not give as aged for the profile."""
+    for name, path in netlists.items():
+        with open(path) as handle:
+            first = handle.readline()
+        if f": aged by hidrift for profile {profile.name} (" not in first:
+            raise FlowError(f"{path}: not an aged netlist of profile {profile.name} ({shown(profile.path)}); "
+                            f"its first line is {first.strip()!r}")
+
+
+def measure(inputs, session, folder, report=None):
+    summary = run_session(session, folder, report)
     results = []
     for plan in session.cells:
         result = cell_result(summary.values, plan, inputs.header)
@@ -113,6 +139,13 @@ def measure(inputs, session, folder):
             result.constraints = constraint_tables(plan.key, plan.constraints, summary.steps, vdd, plan.cell.name)
         results.append(result)
     return summary, results
+
+
+def progress(name, log):
+    """A session's progress lines, named by the session."""
+    def report(text):
+        log(f"session {name}: {text}")
+    return report
 
 
 def shown(path):
@@ -251,8 +284,16 @@ def session_points(grids):
     return points, origins
 
 
-def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
-    inputs = Inputs(corner_name, names)
+def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, run_name=None, netlists=None,
+                 profile=None):
+    """The session of a corner on the kit's netlists, or with a netlist folder and its profile, on aged
+    netlists. run_name (the corner's by default) names the run folder and the output folder under lib_root."""
+    if (netlists is None) != (profile is None):
+        raise FlowError("aged netlists and their profile are given together")
+    run_name = run_name or corner_name
+    inputs = Inputs(corner_name, names, netlists=netlists)
+    if profile is not None:
+        aged_for(inputs.netlists, profile)
     grids = file_grids(grids_path, corner_name, names)
     for name in names:
         delay_arcs = {(arc.related_pin, arc.pin) for arc in inputs.cells[name].arcs if arc.timing_type in DELAY_TYPES}
@@ -264,15 +305,22 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
                 raise FlowError(f"{grids_path}: {name} {key[0]}->{key[1]} lacks the kit's index points {lost}")
     checks, origins = session_points(grids)
     session = inputs.session(grids, checks)
-    folder = Path(run_root) / corner_name
+    folder = Path(run_root) / run_name
 
     # A failed run must leave no library of an earlier run behind for signoff to judge
-    out = Path(lib_root) / corner_name
+    out = Path(lib_root) / run_name
     for stale in [*out.glob("*.lib"), *out.glob("cells/*.lib"), out / "checkpoints.csv", out / "session.json"]:
         stale.unlink(missing_ok=True)
-    summary, results = measure(inputs, session, folder)
+    summary, results = measure(inputs, session, folder, progress(run_name, log))
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    header = library_header(inputs.header, inputs.corner, results, shown(folder))
+    if profile is None:
+        header = library_header(inputs.header, inputs.corner, results, shown(folder))
+    else:
+        header = library_header(inputs.header, inputs.corner, results, shown(folder),
+                                f"{LIBRARY_PREFIX}_{run_name}_{profile.name}_direct",
+                                f" Aged session of profile {profile.name} ({shown(profile.path)}) on the aged "
+                                f"netlists of {shown(netlists)}")
+    
     cell_files = []
     try:
         for name, result in zip(names, results):
@@ -281,7 +329,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
             single.preamble = header.preamble
             cell_files.append(write_file(single, out / "cells" / f"{name}.lib"))
             check_cell_file(cell_files[-1])
-        library_path = merge(cell_files, out / f"{LIBRARY_PREFIX}_{corner_name}.lib")
+        library_path = merge(cell_files, out / f"{header.names[0]}.lib")
     except Exception:
         # Leave no part of a library behind
         for path in cell_files:
@@ -299,10 +347,11 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print):
         writer = csv.writer(handle)
         writer.writerow(POINT_COLUMNS)
         writer.writerows(rows)
-    facts = {"corner": corner_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
-             "load_seconds": round(summary.load_seconds, 1), "transients": summary.transients,
-             "library": shown(library_path)}
+    facts = {"corner": corner_name, "name": run_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
+             "load_seconds": round(summary.load_seconds, 1), "source_seconds": summary.source_seconds,
+             "transients": summary.transients, "library": shown(library_path),
+             "profile": shown(profile.path) if profile else None, "netlists": netlist_record(inputs.netlists)}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
-    log(f"session {corner_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
+    log(f"session {run_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s")
     return library_path, summary

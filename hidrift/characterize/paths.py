@@ -6,8 +6,9 @@ from pathlib import Path
 from hidrift.characterize import logic
 from hidrift.characterize.cells import load_cells, subckt_ports
 from hidrift.characterize.corner import kit_paths, parse_corner
-from hidrift.characterize.flow import CELLS_FILE, NETLIST_DIR, cell_netlists
+from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header
+from hidrift.characterize.recorded import recorded_netlists
 from hidrift.characterize.session import OPTIONS, DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -29,8 +30,6 @@ HOLD_NS = 2.0                 # wait after each input edge, many times the slowe
 SETTLED_SHARE = 0.02          # every net within 2% of its swing of the expected rail at the end of a wait
 DIGITS = 5                    # decimals of report_checks, 0.01 ps
 CAP_RESOLUTION_PF = 0.5e-5    # half the last printed digit of a report_checks capacitance
-NGSPICE_SECONDS = 900         # a hung tool fails the run; a finished run takes seconds
-STA_SECONDS = 600
 
 EDGES = ("rise", "fall")
 SYMBOLS = {"^": "rise", "v": "fall"}
@@ -579,11 +578,11 @@ def spice_path(values, design, described, header, slew, source):
     return SpicePath(delays, stages)
 
 
-def run_deck(text, folder, seconds=NGSPICE_SECONDS):
+def run_deck(text, folder):
     deck = folder / "path.sp"
     deck.write_text(text)
     log_path = folder / "path.log"
-    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, PathsError, seconds)
+    log_text = run_tool(["ngspice", "-b", deck.name], folder, log_path, PathsError)
     return log_text, log_path
 
 
@@ -767,7 +766,7 @@ def sta_stages(path, design, library, load, source):
     return path.arrival - path.points[0].time, stages
 
 
-def run_sta(design, liberty, folder, slew, load, seconds=STA_SECONDS):
+def run_sta(design, liberty, folder, slew, load):
     netlist = folder / "path.v"
     netlist.write_text(design.module.text)
     report = folder / "sta.report.txt"
@@ -776,7 +775,7 @@ def run_sta(design, liberty, folder, slew, load, seconds=STA_SECONDS):
                        MODULE=design.name, ENABLES=" ".join(design.enables), TRANSITION=f"{slew:.10g}",
                        LOAD=f"{load:.10g}", DIGITS=str(DIGITS), REPORT=str(report.resolve()))
     command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
-    output = run_tool(command, folder, log_path, PathsError, seconds, environment)
+    output = run_tool(command, folder, log_path, PathsError, environment=environment)
 
     # A warning (a Liberty complaint, an unlinked cell, an unconstrained endpoint) fails the run.
     if output.strip():
@@ -864,23 +863,16 @@ def write_reports(rows, out):
 
 # CHECK
 
-def path_netlists(cells, netlist_dir):
-    """The session's netlist of each cell where it lies, written by cell_netlists where it is missing."""
-    netlist_dir = Path(netlist_dir)
-    files = {cell.name: netlist_dir / f"{cell.name}.sp" for cell in cells}
-    missing = [cell for cell in cells if not files[cell.name].is_file()]
-    if missing:
-        files.update(cell_netlists(missing, netlist_dir))
+def check_ports(cells, files):
     for cell in cells:
         ports = subckt_ports(files[cell.name].read_text(), cell)
         if [port.upper() for port in ports] != [port.upper() for port in cell.ports]:
             raise PathsError(f"{files[cell.name]}: ports {' '.join(ports)}, not {' '.join(cell.ports)}")
-    return files
 
 
-def run_paths(library, corner, out, verilog=VERILOG, netlist_dir=NETLIST_DIR, slew=TRANSITION_NS, load=LOAD_PF,
-              log=print):
-    """Time every path of paths.v whose cells are all in the library, in OpenSTA and in ngspice, and compare.
+def run_paths(library, corner, out, session, verilog=VERILOG, slew=TRANSITION_NS, load=LOAD_PF, log=print):
+    """Time every path of paths.v whose cells are all in the library, in OpenSTA and in ngspice on the netlists
+    that the session recorded, and compare.
     Returns the rows; raises when no path can be timed, a run fails or a path delay misses the bound."""
     library = Path(library)
     out = Path(out)
@@ -910,7 +902,8 @@ def run_paths(library, corner, out, verilog=VERILOG, netlist_dir=NETLIST_DIR, sl
                                      for design, missing in left_out))
 
     cells = [described[name] for name in dict.fromkeys(cell for design in timed for cell in design.cells)]
-    netlists = path_netlists(cells, netlist_dir)
+    netlists = recorded_netlists(session, [cell.name for cell in cells])
+    check_ports(cells, netlists)
     models = kit_paths()["models"]
     template = DECK.read_text()
     rows = []

@@ -267,27 +267,64 @@ def write_run(session, folder):
 class RunSummary:
     folder: Path
     wall_seconds: float
-    load_seconds: float
+    source_seconds: dict    # cell -> seconds its bench took to source
     transients: int
     values: dict
     steps: dict             # constraint steps by (cell key, check key, point index)
 
+    @property
+    def load_seconds(self):
+        return sum(self.source_seconds.values())
 
-def run_session(session, folder):
+
+class Progress:
+    """Counts the points of a running session from the lines it prints, and reports each time another
+    share of them is done."""
+
+    def __init__(self, session, report, step_pct=5):
+        self.report = report
+        self.step_pct = step_pct
+        self.total = sum(len(variant.points()) for plan in session.cells for variant in plan.variants)
+        self.total += sum(len(check.points) for plan in session.cells for check in plan.constraints)
+        self.done = set()
+        self.cell = None
+        self.next_pct = step_pct
+
+    def line(self, text):
+        words = text.split()
+        if not words:
+            return
+        if words[0] == "RESULT" and len(words) >= 6:
+            self.done.add(tuple(words[:6]))
+        elif words[0] == "CSTEP" and len(words) >= 4:
+            self.done.add(tuple(words[:4]))
+        elif words[0] == "MARK" and len(words) == 3 and words[1] == "source-start":
+            self.cell = words[2]
+        else:
+            return
+        while self.total and len(self.done) * 100 >= self.next_pct * self.total:
+            self.report(f"{len(self.done)} of {self.total} points ({self.next_pct}%), cell {self.cell}")
+            self.next_pct += self.step_pct
+
+
+def run_session(session, folder, report=None):
     deck = write_run(session, folder)
     log_path = deck.parent / "session.log"
+    counter = Progress(session, report) if report else None
     start = time.monotonic()
-    text = run_tool(["ngspice", "-b", deck.name], deck.parent, log_path, SessionError)
+    text = run_tool(["ngspice", "-b", deck.name], deck.parent, log_path, SessionError,
+                    on_line=counter.line if counter else None)
     wall = time.monotonic() - start
     result = read_session(text, session.expected(), str(log_path))
     if not any(mark == "session-done" for mark, _, _ in result.marks):
         raise SessionError(f"{log_path}: the session did not reach its end")
     steps = read_steps(text, session.cells, str(log_path))
-    return RunSummary(deck.parent, wall, load_seconds(result.marks), result.transients, result.values, steps)
+    return RunSummary(deck.parent, wall, source_seconds(result.marks), result.transients, result.values, steps)
 
 
-def load_seconds(marks):
-    total = 0.0
+def source_seconds(marks):
+    """The time each cell's bench took to source, from the marks around each source."""
+    seconds = {}
     started = {}
     for mark, argument, elapsed in marks:
         if mark == "source-start":
@@ -295,7 +332,7 @@ def load_seconds(marks):
         elif mark == "source-done":
             if argument not in started:
                 raise SessionError(f"source of {argument} ended without a start mark")
-            total += elapsed - started.pop(argument)
+            seconds[argument] = round(elapsed - started.pop(argument), 1)
     if started:
         raise SessionError(f"source of {', '.join(started)} has no end mark")
-    return total
+    return seconds

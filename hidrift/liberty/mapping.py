@@ -9,7 +9,6 @@ from hidrift.liberty.report_checks import ReportChecksError, _run, _tool
 ROOT = Path(__file__).resolve().parents[2]
 MAP_SCRIPT = ROOT / "synth" / "map_lpflow.tcl"
 MODULE = "lpflow"
-YOSYS_SECONDS = 120
 
 _ERROR = re.compile(r"^(?:ERROR|ABC: Error)\b.*$", re.MULTILINE)
 _WARNING = re.compile(r"^Warning: .*$", re.MULTILINE)
@@ -73,7 +72,7 @@ def check_mapping(library, out_dir):
     try:
         yosys = _tool("yosys")
         command = [yosys, "-Q", "-T", "-q", "-l", str(log), "-c", str(MAP_SCRIPT)]
-        seconds, printed = _run(command, environment, output, YOSYS_SECONDS, f"yosys on {library}")
+        seconds, printed = _run(command, environment, output, f"yosys on {library}")
     except ReportChecksError as error:
         raise MappingError(str(error)) from None
 

@@ -177,14 +177,31 @@ def _pins(group):
             yield from _pins(child)
 
 
-def _tables(library, kind, cell=None, pin=None, related_pin=None):
+def _tables(library, kind, cell=None, pin=None, related_pin=None, narrowing=None):
     """Each selected table of the kind with its place, written as an edit path with the table's line."""
-    for place, _, group in _placed_tables(library, kind, cell, pin, related_pin):
+    for place, _, group in _placed_tables(library, kind, cell, pin, related_pin, narrowing):
         yield f"{place} (line {group.line})", group
 
 
-def _placed_tables(library, kind, cell=None, pin=None, related_pin=None):
+def _arc_matches(arc, narrowing):
+    """An arc's timing_type and when against a narrowing; "" asks for an arc without the attribute."""
+    for key, wanted in (narrowing or {}).items():
+        if wanted is None:
+            continue
+        found = arc.attribute(key)
+        if (found.text if found is not None else "") != wanted:
+            return False
+    return True
+
+
+def _placed_tables(library, kind, cell=None, pin=None, related_pin=None, narrowing=None):
     arc_type, table_types = SCALE_KINDS[kind]
+    table = (narrowing or {}).get("table")
+    if table is not None:
+        if table not in table_types:
+            raise OperationError(f"table {table!r} is not of kind {kind} ({', '.join(table_types)})")
+        table_types = (table,)
+    arc_narrowing = {key: value for key, value in (narrowing or {}).items() if key != "table"}
     cells = library.groups("cell")
     if cell is not None:
         cells = [group for group in cells if _cell_name(group) == cell]
@@ -200,6 +217,8 @@ def _placed_tables(library, kind, cell=None, pin=None, related_pin=None):
                     related = arc.attribute("related_pin")
                     if related is None or related.complex or related_pin not in related.text.split():
                         continue
+                if not _arc_matches(arc, arc_narrowing):
+                    continue
                 for table in arc.groups():
                     if table.type in table_types:
                         yield (f"cell({_cell_name(cell_group)})/pin({_cell_name(pin_group)})/"
@@ -243,11 +262,13 @@ def _grid_difference(factor, table):
     return None
 
 
-def scale(library, kind, factor, cell=None, pin=None, related_pin=None):
+def scale(library, kind, factor, cell=None, pin=None, related_pin=None, table=None, timing_type=None, when=None):
     """Multiply every selected table of the kind by a number or by a factor Table on its grid.
 
     Kinds are the keys of SCALE_KINDS. The selection narrows to a cell, to a
-    pin of it and to the arcs whose related_pin lists the given pin. Only the
+    pin of it, to the arcs whose related_pin lists the given pin, to one table
+    type of the kind (cell_rise of delay, say) and to the arcs of a timing_type
+    and a when ("" for an arc without that attribute). Only the
     values of a table change; its template name and its index text stay as
     written. Every table is checked before any is changed, so a refusal leaves
     the library as it was. Returns the place of each scaled table.
@@ -256,8 +277,9 @@ def scale(library, kind, factor, cell=None, pin=None, related_pin=None):
         raise OperationError(f"unknown kind {kind!r}; the kinds are {', '.join(SCALE_KINDS)}")
     _check_factor(factor)
 
+    narrowing = dict(table=table, timing_type=timing_type, when=when)
     changes = []
-    for where, group in _tables(library, kind, cell, pin, related_pin):
+    for where, group in _tables(library, kind, cell, pin, related_pin, narrowing):
         try:
             table = Table.from_group(group, library)
         except ValueError as error:
@@ -278,9 +300,10 @@ def scale(library, kind, factor, cell=None, pin=None, related_pin=None):
         changes.append((where, targets[0], scaled.to_group().attribute("values").values))
 
     if not changes:
-        selection = ", ".join(f"{name} {value}" for name, value in
-                              (("cell", cell), ("pin", pin), ("related_pin", related_pin)) if value is not None)
-        tables = " or ".join(SCALE_KINDS[kind][1])
+        selection = ", ".join(f"{name} {value!r}" if name == "when" else f"{name} {value}" for name, value in
+                              (("cell", cell), ("pin", pin), ("related_pin", related_pin),
+                               ("timing_type", timing_type), ("when", when)) if value is not None)
+        tables = table or " or ".join(SCALE_KINDS[kind][1])
         raise OperationError(f"no {kind} table ({tables}) in {selection or library.label}")
 
     for _, attribute, rows in changes:

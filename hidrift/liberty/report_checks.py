@@ -18,8 +18,6 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 ENDPOINTS_REQUIRED = 4  # distinct endpoints for each of max and min
 LATCH_PATHS_REQUIRED = 1  # for each of max and min
 DIFF_LINES = 60
-YOSYS_SECONDS = 600
-STA_SECONDS = 600
 LATCH_WARNING = r"Latch inferred for signal `\\small\.\\low_q'"  # the latch small.v asks for
 
 PATH_TYPES = ("max", "min")
@@ -197,16 +195,13 @@ def _end_group(process):
     process.wait()
 
 
-def _run(command, environment, log_path, seconds, what):
+def _run(command, environment, log_path, what):
     start = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, env=environment, stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, start_new_session=True)
         try:
-            process.wait(timeout=seconds)
-        except subprocess.TimeoutExpired:
-            _end_group(process)
-            raise ReportChecksError(f"{what} did not end within {seconds} s; its log is {log_path}") from None
+            process.wait()
         except BaseException:
             _end_group(process)
             raise
@@ -246,7 +241,7 @@ def synthesize(liberty, out_dir):
     environment = dict(os.environ, TMPDIR="/tmp", LIBERTY=str(liberty), NETLIST=str(netlist), STAT=str(stat))
     environment.setdefault("TERM", "dumb")
     command = [yosys, "-Q", "-T", "-q", "-l", str(log), "-w", LATCH_WARNING, "-e", ".*", "-c", str(MAP_SCRIPT)]
-    seconds, _ = _run(command, environment, output, YOSYS_SECONDS, f"yosys on {liberty}")
+    seconds, _ = _run(command, environment, output, f"yosys on {liberty}")
 
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise ReportChecksError(f"{netlist}: yosys wrote no netlist")
@@ -258,7 +253,7 @@ def time_design(liberty, netlist, report, log):
     report.unlink(missing_ok=True)
     environment = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist), SDC=str(SDC), REPORT=str(report))
     command = [sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
-    seconds, output = _run(command, environment, log, STA_SECONDS, f"sta on {liberty}")
+    seconds, output = _run(command, environment, log, f"sta on {liberty}")
 
     # A warning (a black box, an unconstrained endpoint, a Liberty complaint) is a failure too.
     if output.strip():

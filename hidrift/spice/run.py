@@ -14,20 +14,26 @@ def clear_folder(folder):
     return folder
 
 
-def run_tool(command, folder, log_path, error, seconds=None, environment=None):
-    """Run a tool in folder on one thread with its output in log_path, and return the output. A tool that
-    is not on the path, a time-out or a non-zero exit raises error."""
+def run_tool(command, folder, log_path, error, environment=None, on_line=None):
+    """Run a tool in folder on one thread with its output in log_path, and return the output. on_line, if
+    given, sees each line of the output as the tool prints it. A tool that is not on the path or a non-zero
+    exit raises error."""
     name = command[0]
     found = shutil.which(name)
     if found is None:
         raise error(f"{name} is not on the path")
     environment = dict(os.environ, OMP_NUM_THREADS="1", **(environment or {}))
     with open(log_path, "w") as log:
-        try:
+        if on_line is None:
             process = subprocess.run([found, *command[1:]], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL, env=environment, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            raise error(f"{name} ran over {seconds} s in {folder}") from None
+                                     stdin=subprocess.DEVNULL, env=environment)
+        else:
+            with subprocess.Popen([found, *command[1:]], cwd=folder, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
+                                  text=True, errors="replace") as process:
+                for line in process.stdout:
+                    log.write(line)
+                    on_line(line)
     output = Path(log_path).read_text(errors="replace")
     if process.returncode != 0:
         tail = "\n".join(output.splitlines()[-20:])

@@ -1,0 +1,6 @@
+* A small inverter netlist for the session record's tests
+
+.subckt test_inv A VGND VNB VPB VPWR Y
+mn Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+mp Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

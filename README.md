@@ -13,7 +13,7 @@ reference that the results are compared against.
 
 On a fresh machine with the tools below on the path and `PDK_ROOT` set, two commands do all the set-up:
 
-    make          # builds the fresh library at the default corner, tt_025C_1v80, and the aged netlists
+    make          # builds the fresh and the aged library at the default corner, tt_025C_1v80
     make test     # runs the tests
 
 Both create the virtual environment `.venv` and install hidrift into it first. `make test` also
@@ -24,22 +24,31 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 | `make rd-check` | runs the R-D solver's model check and its cycled-stress rows, and fails on any miss (doc/aging.md) |
 | `make stress` | runs the stress stage on the default profile (`PROFILE=` names another): the duty and threshold shift of every PMOS into build/aging/stress.csv, and the aged netlists into build/aging/netlists/ (doc/aging.md) |
 | `make check-idvg` | sweeps every PMOS of the aged netlists against its fresh twin in ngspice and fails unless each shift is the one asked for within 1 mV (run `make stress` first) |
-| `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points |
+| `make library` | runs the fresh session and writes the fresh library |
+| `make aged-session` | runs the same session on the aged netlists of `make stress`, into build/aging/tt_025C_1v80_aged/ (doc/aging.md) |
+| `make derates` | aged over fresh at every grid point of every delay and slew table, into build/aging/tt_025C_1v80_aged/derate_points.csv, with a summary of each table |
+| `make aged-library` | scales the fresh library by its derates and sets the aged session's pin capacitances and constraints, into build/lib/tt_025C_1v80_aged/ |
+| `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points; `make aged-check-points` does the same for the aged library against the aged session |
 | `make check-settled` | runs isobufsrc_4 SLEEP→X rise and inputiso1p_1 A→X fall from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1% |
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml; `hidrift grid --recheck` runs one round on the grids as they stand and names the cells whose midpoints miss |
 | `make roundtrip` | parses, writes, parses again and compares every Liberty file of the kit's sky130_fd_sc_hd lib folder, two at a time, into build/roundtrip/ |
 | `make report-checks` | maps synth/small.v onto the kit's tt file with Yosys and requires identical OpenSTA report_checks for the original and its round-tripped copy (run `make roundtrip` first) |
-| `make check-capacitance` | measures every input pin's capacitance again in decks/pincap.sp and compares it with the written library |
-| `make check-constraints` | measures the latch's setup, hold and pulse width again in decks/constraint_bench.sp with a tenth of the session's step and compares them with the written library |
+| `make check-capacitance` | measures every input pin's capacitance again in decks/pincap.sp and compares it with the written library; `make aged-check-capacitance` on the aged netlists against the aged library |
+| `make check-constraints` | measures the latch's setup, hold and pulse width again in decks/constraint_bench.sp with a tenth of the session's step and compares them with the written library; `make aged-check-constraints` on the aged netlists against the aged library |
 | `make paths` | times the paths of synth/paths.v in OpenSTA on the written library and in ngspice on the netlists, within 10% |
-| `make mapping` | maps synth/lpflow.v with Yosys onto every library that hidrift has written, and fails on an unmapped cell |
+| `make mapping` | maps synth/lpflow.v with Yosys onto the fresh and the aged library, and fails on an unmapped cell |
 | `make histograms RUN="..."` | histograms of the error against the kit's tables from the last signoff run, as text and PNG in build/histograms/, titled with the run named; installs the optional dependency `plots` |
 | `make bench` | times the round trip of the tt corner against liberty-parser, which it installs as the optional dependency `bench` |
-| `make signoff` | `signoff run signoff/fresh.toml` |
+| `make signoff-fresh`, `make signoff-aged` | `signoff run` on signoff/fresh.toml or signoff/aged.toml, failing unless its last line is SIGNOFF PASS or SIGNOFF OPEN |
+| `make ci` | every step of CI in one make run; `make -j2 ci` runs the fresh and the aged session side by side with the rest beside them |
 
 The library is written to build/lib/tt_025C_1v80/hidrift_lpflow_tt_025C_1v80.lib, with one file for
-each cell in build/lib/tt_025C_1v80/cells/. The netlist that each cell is simulated on is written to
-build/netlists/CELL.sp, and each session runs in its own folder under build/runs/.
+each cell in build/lib/tt_025C_1v80/cells/. The aged library of the default profile is
+build/lib/tt_025C_1v80_aged/hidrift_lpflow_tt_025C_1v80_aged_ten_years.lib, with its cell files likewise.
+The netlist that each cell is simulated on is written to build/netlists/CELL.sp (aged:
+build/aging/netlists/CELL.sp), and session.json beside each library records every netlist with its
+sha256, so that the second benches simulate exactly those files. Each session runs in its own folder
+under build/runs/ and prints how many of its points are done as it goes.
 
 ## Liberty commands
 
@@ -52,12 +61,14 @@ it refuses.
 | `hidrift subset IN OUT --cells a,b` | keep the named cells and the header |
 | `hidrift split IN OUTDIR` | one file per cell and one for the header; a cell file of 50 KB or more is refused |
 | `hidrift merge OUT IN ...` | join per-cell files whose headers are equal |
-| `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table |
+| `hidrift scale IN OUT --kind delay --factor 1.05` | multiply tables of a kind (delay, slew, constraint, power) by a number or a factor table, narrowed by cell, pin, related pin, table, timing_type and when |
 | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | set or remove attributes by path |
 | `hidrift shifts BEFORE AFTER` | the largest change of each delay, slew and constraint table between two libraries on the same grids |
 | `hidrift check mapping LIB ...` | map synth/lpflow.v onto each library with Yosys; fails on a cell left unmapped or a Yosys warning |
 | `hidrift check paths --library LIB` | OpenSTA path delays of synth/paths.v against ngspice on the transistor netlists |
 | `hidrift check constraints --library LIB` | a latch's setup, hold and pulse width against a second ngspice bench |
+| `hidrift age derates --fresh LIB --aged LIB --out CSV` | aged over fresh at every grid point of two libraries on the same grids |
+| `hidrift age library --fresh DIR --direct DIR --derates CSV --profile P --out DIR` | the aged library from the fresh one by the scale and edit operations |
 
 ## Tools the project needs
 
