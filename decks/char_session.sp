@@ -3,10 +3,14 @@
 .control
 set num_threads=1
 set noaskquit
+* ngspice appends the folder of every file it reads to sourcepath, and each append copies the whole list,
+* so sourcepath is set back before each bench; else every bench's model load is slower than the last
+set start_sourcepath = ( $sourcepath )
 
 foreach cell ${cells}
   echo MARK source-start $cell
   rusage all
+  set sourcepath = ( $start_sourcepath )
   source bench_{$cell}.sp
   echo MARK source-done $cell
   rusage all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists and the Id-Vg check of release 3. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates and the aged library of release 3. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R4
      - A single derate factor breaks where the fresh delay is near zero (isobufsrc_4 SLEEP to X fall at a slow slew and light load), because the aged delay can turn negative.
      - high
-     - The scale operation (hidrift/liberty/operations.py) multiplies each table by a per-point factor table on its own grid and accepts any finite factor, negative ones included. The per-point derates and the 20 ps rule of the summaries are not built yet (release 3).
-     - tests/test_operations.py scales by a factor table with a negative entry and checks every point. The fresh check points of isobufsrc_4 SLEEP to X pass in CI. Its cell_fall reaches −7.32 ps at 1.5 ns and 0.5 fF in the session of doc/results.md. The aged check at (1.5 ns, 0.5 fF) and (0.65 ns, 1.4 fF) is not built yet.
-     - partly
+     - The aged session runs the full grid, and the derate is aged over fresh at every grid point (hidrift/aging/derates.py). The scale operation (hidrift/liberty/operations.py) multiplies each table by its factor table, narrowed to that one table, and accepts any finite factor, negative ones included. Summaries use only points whose fresh value is at least 20 ps and give the largest shift in ps beside them.
+     - tests/test_derates.py (a negative fresh entry, a zero refused, the 20 ps rule just under and just over) and tests/test_operations.py (a factor table with a negative entry). (1.5 ns, 0.5 fF) and (0.65 ns, 1.4 fF) are grid points of isobufsrc_4 SLEEP to X, where ``hidrift age library`` requires the aged library to equal the aged session within 1e-9 relative. ``make aged-check-points`` holds its midpoints and unseen points to 5% or 2 ps in CI (doc/results.md).
+     - yes
    * - R5
      - A garbled number inside a table passes, because table rows stay text and a statement token carries only its first line.
      - high
@@ -46,9 +46,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R6
      - signoff/aged.toml would have no locked limits file to include, which signoff requires of every configuration.
      - high
-     - There is no aged configuration yet. aged.limits.toml joins the lock when the aged library is built.
-     - ``signoff lock`` and ``signoff run signoff/aged.toml --only lock`` in CI.
-     - no
+     - aged.limits.toml joined the lock with the aged library, and signoff/aged.toml includes it and names the aged netlists with the ``netlist`` key.
+     - ``signoff lock`` and the whole ``signoff run signoff/aged.toml`` in CI, whose lock check passes.
+     - yes
    * - R7
      - The planted fault has no build of its own, so the derate check reads results from before the patch, and a full aged rebuild would stop at the Id-Vg gate as a crash.
      - medium

@@ -236,6 +236,7 @@ def command_age_library(args):
             f"and constraints; do not edit. Corner {args.corner}, aged by profile {profile.name} "
             f"({flow.shown(profile.path)}).")
     facts = session_facts(args.direct, flow.shown(args.fresh), flow.shown(profile.path))
+    (args.out / "session.json").unlink(missing_ok=True)
     library = build_aged_library(fresh_cells, derates, parse_file(direct_files[0]), args.out, name, note)
     facts["library"] = flow.shown(library)
     (args.out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")

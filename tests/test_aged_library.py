@@ -1,10 +1,13 @@
 import dataclasses
+import json
+import shutil
 
 import numpy as np
 import pytest
 
-from hidrift.aging.derates import derate_tables, read_tables
+from hidrift.aging.derates import derate_tables, read_tables, write_points
 from hidrift.aging.library import AgedLibraryError, build, same_as_session
+from hidrift.cli import main
 from hidrift.liberty.operations import edit, scale, split
 from hidrift.liberty.parser import parse_file, parse_text
 from hidrift.liberty.tables import Table
@@ -99,3 +102,41 @@ def test_a_table_one_part_in_a_million_off_is_caught(tmp_path):
     scale(aged, "slew", 1.000001, cell="lat", table="fall_transition")
     with pytest.raises(AgedLibraryError, match="lat D->Q combinational when G fall_transition is not the aged"):
         same_as_session(aged, direct, joined)
+
+
+def test_the_commands_write_the_derate_points_the_aged_library_and_its_session_record(tmp_path, capsys):
+    fresh = tmp_path / "fresh"
+    split(parse_file(f"{CASES}/fresh.lib"), fresh / "cells")
+    (fresh / "cells" / "library-header.lib").unlink()
+    direct = tmp_path / "direct"
+    direct.mkdir()
+    shutil.copy(f"{CASES}/aged.lib", direct / "derate_aged.lib")
+    record = {"name": "tt_025C_1v80_aged", "netlists": {"inv": {"path": "build/aging/netlists/inv.sp", "sha256": "0"}}}
+    (direct / "session.json").write_text(json.dumps(record))
+
+    points = direct / "derate_points.csv"
+    assert main(["age", "derates", "--fresh", f"{CASES}/fresh.lib", "--aged", str(direct / "derate_aged.lib"),
+                 "--out", str(points)]) == 0
+    printed = capsys.readouterr().out
+    assert "inv A->Y cell_fall: median 0.9911 smallest 0.9861 largest 0.9959, 3 left out" in printed
+    assert main(["age", "library", "--fresh", str(fresh), "--direct", str(direct), "--derates", str(points),
+                 "--profile", "profiles/ten_years.toml", "--out", str(tmp_path / "aged")]) == 0
+    library = tmp_path / "aged" / "hidrift_lpflow_tt_025C_1v80_aged_ten_years.lib"
+    assert parse_file(library).names == ["hidrift_lpflow_tt_025C_1v80_aged_ten_years"]
+    assert "aged by profile ten_years (profiles/ten_years.toml)" in library.read_text().splitlines()[0]
+    facts = json.loads((tmp_path / "aged" / "session.json").read_text())
+    assert facts["netlists"] == record["netlists"] and facts["profile"] == "profiles/ten_years.toml"
+
+
+def test_the_library_command_refuses_a_session_without_its_netlist_record(tmp_path, capsys):
+    fresh = tmp_path / "fresh"
+    split(parse_file(f"{CASES}/fresh.lib"), fresh / "cells")
+    direct = tmp_path / "direct"
+    direct.mkdir()
+    shutil.copy(f"{CASES}/aged.lib", direct / "derate_aged.lib")
+    (direct / "session.json").write_text(json.dumps({"name": "tt_025C_1v80_aged"}))
+    write_points(derate_tables(parse_file(f"{CASES}/fresh.lib"), parse_file(f"{CASES}/aged.lib")), tmp_path / "p.csv")
+    assert main(["age", "library", "--fresh", str(fresh), "--direct", str(direct), "--derates", str(tmp_path / "p.csv"),
+                 "--profile", "profiles/ten_years.toml", "--out", str(tmp_path / "aged")]) == 1
+    assert "no record of the session's netlists" in capsys.readouterr().err
+    assert not (tmp_path / "aged").exists()

@@ -5,7 +5,7 @@ from hidrift.cli import main
 COMMANDS = [[], ["grid"], ["characterize"], ["roundtrip"], ["subset"], ["split"], ["merge"], ["scale"], ["shifts"],
             ["edit"], ["check"], ["check", "points"], ["check", "capacitance"], ["check", "constraints"],
             ["check", "settled"], ["check", "paths"], ["check", "report-checks"], ["check", "mapping"],
-            ["check", "idvg"], ["age"], ["age", "stress"], ["rd"], ["rd", "check"], ["report"], ["report", "histograms"]]
+            ["check", "idvg"], ["age"], ["age", "stress"], ["age", "derates"], ["age", "library"], ["rd"], ["rd", "check"], ["report"], ["report", "histograms"]]
 
 
 @pytest.mark.parametrize("command", COMMANDS, ids=lambda words: " ".join(words) or "hidrift")

@@ -36,6 +36,11 @@ def test_session_sources_each_bench_and_removes_it():
     assert "set num_threads=1" in text
     source = text.index("source bench_{$cell}.sp")
     assert source < text.index("remcirc")
+    # sourcepath is saved before the loop and set back before every source, so it cannot grow from cell to cell
+    saved = text.index("set start_sourcepath = ( $sourcepath )")
+    restored = text.index("set sourcepath = ( $start_sourcepath )")
+    assert saved < text.index("foreach cell") < restored < source
+    assert text.count("source bench_") == 1 and text.count("set sourcepath") == 1
     assert "foreach cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2" in text
     assert "foreach slew $&arc_slews" in text and "foreach load $&arc_loads" in text
     assert "alter cload = $&cval" in text and "alter @v{$pin}[pwl]" in text

@@ -88,6 +88,12 @@ given twice or not planned, and any error line of ngspice fail the run and name 
 written with a gap or a default. The run prints the session's wall time, the time spent sourcing the
 benches (the model load) and the number of transients.
 
+While ngspice runs, the reader counts the points whose first result line or constraint step has come,
+and prints a line at every 5% of the session's points with the cell being run. session.json beside the
+library records the wall time, each bench's source time, the transient count and every netlist the
+session simulated with its sha256. The capacitance and constraint benches and the timed paths simulate
+exactly those files, and refuse one that is missing or has changed since the session ran.
+
 ## Grids and check points
 
 The kit's 7×7 grids are the starting point, so that the reference comparison is exact on them. The
