@@ -50,8 +50,6 @@ def command_grid(args):
 
 
 def command_characterize(args):
-    if (args.netlists is None) != (args.profile is None):
-        raise flow.FlowError("--netlists and --profile go together: the aged netlists and the profile that aged them")
     profile = load_profile(args.profile) if args.profile else None
     library, _ = flow.characterize(args.corner, args.cells, args.grids, args.lib, args.runs, run_name=args.name,
                                    netlists=args.netlists, profile=profile)
@@ -215,7 +213,7 @@ def command_age_derates(args):
         row = aging_derates.summary(derate)
         arc = row.arc
         picked = (f"median {row.median:.4f} smallest {row.smallest:.4f} largest {row.largest:.4f}"
-                  if row.counted else "no point of 20 ps or more")
+                  if row.counted else f"no point of {floor:g} ps or more")
         print(f"  {arc.cell.removeprefix('sky130_fd_sc_hd__')} {arc.related_pin}->{arc.pin} {arc.kind}: {picked}, "
               f"{row.left_out} left out, largest shift {row.shift_ps:+.2f} ps at {row.shift_at[0]:g} ns "
               f"{row.shift_at[1]:g} pF")

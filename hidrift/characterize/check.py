@@ -87,6 +87,7 @@ def check_points_file(library_path, points_path, report_path, out=print):
         writer.writerows(results)
 
     failed = [row for row in results if not row["passed"]]
+    out(f"check points of {library_path} against {points_path}")
     for origin in ORIGINS:
         chosen = [row for row in results if row["origin"] == origin]
         worst = max((float(row["error_of_bound"]) for row in chosen), default=0.0)

@@ -311,7 +311,10 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     out = Path(lib_root) / run_name
     for stale in [*out.glob("*.lib"), *out.glob("cells/*.lib"), out / "checkpoints.csv", out / "session.json"]:
         stale.unlink(missing_ok=True)
+    record = netlist_record(inputs.netlists)
     summary, results = measure(inputs, session, folder, progress(run_name, log))
+    if netlist_record(inputs.netlists) != record:
+        raise FlowError(f"a netlist of {', '.join(names)} changed while the session ran")
     (out / "cells").mkdir(parents=True, exist_ok=True)
     if profile is None:
         header = library_header(inputs.header, inputs.corner, results, shown(folder))
@@ -320,7 +323,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
                                 f"{LIBRARY_PREFIX}_{run_name}_{profile.name}_direct",
                                 f" Aged session of profile {profile.name} ({shown(profile.path)}) on the aged "
                                 f"netlists of {shown(netlists)}")
-    
+
     cell_files = []
     try:
         for name, result in zip(names, results):
@@ -350,7 +353,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     facts = {"corner": corner_name, "name": run_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "source_seconds": summary.source_seconds,
              "transients": summary.transients, "library": shown(library_path),
-             "profile": shown(profile.path) if profile else None, "netlists": netlist_record(inputs.netlists)}
+             "profile": shown(profile.path) if profile else None, "netlists": record}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {run_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s")

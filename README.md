@@ -86,7 +86,7 @@ item stands on signoff/pending, which CI prints.
 
 - doc/liberty.md: the Liberty core, its commands and its proofs
 - doc/method.md: the characterisation method as built
-- doc/aging.md: the ageing stage as built, so far the R-D solver, the stress stage, the aged netlists
-  and their checks
+- doc/aging.md: the ageing stage as built: the R-D solver, the stress stage, the aged netlists and their
+  checks, the aged session, the derates and the aged library
 - doc/results.md: figures, each with the run that made it
 - doc/design_review.rst: the findings of the design reviews and the tests that cover them

@@ -68,7 +68,7 @@ a library writes through the atomic writer and refuses to write over one of its 
 | subset | `hidrift subset IN OUT --cells a,b` | keeps the named cells in file order and the whole header | an unknown cell (each is named), an empty list |
 | split | `hidrift split IN OUTDIR` | writes CELL.lib for each cell (header and cell, a library of its own) and library-header.lib | a cell file of 50 KB (50,000 bytes) or more, naming every such cell and its size; a folder that already holds .lib files; cells that cannot name a file |
 | merge | `hidrift merge OUT IN ...` | joins per-cell files under one header | any difference in the library group but its cells, naming the attribute and both files (R9); a cell given twice |
-| scale | `hidrift scale IN OUT --kind K (--factor X \| --factor-table F)` | multiplies the tables of a kind by a number or by a factor table on the same grid, optionally for one cell, pin and related_pin | an unknown kind, a factor or factor entry that is not finite, a factor table off the table's grid (floats compared exactly), a selection with no table |
+| scale | `hidrift scale IN OUT --kind K (--factor X \| --factor-table F)` | multiplies the tables of a kind by a number or by a factor table on the same grid, optionally for one cell, pin and related_pin, one table type of the kind (`--table cell_rise`), a timing_type and a `when` (`--when ""` for an arc without one) | an unknown kind, a table type of another kind, a factor or factor entry that is not finite, a factor table off the table's grid (floats compared exactly), a selection with no table |
 | edit | `hidrift edit IN OUT --set PATH=VALUE --remove PATH` | sets or removes attributes by path | a path that names nothing, naming the step that failed |
 | shifts | `hidrift shifts BEFORE AFTER [--kinds K,K] [--report CSV]` | pairs each table with its twin by cell, pin, related_pin, timing_type and `when`, gives its largest change in size (after − before) with its index values and both values, and prints the tables that changed | a table in one library only, two arcs of the same pairing in one library, an index that differs (floats compared exactly), a table that does not read |
 
@@ -83,7 +83,9 @@ Scale kinds are delay (cell_rise, cell_fall), slew (rise_transition, fall_transi
 template name and its index text as written, and only its values are rewritten, in ten significant
 digits. Negative factors are accepted, because a derate where the fresh delay crosses zero is
 negative (R4). The factor file of `--factor-table` is a small Liberty file whose library group holds
-one table group. Every selected table is checked before any is changed.
+one table group. Every selected table is checked before any is changed. The aged library is made by
+scale narrowed to one table at a time, because each table has a factor table of its own
+(doc/aging.md).
 
 An edit path is a list of steps separated by '/'. Each step before the last chooses a child group by
 `type(name)`, by `type[N]` (the Nth of that type, counted from 1, for unnamed groups such as timing) or

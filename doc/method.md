@@ -225,9 +225,10 @@ instead of computing it from the ramp.
 The setup and hold point is the grid point where |rise_constraint − fall_constraint| of the written
 library is largest, and the pulse width point is the smallest SLEEP_B transition. `hidrift check
 constraints` (hidrift/characterize/constraint_bench.py) requires each value to agree with the written
-library within 1 ps, the session's step. Its report (build/constraint_bench/report.csv) also gives
-the difference that a library with its rise and fall edges swapped would show, so that a reader can
-see that the check catches a swap.
+library within 1 ps, the session's step. Its report (build/constraint_bench/CORNER/report.csv, with
+tt_025C_1v80_aged in place of CORNER for the aged library) also gives the difference that a library
+with its rise and fall edges swapped would show, so that a reader can see that the check catches a
+swap.
 
 The log prints every trial with its measured input offset, its margins and its verdict. The check
 replays the bisection from these lines, so a trial off its midpoint, a verdict that its margins do not

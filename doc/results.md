@@ -11,7 +11,9 @@ on the same machine from the working tree of the commit that runs each edge from
 (finding H1 in doc/design_review.rst). A run of
 `.ci/run` repeats the session and every check after it and prints the same figures, because every
 input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on the same machine
-(8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`.
+(8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`. The aged library's
+figures and the newest CI step times come from the clean-clone CI run of commit 7751927 on 2026-12-21,
+and the model-loading probes from the development machine on the same day.
 
 ## Round trip of the kit's corners
 
@@ -38,6 +40,42 @@ round-tripped copy.
 | min | 38 | 30 | 8 |
 
 ## CI step times
+
+Run: `.ci/run` in a clean clone of commit 7751927 on 2026-12-21, held to two cores with taskset and an
+empty HOME. It ended green in 1544 s of wall time, against the limit of 3600 s. After the install and
+the stress stage, every step ran in one `make -k -j2 ci`, the two sessions first and side by side, and
+the rest beside them as cores came free. The steps' own times sum to 2958 s. The run printed 2940 s,
+because its sum missed the line of check-settled, which followed the tests' progress dots on one line.
+.ci/run now finds a step's line anywhere in a line.
+
+| step | time |
+|---|---|
+| install (venv, pip, apt) | 52 s |
+| stress | 21 s |
+| library (fresh session, wall 814.0 s, model load 55.8 s) | 823 s |
+| aged-session (wall 822.6 s, model load 51.2 s) | 831 s |
+| test (1033 tests) | 580 s |
+| roundtrip, two workers | 160 s |
+| report-checks | 4 s |
+| rd-check | 6 s |
+| check-idvg | 12 s |
+| check-points, aged-check-points | 1 s, 1 s |
+| check-settled | 18 s |
+| check-capacitance, aged-check-capacitance | 109 s, 127 s |
+| check-constraints, aged-check-constraints | 72 s, 73 s |
+| paths | 22 s |
+| derates, aged-library | 2 s, 2 s |
+| mapping | 2 s |
+| signoff-fresh, signoff-aged | 16 s, 16 s |
+| histograms | 8 s |
+
+The steps ran two at a time, so each took longer than alone. The tests took 580 s beside the
+capacitance and constraint benches, and 385 s for 1026 tests alone on the development machine on
+2026-12-21. The clean-clone run of
+commit b04e40c before it, in which the tests took the second core while the fresh session ran and the
+aged session waited for them, ended green in 1824 s, with model loads of 317.1 s and 353.0 s.
+
+The runs below were of the earlier serial .ci/run.
 
 Run: `.ci/run` in a clean clone of commit 2410520, held to two cores with taskset and with an empty
 HOME. It ended green in about 1070 s, the sum of its steps.
@@ -187,6 +225,48 @@ its steps, against the 60 minutes allowed.
 
 Sourcing grows with each bench sourced: 7.5, 18.0, 28.1, 45.3, 82.2 and 93.7 s for clkinvkapwr_2,
 clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order.
+
+## Model loading in one session
+
+Each bench of the session loads the models with `.lib` of libs.tech/combined/sky130.lib.spice, section
+tt, and each load used to be slower than the last (7.5 s for the first bench and 93.7 s for the sixth
+in the session above). Probes on the development machine on 2026-12-21, with the bare bench of
+clkinvkapwr_2 (its supplies, input, load and cell, no plan) sourced several times in one ngspice
+session, found the cause.
+
+ngspice-45 appends the folder of every file it reads to the variable `sourcepath`, and never drops a
+folder that is already there. Each append copies the whole list and sets it again (`add_to_sourcepath`,
+called from `inp_read` in ngspice's src/frontend/inpcom.c, read in a public copy of a later version that
+checks for a folder given twice, which our binary evidently does not). `.lib` of the combined file reads
+the include files of all 19 of its sections, 2,186 files, so each bench adds about 2,188 entries, and
+every later bench rebuilds a longer list 2,188 times. `remcirc`, `destroy all`, `reset` and
+`ng_nomodcheck` leave `sourcepath` alone, which is why none of them helped. Printing `set` before and
+after each source showed `sourcepath` as the only variable that grew, and a deck of 100 includes from
+one folder made it grow by 101 entries a source.
+
+| remedy, bare bench sourced three times | whole-process time, median | runs |
+|---|---|---|
+| as the session was (`.lib`, `remcirc` between sources) | 52.9 s | 3 |
+| `sourcepath` set back before each source | 26.2 s (0.47 of the above, paired) | 3 |
+| `set sourcepath = ( . )` once at the start | 65.2 s (the list still grew: 7.1, 22.7, 48.3 s a source) | 3 |
+| `sourcepath` set back, with Debian's jemalloc preloaded | 15.8 s against 25.9 s without it | 3 |
+| the 5 `.param` and 13 `.include` lines of section tt in the bench instead of `.lib` | 1.19 s | 5 |
+
+Glibc's malloc tunables (mxfast=0, tcache_count=0, trim_threshold=0) gave 49.9, 52.3 and 61.7 s against
+54.7 s for the control in single runs, and jemalloc alone halved every load but kept the growth, so
+the allocator sets only the cost of each copy.
+
+decks/char_session.sp now saves `sourcepath` before the loop over cells and sets it back before each
+`source`. The fresh session of commit ba10db9, run on the development machine on 2026-12-21, loaded its
+six benches in 8.2, 15.0, 33.0, 56.2, 70.6 and 79.0 s (262.0 s). A copy of its run folder with that
+change alone, run in a folder of its own on the same machine and day, loaded them in 8.8, 8.6, 6.4,
+8.4, 9.2 and 10.3 s (51.7 s), and all 14,766 RESULT and constraint lines of its log were identical to
+the original's. The same copy with the tt section's lines in place of
+`.lib` loaded each bench in 0.3 to 0.5 s (2.2 s in all), again with every line identical. That second
+change is not made: it needs a reader of the combined file's sections that fails on a missing section
+or an unparsed line, and it would move every deck of the project off the kit's `.lib` line, so it is
+left for its own change. Each `.lib` load still costs about 8 s, as in a fresh ngspice process, because
+one load reads 2,186 files.
 
 ## Check points
 
@@ -373,6 +453,64 @@ The second simulation of our own definition is in the next section.
 | lpflow_lsbuf_lh_isowell_4 | A | 4.891 fF | 4.460 fF | 4.675 fF | 5.619 to 5.622 fF |
 | lpflow_inputisolatch_1 | D | 1.179 fF | 1.086 fF | 1.133 fF | 1.187 to 1.286 fF |
 | | SLEEP_B | 1.045 fF | 1.003 fF | 1.024 fF | 1.234 to 1.235 fF |
+
+## The aged library
+
+Run: the clean-clone `.ci/run` of commit 7751927 on 2026-12-21, held to two cores with taskset and an
+empty HOME, on the default profile (profiles/ten_years.toml). The fresh and the aged session ran side
+by side, one core each, in one make run.
+
+| session | wall time | model load (six benches, in session order) | transients |
+|---|---|---|---|
+| fresh, tt_025C_1v80 | 814.0 s | 55.8 s (10.1, 10.7, 10.1, 9.3, 6.9, 8.7 s) | 3086 |
+| aged, tt_025C_1v80_aged | 822.6 s | 51.2 s (9.9, 10.1, 9.4, 7.6, 7.1, 7.1 s) | 3086 |
+
+The derate step found every fresh value non-zero and wrote 36 tables of factors. Over points whose
+fresh value is at least 20 ps, the median derate of the rise delays lies between 1.012 and 1.041 and of
+the fall delays between 0.997 and 1.029. The two arcs whose output falls through a PMOS-weakened
+switching point get faster: clkinvkapwr_2 A→Y cell_fall (smallest derate 0.688, largest shift −12.0 ps
+at 1.5 ns and 0.5 fF) and isobufsrc_4 SLEEP→X cell_fall (smallest 0.741, −7.1 ps at 1.5 ns and 0.5 fF,
+where the fresh value is itself negative). The largest shift of all is +78.4 ps, the rise_transition
+of inputiso1p_1 at 1.5 ns and 0.165 pF.
+
+| figure | fresh library | aged library |
+|---|---|---|
+| signoff (signoff 1.6c) | SIGNOFF PASS | SIGNOFF PASS: liberty 22 of 22, logic 6 of 6 on the aged netlists, arcs 86 of 86, reference |
+| kit median error, delays and slews, plain netlists | 13.52457% | 13.15497% |
+| kit median error of the latch's constraints (not judged) | 22.03% | 22.92% |
+| midpoints, missed 5% or 2 ps | 0 of 884 (worst 0.49 of the bound) | 0 of 884 (worst 0.49) |
+| unseen points, missed 5% or 2 ps | 0 of 432 (worst 0.42) | 0 of 432 (worst 0.42) |
+| pin capacitance against decks/pincap.sp | 27 of 27 values | 27 of 27 values, worst difference 0.0036 fF |
+| setup, hold and pulse width against decks/constraint_bench.sp | 5 of 5 within 1 ps | 5 of 5 within 1 ps, worst 0.733 ps |
+| mapping of synth/lpflow.v | 63 cells | 63 cells |
+
+Our plain netlists run fast against the kit, so ageing brings the aged library closer to the kit's
+fresh tables than the fresh library is.
+
+Worst unseen point of each arc of the aged library, against the aged session's own run at that point:
+
+| cell | arc | table | slew (ns) | load (pF) | table (ns) | ngspice (ns) | share of the bound |
+|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | A→Y | fall_transition | 0.075804 | 0.010868 | 0.0451587 | 0.0445853 | 0.257 |
+| lpflow_clkbufkapwr_8 | A→X | cell_rise | 0.39679 | 0.0043341 | 0.173717 | 0.1752 | 0.169 |
+| lpflow_inputiso1p_1 | A→X | cell_rise | 0.098103 | 0.0006448 | 0.0685219 | 0.0696172 | 0.315 |
+| | SLEEP→X | cell_rise | 0.22506 | 0.0015701 | 0.10411 | 0.105962 | 0.350 |
+| lpflow_isobufsrc_4 | A→X | fall_transition | 1.1683 | 0.20001 | 0.233083 | 0.230533 | 0.221 |
+| | SLEEP→X | cell_fall | 0.59241 | 0.142 | 0.321205 | 0.326009 | 0.295 |
+| lpflow_lsbuf_lh_isowell_4 | A→X | cell_fall | 0.41355 | 0.0028762 | 0.293441 | 0.297833 | 0.295 |
+| lpflow_inputisolatch_1 | D→Q | cell_rise | 0.35533 | 0.013237 | 0.282457 | 0.285768 | 0.232 |
+| | SLEEP_B→Q | fall_transition | 0.012489 | 0.0018985 | 0.0489163 | 0.0499701 | 0.422 |
+
+Each worst point lies where the fresh library's does (section Check points), with the same share to two
+decimals. The same figures came from the aged session of the working tree of commit b04e40c on the
+development machine on 2026-12-21, run alone.
+
+Ageing moves a pin capacitance by only 0.3% to 1.1% (clkinvkapwr_2 A from 3.803 fF fresh to 3.768 fF
+aged), well inside the capacitance check's bound of 0.1 fF or 5%. That check would therefore pass an
+aged library that kept the fresh capacitances. What catches such a library is `hidrift age library`,
+which requires every capacitance and constraint to equal the aged session's. The constraint bench does
+tell them apart: the aged setup_falling rise_constraint at 1.5 ns and 1.5 ns is −227.2 ps against
+−195.6 ps fresh, 32 times its bound.
 
 ## Pin capacitance against a second simulation
 
