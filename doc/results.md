@@ -501,9 +501,9 @@ Worst unseen point of each arc of the aged library, against the aged session's o
 | lpflow_inputisolatch_1 | D→Q | cell_rise | 0.35533 | 0.013237 | 0.282457 | 0.285768 | 0.232 |
 | | SLEEP_B→Q | fall_transition | 0.012489 | 0.0018985 | 0.0489163 | 0.0499701 | 0.422 |
 
-Each worst point lies where the fresh library's does (section Check points), with the same share to two
-decimals. The same figures came from the aged session of the working tree of commit b04e40c on the
-development machine on 2026-12-21, run alone.
+Each worst point lies where the fresh library's worst unseen point of that arc lies in the same run,
+and each share is within 0.006 of the fresh one. The same aged figures came from the aged session of
+the working tree of commit b04e40c on the development machine on 2026-12-21.
 
 Ageing moves a pin capacitance by only 0.3% to 1.1% (clkinvkapwr_2 A from 3.803 fF fresh to 3.768 fF
 aged), well inside the capacitance check's bound of 0.1 fF or 5%. That check would therefore pass an
