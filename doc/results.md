@@ -224,7 +224,9 @@ same way, took 953 s for the library step. The whole run of 2ec7521 ended green 
 its steps, against the 60 minutes allowed.
 
 Sourcing grows with each bench sourced: 7.5, 18.0, 28.1, 45.3, 82.2 and 93.7 s for clkinvkapwr_2,
-clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order.
+clkbufkapwr_8, inputiso1p_1, isobufsrc_4, lsbuf_lh_isowell_4 and inputisolatch_1, in that order. From
+commit 7751927 on, the session sets `sourcepath` back before each bench, and the growth is gone (next
+section).
 
 ## Model loading in one session
 
