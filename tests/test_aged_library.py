@@ -140,3 +140,13 @@ def test_the_library_command_refuses_a_session_without_its_netlist_record(tmp_pa
                  "--profile", "profiles/ten_years.toml", "--out", str(tmp_path / "aged")]) == 1
     assert "no record of the session's netlists" in capsys.readouterr().err
     assert not (tmp_path / "aged").exists()
+
+
+def test_a_constraint_table_missing_from_the_aged_library_is_caught(tmp_path):
+    direct = parse_file(f"{CASES}/aged.lib")
+    joined = _built(tmp_path)
+    aged = parse_file(joined)
+    setup = aged.group("cell", "lat").group("pin", "D").groups("timing")[0]
+    setup.children[:] = [child for child in setup.children if getattr(child, "type", None) != "fall_constraint"]
+    with pytest.raises(AgedLibraryError, match="lat pin D holds 0 fall_constraint tables, the aged session 1"):
+        same_as_session(aged, direct, joined)

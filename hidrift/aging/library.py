@@ -163,6 +163,10 @@ def same_as_session(aged, direct, where):
                     raise AgedLibraryError(f"{where}: {cell.names[0]} pin {pin.names[0]} "
                                            f"{' '.join(_arc_name(timing))}: no constraint of the aged session")
                 for kind in CONSTRAINT_TABLES:
+                    if len(timing.groups(kind)) != len(direct_timing.groups(kind)):
+                        raise AgedLibraryError(f"{where}: {cell.names[0]} pin {pin.names[0]} holds "
+                                               f"{len(timing.groups(kind))} {kind} tables, the aged session "
+                                               f"{len(direct_timing.groups(kind))}")
                     for table, direct_table in zip(timing.groups(kind), direct_timing.groups(kind)):
                         values = Table.from_group(table, aged).values
                         if not np.array_equal(values, Table.from_group(direct_table, direct).values):
