@@ -19,15 +19,18 @@ DERATES = $(SESSION_DIR)/derate_points.csv
 AGED_DIR = build/lib/$(AGED)
 AGED_LIB = $(AGED_DIR)/hidrift_lpflow_$(CORNER)_aged_$(PROFILE_NAME).lib
 AGED_DONE = $(AGED_DIR)/session.json
+VIEWS = build/aging/derates.csv
+KIT_CORNER_LIB = $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib
 
 # With STEP=.ci/step each step prints its time
 step = $(if $(STEP),$(STEP) $(1) )
 
 .PHONY: all library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
 	check-capacitance check-constraints paths aged-check-points aged-check-capacitance aged-check-constraints test \
+	derate-views aged-paths check-derate-rows slack aged-report \
 	grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
 
-all: library stress aged-library
+all: library stress aged-library derate-views
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -59,6 +62,13 @@ aged-library: $(AGED_DONE)
 $(AGED_DONE): $(DERATES)
 	$(call step,aged-library)$(HIDRIFT) age library --corner $(CORNER) --fresh $(FRESH_DIR) --direct $(SESSION_DIR) \
 		--derates $(DERATES) --profile $(PROFILE) --out $(AGED_DIR)
+
+# derates.csv and derates.tcl from the two written libraries, and with RUN="..." the plot build/aging/derates.png
+# titled with the run named
+derate-views: $(VIEWS)
+$(VIEWS): $(AGED_DONE) $(VENV)/plots-installed
+	$(call step,derate-views)$(HIDRIFT) age views --fresh $(FRESH_LIB) --aged $(AGED_LIB) --out build/aging \
+		$(if $(RUN),--png build/aging/derates.png --run "$(RUN)")
 
 # CHECKS OF THE FRESH LIBRARY
 
@@ -101,6 +111,27 @@ aged-check-capacitance: $(AGED_DONE)
 aged-check-constraints: $(AGED_DONE)
 	$(call step,aged-check-constraints)$(HIDRIFT) check constraints --library $(AGED_LIB) --corner $(CORNER) \
 		--out build/constraint_bench/$(AGED)
+
+aged-paths: $(AGED_DONE) paths
+	$(call step,aged-paths)$(HIDRIFT) check paths --library $(AGED_LIB) --corner $(CORNER) --out build/paths/aged \
+		--beside build/paths/report.csv
+
+check-derate-rows: $(VIEWS)
+	$(call step,check-derate-rows)$(HIDRIFT) check derate-rows --fresh $(FRESH_LIB) --aged $(AGED_LIB) --csv $(VIEWS)
+
+slack: $(VIEWS)
+	$(call step,slack)$(HIDRIFT) check slack --fresh $(FRESH_LIB) --aged $(AGED_LIB) --derates build/aging/derates.tcl \
+		--kit $(KIT_CORNER_LIB) --out build/slack
+
+# reads what the stress stage, the R-D and Id-Vg checks, signoff, the check points, the paths and the slack check
+# left in build/; RUN names the run
+aged-report: $(VIEWS) signoff-aged aged-check-points paths aged-paths slack check-idvg rd-check
+	$(if $(RUN),,$(error give RUN="..." to name the run in the report))
+	$(call step,aged-report)$(HIDRIFT) age report --profile $(PROFILE) --stress $(STRESS) --idvg build/aging/idvg.csv \
+		--rd build/aging/rd_check.csv --derates $(VIEWS) --tcl build/aging/derates.tcl --reference build/signoff/aged/models/reference.$(CORNER).csv \
+		--points $(AGED_DIR)/checkpoints.report.csv --paths build/paths/report.csv \
+		--aged-paths build/paths/aged/report.csv --slack build/slack/report.csv --run "$(RUN)" \
+		--out build/aging/report.md
 
 # CHECKS OF BOTH
 
@@ -161,7 +192,7 @@ histograms: $(VENV)/plots-installed signoff-fresh
 # The two sessions come first, so that they start together and the rest runs beside them
 ci: library aged-session test rd-check check-idvg report-checks check-points check-settled check-capacitance \
 	check-constraints paths signoff-fresh histograms aged-check-points aged-check-capacitance aged-check-constraints \
-	mapping signoff-aged
+	mapping signoff-aged derate-views check-derate-rows aged-paths slack aged-report
 
 clean:
 	rm -rf build

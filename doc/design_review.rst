@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates and the aged library of release 3. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates, the aged library, the derate views, the slack check and the ageing report of release 3. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,9 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - S3
      - derates.tcl holds only late derates, so a path that gets faster with age passes hold.
      - high
-     - Not built yet. derates.tcl will also write ``-early`` with each cell's smallest delay derate, and CI will require setup and hold slack with it to be no better than with the aged library.
-     - Pending row hidrift:release3:aged:early-derates.
-     - no
+     - derates.tcl writes ``-early`` with each cell's smallest delay derate beside ``-late`` with its largest, ``-cell_check`` derates for the latch's setup and hold, and names beside each cell the tables that no multiplier follows (hidrift/aging/derates.py).
+     - ``make slack`` in CI (``hidrift check slack``) times synth/paths.v and synth/small.v with derates.tcl on the fresh library and on the aged library and requires no endpoint to be better with derates.tcl unless signoff/pending lists it with its optimism. tests/test_slack.py (one endpoint better and worse by the smallest printed step, an endpoint missing from either report, a garbled line, a listed optimism just exceeded), tests/test_derates.py (each cell's derates from a hand calculation, the largest optimism found in both orders, the fall through zero named), tests/test_derate_rows.py (every row of derates.csv recomputed from the two libraries, two rows' edges swapped).
+     - yes
    * - S4
      - Minimum pulse width accepts a pulse after which Q arrives far later than its table says.
      - medium
@@ -151,7 +151,7 @@ Second review
 
 - S1, the hand check of stress duty and threshold shift, is fixed in the stress stage.
 - S2, r(S) = √S with the cycled solve as a check, is fixed in the solver, and the stress stage takes its shifts from it.
-- S3, early derates in derates.tcl and the slack comparison, is not built yet.
+- S3, early derates in derates.tcl and the slack comparison, is fixed, with the endpoints that derates.tcl leaves optimistic listed on signoff/pending.
 - S4, the minimum pulse width held to the setup degradation limit, is fixed.
 - S5, the edge bench for rise_constraint and fall_constraint, is fixed.
 - S6, seeded unseen points away from interval midpoints, is fixed.

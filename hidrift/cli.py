@@ -8,12 +8,14 @@ from hidrift.characterize import flow
 from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.characterize.constraint_bench import run_constraint_bench
-from hidrift.characterize.paths import run_paths
+from hidrift.characterize.paths import beside_lines, read_report as read_path_report, run_paths
 from hidrift.aging import derates as aging_derates
 from hidrift.aging.library import build as build_aged_library, session_facts
 from hidrift.aging.profile import load_profile
+from hidrift.aging.report import age_report
 from hidrift.aging.stress import age_stress
-from hidrift.checks import idvg, rd_model
+from hidrift.checks import idvg, rd_model, slack
+from hidrift.checks.derate_rows import check_derate_rows
 from hidrift.checks.settled import SettledError, check_settled, parse_point
 from hidrift.liberty.operations import (SCALE_KINDS, OperationError, edit, merge, read_factor_table, scale, split,
                                         subset, table_shifts)
@@ -179,7 +181,12 @@ def command_check_settled(args):
 
 
 def command_check_paths(args):
-    run_paths(args.library, args.corner, args.out, _session(args))
+    fresh = read_path_report(args.beside) if args.beside else None
+    rows = run_paths(args.library, args.corner, args.out, _session(args))
+    if fresh is not None:
+        print(f"path delays fresh ({args.beside}) and aged ({args.out / 'report.csv'}), aged/fresh in brackets:")
+        for line in beside_lines(fresh, rows):
+            print(f"  {line}")
 
 
 def command_check_report_checks(args):
@@ -194,8 +201,12 @@ def command_check_mapping(args):
     print(f"lpflow.v maps onto every library given ({len(counts)})")
 
 
+def command_check_slack(args):
+    slack.run_slack(args.fresh, args.aged, args.derates, args.kit, args.out)
+
+
 def command_rd_check(args):
-    return rd_model.main()
+    return rd_model.main(report_csv=args.report)
 
 
 def command_age_stress(args):
@@ -217,6 +228,19 @@ def command_age_derates(args):
         print(f"  {arc.cell.removeprefix('sky130_fd_sc_hd__')} {arc.related_pin}->{arc.pin} {arc.kind}: {picked}, "
               f"{row.left_out} left out, largest shift {row.shift_ps:+.2f} ps at {row.shift_at[0]:g} ns "
               f"{row.shift_at[1]:g} pF")
+
+
+def command_age_views(args):
+    if args.png and not args.run_name:
+        raise ValueError("--png needs --run to name the run in the plot's title")
+    aging_derates.write_views(args.fresh, args.aged, args.out, png=args.png, run=args.run_name, shown=flow.shown)
+
+
+def command_age_report(args):
+    sources = dict(profile=args.profile, stress=args.stress, idvg=args.idvg, rd=args.rd, derates=args.derates,
+                   tcl=args.tcl, reference=args.reference, points=args.points, paths=args.paths, aged_paths=args.aged_paths,
+                   slack=args.slack)
+    return age_report(sources, args.run_name, args.out)
 
 
 def command_age_library(args):
@@ -243,6 +267,10 @@ def command_age_library(args):
 
 def command_check_idvg(args):
     return idvg.run_idvg(args.stress, args.fresh, args.aged, args.corner, args.out, args.report)
+
+
+def command_check_derate_rows(args):
+    return check_derate_rows(args.fresh, args.aged, args.csv)
 
 
 def command_report_histograms(args):
@@ -364,6 +392,8 @@ def main(argv=None):
     timed.add_argument("--corner", default=flow.DEFAULT_CORNER)
     timed.add_argument("--out", type=Path, default=Path("build/paths"))
     timed.add_argument("--session", type=Path, metavar="FILE", help=SESSION_HELP)
+    timed.add_argument("--beside", type=Path, metavar="CSV", help="the fresh library's report.csv, to print its "
+                                                                   "path delays beside these")
     timed.set_defaults(run=command_check_paths)
     checks_text = checks.add_parser("report-checks",
                                     help="report_checks of a mapped design, original library against its round trip")
@@ -371,6 +401,14 @@ def main(argv=None):
     checks_text.add_argument("--roundtrip", type=Path, required=True)
     checks_text.add_argument("--out", type=Path, default=Path("build/report_checks"))
     checks_text.set_defaults(run=command_check_report_checks)
+    slacks = checks.add_parser("slack", help="setup and hold slack of paths.v and small.v with derates.tcl on the "
+                                            "fresh library, no better than on the aged library")
+    slacks.add_argument("--fresh", type=Path, required=True, help="the fresh library")
+    slacks.add_argument("--aged", type=Path, required=True, help="the aged library")
+    slacks.add_argument("--derates", type=Path, required=True, help="derates.tcl of `hidrift age views`")
+    slacks.add_argument("--kit", type=Path, required=True, help="the kit's library of the corner, for small.v")
+    slacks.add_argument("--out", type=Path, default=Path("build/slack"))
+    slacks.set_defaults(run=command_check_slack)
     mapped = checks.add_parser("mapping", help="map synth/lpflow.v onto each library with Yosys")
     mapped.add_argument("libraries", nargs="*", type=Path, metavar="LIB")
     mapped.add_argument("--out", type=Path, default=Path("build/mapping"))
@@ -385,6 +423,12 @@ def main(argv=None):
     idvg_check.add_argument("--out", type=Path, default=Path("build/runs/idvg"))
     idvg_check.add_argument("--report", type=Path, default=Path("build/aging/idvg.csv"))
     idvg_check.set_defaults(run=command_check_idvg)
+    rows_check = checks.add_parser("derate-rows", help="every row of derates.csv worked out again from the two "
+                                                       "written libraries; non-zero on any disagreement")
+    rows_check.add_argument("--fresh", type=Path, required=True, help="the fresh library")
+    rows_check.add_argument("--aged", type=Path, required=True, help="the aged library, on the same grids")
+    rows_check.add_argument("--csv", type=Path, default=Path("build/aging/derates.csv"))
+    rows_check.set_defaults(run=command_check_derate_rows)
 
     age = commands.add_parser("age", help="the NBTI ageing stage")
     age_commands = age.add_subparsers(dest="age", required=True)
@@ -402,6 +446,14 @@ def main(argv=None):
     derate.add_argument("--aged", type=Path, required=True, help="the aged session's library, on the same grids")
     derate.add_argument("--out", type=Path, required=True)
     derate.set_defaults(run=command_age_derates)
+    views = age_commands.add_parser("views", help="derates.csv, derates.tcl for OpenSTA on the fresh library, and "
+                                                  "the plot of the delay derates, from the two written libraries")
+    views.add_argument("--fresh", type=Path, required=True, help="the fresh library")
+    views.add_argument("--aged", type=Path, required=True, help="the aged library, on the same grids")
+    views.add_argument("--out", type=Path, default=Path("build/aging"))
+    views.add_argument("--png", type=Path, help="the plot; needs the optional extra plots")
+    views.add_argument("--run", dest="run_name", help="the run named in the plot's title; needed with --png")
+    views.set_defaults(run=command_age_views)
     aged_library = age_commands.add_parser("library", help="the aged library: fresh tables scaled by their derates, "
                                                            "with the aged session's capacitances and constraints")
     aged_library.add_argument("--corner", default=flow.DEFAULT_CORNER)
@@ -411,11 +463,30 @@ def main(argv=None):
     aged_library.add_argument("--profile", type=Path, required=True)
     aged_library.add_argument("--out", type=Path, required=True)
     aged_library.set_defaults(run=command_age_library)
+    ageing = age_commands.add_parser("report", help="build/aging/report.md: the profile and its assumptions, the "
+                                                    "stress, the checks, the derates and slack, and the caveats")
+    ageing.add_argument("--profile", type=Path, required=True)
+    ageing.add_argument("--stress", type=Path, required=True, help="stress.csv of `hidrift age stress`")
+    ageing.add_argument("--idvg", type=Path, required=True, help="the report of `hidrift check idvg`")
+    ageing.add_argument("--rd", type=Path, required=True, help="the report of `hidrift rd check`")
+    ageing.add_argument("--derates", type=Path, required=True, help="derates.csv of `hidrift age views`")
+    ageing.add_argument("--tcl", type=Path, required=True, help="derates.tcl of `hidrift age views`")
+    ageing.add_argument("--reference", type=Path, required=True, help="the aged signoff's models/reference.CORNER.csv")
+    ageing.add_argument("--points", type=Path, required=True, help="the aged library's checkpoints.report.csv")
+    ageing.add_argument("--paths", type=Path, required=True, help="report.csv of the fresh library's timed paths")
+    ageing.add_argument("--aged-paths", type=Path, required=True, help="report.csv of the aged library's timed paths")
+    ageing.add_argument("--slack", type=Path, required=True, help="report.csv of `hidrift check slack`")
+    ageing.add_argument("--run", dest="run_name", required=True,
+                        help='names the run in the report, e.g. "CI run of commit abc1234"')
+    ageing.add_argument("--out", type=Path, required=True)
+    ageing.set_defaults(run=command_age_report)
 
     solver = commands.add_parser("rd", help="the reaction-diffusion solver of the ageing stage")
     solver_commands = solver.add_subparsers(dest="rd", required=True)
     model = solver_commands.add_parser("check", help="the solver against the model's known results, and the "
                                                      "cycled ratio against sqrt(S); non-zero on any miss")
+    model.add_argument("--report", type=Path, default=rd_model.REPORT_CSV, metavar="CSV",
+                       help="the judged rows and the cycled ratios by S and n, for `hidrift age report`")
     model.set_defaults(run=command_rd_check)
 
     report = commands.add_parser("report", help="figures for the notes, from what signoff left in build/")

@@ -1,5 +1,7 @@
 yosys -import
 
+# The lpflow cells that small.v places by name come from the library as black boxes.
+read_liberty -lib $::env(LIBERTY)
 read_verilog -defer [file join [file dirname [info script]] small.v]
 hierarchy -check -top small
 synth -top small

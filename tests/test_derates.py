@@ -1,8 +1,12 @@
+import math
+
 import numpy as np
 import pytest
 
-from hidrift.aging.derates import (POINT_COLUMNS, ArcTable, Derate, DerateError, derate_tables, read_points, summary,
-                                   write_points)
+from hidrift.aging.derates import (POINT_COLUMNS, VIEW_COLUMNS, ArcTable, CellDerate, Derate, DerateError,
+                                   cell_derates, check_pairs, derate_tables, derates_tcl, optimism, read_points,
+                                   read_optimistic, summary, transition_growth, uncovered, write_points,
+                                   write_views)
 from hidrift.liberty.parser import parse_file, parse_text
 
 CASES = "tests/cases/derates"
@@ -184,3 +188,132 @@ def test_a_point_given_twice_garbled_columns_and_a_missing_file_are_refused(tmp_
         read_points(tmp_path / "points.csv")
     with pytest.raises(DerateError, match="absent.csv"):
         read_points(tmp_path / "absent.csv")
+
+
+# VIEWS
+
+def _views():
+    fresh, aged = _pair()
+    derates, checks = derate_tables(fresh, aged), check_pairs(fresh, aged)
+    return derates, checks, cell_derates(derates, checks)
+
+
+def test_a_cells_derates_are_its_smallest_and_largest_delay_factors_cut_outward():
+    _, _, cells = _views()
+    inv = cells["inv"]
+    assert inv.early == math.floor(0.4043 / 0.41 * 1e6) / 1e6 == 0.986097       # cell_fall at 1.5 ns, 0.1 pF
+    assert inv.late == math.ceil(0.1013 / 0.093 * 1e6) / 1e6 == 1.089248        # cell_rise at 1.5 ns, 0.0005 pF
+    assert (inv.setup, inv.hold) == (None, None)
+
+
+def test_the_latch_gets_its_largest_setup_factor_and_no_hold_factor_without_hold_tables():
+    _, _, cells = _views()
+    assert cells["lat"].setup == 1.05                                            # 0.1092 / 0.104, no float noise
+    assert cells["lat"].hold is None
+
+
+def _delay(kind, fresh, aged, cell="c"):
+    return Derate(ArcTable(cell, "Y", "A", "combinational", "", kind), np.array([0.1, 1.5]), np.array([0.001]),
+                  np.array(fresh).reshape(2, 1), np.array(aged).reshape(2, 1))
+
+
+def test_cell_derates_pick_over_every_delay_table_in_both_orders():
+    one = [_delay("cell_rise", [0.1, 0.2], [0.11, 0.2]), _delay("cell_fall", [0.1, 0.2], [0.09, 0.2])]
+    for derates in (one, one[::-1]):
+        cell = cell_derates(derates)["c"]
+        assert (cell.early, cell.late) == (0.9, 1.1)
+    transition = _delay("rise_transition", [0.1, 0.2], [0.5, 0.01])
+    assert cell_derates(one + [transition])["c"].late == 1.1
+
+
+def test_a_cell_with_no_delay_point_of_20_ps_has_no_derate():
+    with pytest.raises(DerateError, match="c: no delay point of 20 ps or more"):
+        cell_derates([_delay("cell_rise", [0.01, 0.019], [0.011, 0.02])])
+
+
+def test_the_fall_through_zero_is_named_with_its_largest_optimism():
+    derates, checks, cells = _views()
+    gaps = uncovered(derates, checks, cells)
+    assert [(gap.arc.label(), gap.sense) for gap in gaps] == [("inv A->Y combinational cell_fall", "early")]
+    assert gaps[0].optimism_ps == pytest.approx((0.986097 * -0.0073 + 0.0144) * 1e3)       # 7.20 ps
+    assert gaps[0].at == (1.5, 0.0005)
+
+
+def test_the_largest_optimism_is_found_in_either_order():
+    derates = [_delay("cell_fall", [0.1, 0.005], [0.09, -0.002]), _delay("cell_rise", [0.1, 0.1], [0.1, 0.1])]
+    cells = cell_derates(derates)
+    for fresh, aged, at in (([0.1, 0.005], [0.09, -0.002], 1.5), ([0.005, 0.1], [-0.002, 0.09], 0.1)):
+        gap, = uncovered([_delay("cell_fall", fresh, aged)], [], cells)
+        assert gap.optimism_ps == pytest.approx((0.9 * 0.005 + 0.002) * 1e3) and gap.at == (at, 0.001)
+    early_ps, late_ps = optimism(derates[0], cells["c"].early, cells["c"].late)
+    assert early_ps == pytest.approx(6.5) and late_ps == 0.0
+
+
+def test_a_hold_margin_above_its_derated_fresh_one_is_named_late_for_setup_and_early_for_hold():
+    check = Derate(ArcTable("lat", "D", "G", "hold_falling", "", "fall_constraint"), np.array([0.01, 1.5]),
+                   np.array([0.01]), np.array([[0.03], [-0.1]]), np.array([[0.04], [-0.09]]))
+    cells = {"lat": CellDerate("lat", 1.0, 1.0, setup=None, hold=4 / 3)}
+    gap, = uncovered([], [check], cells)
+    assert gap.sense == "early" and gap.optimism_ps == pytest.approx((-0.09 + 0.1 * 4 / 3) * 1e3)
+    assert uncovered([], [check], {"lat": CellDerate("lat", 1.0, 1.0, hold=None)})[0].optimism_ps == \
+        pytest.approx(10.0)
+
+
+def test_constraint_tables_in_one_library_only_are_refused():
+    fresh, aged = _pair()
+    cut = _aged_with('timing_type : "setup_falling";', 'timing_type : "combinational";')
+    with pytest.raises(DerateError, match="constraint tables in one of"):
+        check_pairs(fresh, cut)
+
+
+def test_derates_tcl_sets_each_cell_and_names_the_optimistic_table():
+    derates, checks, cells = _views()
+    text = derates_tcl("derate_fresh", cells, uncovered(derates, checks, cells), "note", transition_growth(derates))
+    lines = text.splitlines()
+    assert lines[0] == "# note"
+    inv = lines.index("# inv")
+    assert lines[inv + 1] == "set_timing_derate -cell_delay -late 1.089248 [get_lib_cells {derate_fresh/inv}]"
+    assert lines[inv + 2] == "set_timing_derate -cell_delay -early 0.986097 [get_lib_cells {derate_fresh/inv}]"
+    assert any(line.startswith("# optimistic: inv A->Y combinational cell_fall: early optimistic by up to 7.20 ps")
+               for line in lines[inv:])
+    assert "set_timing_derate -cell_check -late 1.050000 [get_lib_cells {derate_fresh/lat}]" in lines
+    assert not any("-cell_check -early" in line for line in lines)
+
+
+def test_transition_growth_is_the_largest_counted_factor_of_each_kind():
+    derates, _, _ = _views()
+    growth = transition_growth(derates)
+    assert set(growth) == {"inv", "lat"} and set(growth["inv"]) == {"rise_transition", "fall_transition"}
+    assert growth["inv"]["rise_transition"] == max(0.0409 / 0.039, 0.5702 / 0.551, 0.0601 / 0.057, 0.0913 / 0.088,
+                                                   0.5833 / 0.562)
+
+
+def test_views_write_the_csv_and_tcl_and_a_refusal_leaves_neither(tmp_path):
+    rows, cells, gaps = write_views(f"{CASES}/fresh.lib", f"{CASES}/aged.lib", tmp_path, log=lambda line: None)
+    assert (tmp_path / "derates.csv").read_text().splitlines()[0] == ",".join(VIEW_COLUMNS)
+    assert len(rows) == 8 and (tmp_path / "derates.tcl").read_text().startswith("# Generated by `hidrift age views`")
+    cut = tmp_path / "aged_cut.lib"
+    cut.write_text(open(f"{CASES}/aged.lib").read().replace('timing_type : "setup_falling";',
+                                                             'timing_type : "combinational";'))
+    with pytest.raises(DerateError):
+        write_views(f"{CASES}/fresh.lib", cut, tmp_path, log=lambda line: None)
+    assert not (tmp_path / "derates.csv").exists() and not (tmp_path / "derates.tcl").exists()
+
+
+def test_the_tables_named_in_derates_tcl_read_back(tmp_path):
+    derates, checks, cells = _views()
+    path = tmp_path / "derates.tcl"
+    path.write_text(derates_tcl("derate_fresh", cells, uncovered(derates, checks, cells), "note"))
+    assert read_optimistic(path) == [("inv", "A->Y combinational cell_fall", "early", 7.2)]
+
+
+def test_a_garbled_named_table_and_a_file_without_derates_are_refused(tmp_path):
+    path = tmp_path / "derates.tcl"
+    path.write_text("set_timing_derate -cell_delay -late 1.1 [get_lib_cells {l/c}]\n# optimistic: c by a lot\n")
+    with pytest.raises(DerateError, match="line 2: unparsed line"):
+        read_optimistic(path)
+    path.write_text("# optimistic: c A->Y combinational cell_fall: early optimistic by up to 1.00 ps at 1, 2\n")
+    with pytest.raises(DerateError, match="no set_timing_derate command"):
+        read_optimistic(path)
+    with pytest.raises(DerateError, match="No such file"):
+        read_optimistic(tmp_path / "absent.tcl")

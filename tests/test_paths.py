@@ -8,7 +8,8 @@ from hidrift.characterize.paths import (BOUND_SHARE, COLUMNS, EDGES, LOAD_PF, TR
                                         Row, arc_table, check_ports, edges_along, error_pct, expected_levels,
                                         left_out_line, measure_names, pin_capacitance, plan_paths, read_deck_log,
                                         read_modules, read_paths, read_sta_report, render_deck, run_deck, run_paths,
-                                        run_sta, sta_stages, within_bound, worst)
+                                        run_sta, sta_stages, within_bound, worst, beside_lines)
+from hidrift.characterize.paths import read_report as read_path_report
 from hidrift.liberty.operations import edit, scale, subset
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import interpolate
@@ -370,3 +371,35 @@ def test_netlist_whose_ports_are_out_of_order_fails(cells, tmp_path):
         check_ports([inverter], {inverter.name: netlist})
     netlist.write_text(f".subckt {inverter.name} {' '.join(port.lower() for port in inverter.ports)}\n.ends\n")
     check_ports([inverter], {inverter.name: netlist})
+
+
+# FRESH BESIDE AGED
+
+def _report(tmp_path, rows):
+    path = tmp_path / "report.csv"
+    path.write_text(",".join(COLUMNS) + "\n" + "".join(",".join(row) + "\n" for row in rows))
+    return path
+
+
+def test_aged_delays_stand_beside_the_fresh_ones_of_their_path_and_edge(tmp_path):
+    fresh = read_path_report(_report(tmp_path, [
+        ["kapwr_clock", "c", "rise", "rise", "0.15000", "0.16000", "-6.25", "10", "True"],
+        ["kapwr_clock", "c", "fall", "fall", "0.20000", "0.18000", "11.1", "10", "False"]]))
+    aged = [Row("kapwr_clock", "c", "fall", "fall", 0.21, 0.189, 11.1, 10, False),
+            Row("kapwr_clock", "c", "rise", "rise", 0.153, 0.16, -4.4, 10, True)]
+    lines = beside_lines(fresh, aged)
+    assert lines[0] == ("kapwr_clock input fall: sta 0.20000 ns fresh, 0.21000 ns aged (1.0500); "
+                        "spice 0.18000 ns fresh, 0.18900 ns aged (1.0500)")
+    assert "sta 0.15000 ns fresh, 0.15300 ns aged (1.0200)" in lines[1]
+
+
+def test_an_aged_path_without_a_fresh_one_and_a_garbled_report_fail(tmp_path):
+    fresh = read_path_report(_report(tmp_path, [["isolation", "c", "rise", "rise", "0.3", "0.3", "0", "10", "True"]]))
+    with pytest.raises(PathsError, match="isolation input fall: no fresh delay"):
+        beside_lines(fresh, [Row("isolation", "c", "fall", "fall", 0.3, 0.3, 0, 10, True)])
+    with pytest.raises(PathsError, match=r"report.csv:2: could not convert"):
+        read_path_report(_report(tmp_path, [["isolation", "c", "rise", "rise", "0.3x", "0.3", "0", "10", "True"]]))
+    with pytest.raises(PathsError, match="no path delay"):
+        read_path_report(_report(tmp_path, []))
+    with pytest.raises(PathsError, match="No such file"):
+        read_path_report(tmp_path / "absent.csv")

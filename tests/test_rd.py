@@ -1,3 +1,4 @@
+import csv
 import math
 
 import numpy as np
@@ -264,11 +265,57 @@ def test_report_without_rows_fails(check):
         rd_model.report([], ratios, extrapolated, print)
 
 
-def test_command_exit_status(monkeypatch, check, capsys):
+def test_command_exit_status(monkeypatch, check, capsys, tmp_path):
     rows, ratios, extrapolated = check
+    report = tmp_path / "rd_check.csv"
     monkeypatch.setattr(rd_model, "run_check", lambda: (rows, ratios, extrapolated))
-    assert cli.main(["rd", "check"]) == 0
+    assert cli.main(["rd", "check", "--report", str(report)]) == 0
     missed = [Row("cycled", "planted miss", 0.6, 0.5, 0.01, relative=True)]
     monkeypatch.setattr(rd_model, "run_check", lambda: (missed, ratios, extrapolated))
-    assert cli.main(["rd", "check"]) == 1
+    assert cli.main(["rd", "check", "--report", str(report)]) == 1
     assert "FAIL" in capsys.readouterr().out
+    assert "planted miss" in report.read_text()
+
+
+# CSV OF THE CHECK
+
+def _made_up():
+    rows = [slope_row(0.2501), Row("cycled", "r(S) at S = 0.5", 0.7075, math.sqrt(0.5), 0.01, relative=True,
+                                   duty=0.5), Row("model", "planted miss", 1.0, 0.0, 0.5)]
+    ratios = {0.5: {40: 0.7403, 10: 0.7735}, 0.25: {10: 0.5949}}
+    return rows, ratios
+
+
+def test_report_csv_rows(tmp_path):
+    rows, ratios = _made_up()
+    path = tmp_path / "out" / "rd_check.csv"
+    rd_model.write_report(path, rows, ratios)
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    assert tuple(records[0]) == rd_model.REPORT_COLUMNS
+    assert [(record["part"], record["verdict"]) for record in records[:3]] == [
+        ("model", "pass"), ("cycled", "pass"), ("model", "FAIL")]
+    assert records[1]["duty"] == "0.5" and records[1]["relative"] == "yes" and records[1]["cycles"] == ""
+    assert float(records[1]["error"]) == pytest.approx(0.7075 / math.sqrt(0.5) - 1, rel=1e-12)
+    assert records[2]["relative"] == "no" and float(records[2]["error"]) == 1.0
+    ratio_rows = [(record["duty"], record["cycles"], float(record["value"])) for record in records[3:]]
+    assert ratio_rows == [("0.25", "10", 0.5949), ("0.5", "10", 0.7735), ("0.5", "40", 0.7403)]
+    assert all(record["part"] == "ratio" and record["verdict"] == "" for record in records[3:])
+    assert float(records[4]["target"]) == math.sqrt(0.5)
+
+
+def test_report_csv_numbers_read_back(tmp_path):
+    rows = [constant_row(np.float64(1.16))]
+    path = tmp_path / "rd_check.csv"
+    rd_model.write_report(path, rows, {0.5: {10: np.float64(0.77)}})
+    text = path.read_text()
+    assert "np.float64" not in text
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            float(record["value"]), float(record["target"]), float(record["error"])
+
+
+def test_report_csv_without_rows_refused(tmp_path):
+    with pytest.raises(ModelCheckError, match="no rows"):
+        rd_model.write_report(tmp_path / "rd_check.csv", [], {})
+    assert not (tmp_path / "rd_check.csv").exists()

@@ -186,3 +186,11 @@ def test_shipped_tt_report_checks_identical(tmp_path):
     for found in summary.counts.values():
         assert found.endpoints >= 4 and found.latch_paths >= 1
     assert summary.files["original"].read_text() == summary.files["roundtrip"].read_text()
+
+
+def test_a_borrowing_row_may_lead_with_a_derived_clock_name():
+    text = case("four_endpoints.rpt")
+    row = "clk pulse width                         5.0000"
+    assert row in text
+    paths = read_report(text.replace(row, "clk' nominal pulse width                5.0000", 1))
+    assert paths == read_report(text)

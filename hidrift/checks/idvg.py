@@ -40,7 +40,9 @@ class StressRow:
     device: str
     gate: str
     model: str
+    duty: float
     shift_mv: float
+    nit_per_cm2: float
     where: str      # file and line
 
 
@@ -138,7 +140,8 @@ def read_stress(path):
         if (cell, device) in rows:
             problems.append(f"{where}: {cell} {device}: given twice, first at {rows[(cell, device)].where}")
             continue
-        rows[(cell, device)] = StressRow(cell, device, values["gate"], values["model"], numbers["shift_mv"], where)
+        rows[(cell, device)] = StressRow(cell, device, values["gate"], values["model"], numbers["duty"],
+                                         numbers["shift_mv"], numbers["nit_per_cm2"], where)
     if problems:
         raise IdvgError(f"{path}: {len(problems)} problems in the stress table:\n  " + "\n  ".join(problems))
     if not rows:

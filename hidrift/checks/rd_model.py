@@ -1,10 +1,12 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.special import gamma
 
 from hidrift.aging import rd
+from hidrift.liberty.writer import write_csv
 
 # Reaction-diffusion model of NBTI, "Known results in the model", the finite-difference table
 REFERENCE_FRACTIONS = {0.1: 0.763, 1.0: 0.453, 2.0: 0.350}
@@ -22,6 +24,11 @@ SCALING_BOUND = 0.002
 CYCLED_BOUND = 0.01  # relative, against sqrt(S)
 DOUBLING_BOUND = 1e-4  # relative
 DC_BOUND = 0.005  # relative, against a * t^(1/4)
+
+REPORT_CSV = Path("build/aging/rd_check.csv")
+REPORT_COLUMNS = ("part", "figure", "duty", "cycles", "value", "target", "error", "bound", "relative", "verdict")
+RATIO_PART = "ratio"
+RATIO_FIGURE = "cycled ratio Nit(end of last stress)/Nit(DC), against sqrt(S)"
 
 
 class ModelCheckError(RuntimeError):
@@ -41,6 +48,7 @@ class Row:
     target: float
     bound: float
     relative: bool = False
+    duty: float | None = None
 
     @property
     def error(self):
@@ -79,7 +87,7 @@ def scaling_rows(short, long):
 
 def cycled_rows(extrapolated):
     return [Row("cycled", f"r(S) at S = {duty:g}, extrapolated against 1/sqrt(n), against sqrt(S)",
-                extrapolated[duty], math.sqrt(duty), CYCLED_BOUND, relative=True) for duty in DUTIES]
+                extrapolated[duty], math.sqrt(duty), CYCLED_BOUND, relative=True, duty=duty) for duty in DUTIES]
 
 
 def dc_rows(nits):
@@ -184,5 +192,32 @@ def report(rows, ratios, extrapolated, out=print):
     return 1 if missed else 0
 
 
-def main(out=print):
-    return report(*run_check(), out)
+def report_rows(rows, ratios):
+    """The judged rows, then the cycled ratio of every duty and cycle count with sqrt(S) as its target and no
+    verdict. The extrapolated ratio of each duty is its judged cycled row."""
+    if not rows:
+        raise ModelCheckError("the R-D model check has no rows to write")
+    records = []
+    for row in rows:
+        duty = "" if row.duty is None else f"{row.duty:g}"
+        records.append([row.part, row.figure, duty, "", repr(float(row.value)), repr(float(row.target)),
+                        repr(float(row.error)), f"{row.bound:g}", "yes" if row.relative else "no",
+                        "pass" if row.passes else "FAIL"])
+    for duty in sorted(ratios):
+        target = math.sqrt(duty)
+        for n in sorted(ratios[duty]):
+            value = float(ratios[duty][n])
+            records.append([RATIO_PART, RATIO_FIGURE, f"{duty:g}", str(n), repr(value), repr(target),
+                            repr(value / target - 1), "", "yes", ""])
+    return records
+
+
+def write_report(path, rows, ratios):
+    return write_csv(path, REPORT_COLUMNS, report_rows(rows, ratios))
+
+
+def main(out=print, report_csv=REPORT_CSV):
+    rows, ratios, extrapolated = run_check()
+    status = report(rows, ratios, extrapolated, out)
+    write_report(report_csv, rows, ratios)
+    return status

@@ -26,7 +26,7 @@ _POINT = re.compile(r"(\S+) \((.+)\)")
 _SLACK = re.compile(r"\s+-?\d+(?:\.\d+)? +slack \((?:MET|VIOLATED)\)")
 _RULE = re.compile(r"-+")
 _BORROW_TITLE = "Time Borrowing Information"
-_BORROW_ROW = re.compile(r"[a-z][a-z ]*[a-z]\s+-?\d+(?:\.\d+)?")
+_BORROW_ROW = re.compile(r"(?:\S+ )?[a-z][a-z ]*[a-z]\s+-?\d+(?:\.\d+)?")  # a clock's name may lead
 
 
 class ReportChecksError(RuntimeError):

@@ -17,7 +17,8 @@ On a fresh machine with the tools below on the path and `PDK_ROOT` set, two comm
     make test     # runs the tests
 
 Both create the virtual environment `.venv` and install hidrift into it first. `make test` also
-installs the optional dependency `plots` (matplotlib), which the histogram tests need. Other targets:
+installs the optional dependency `plots` (matplotlib), which the histogram and derate-plot tests and the
+plots themselves need; nothing else in hidrift imports it. Other targets:
 
 | target | what it does |
 |---|---|
@@ -28,6 +29,11 @@ installs the optional dependency `plots` (matplotlib), which the histogram tests
 | `make aged-session` | runs the same session on the aged netlists of `make stress`, into build/aging/tt_025C_1v80_aged/ (doc/aging.md) |
 | `make derates` | aged over fresh at every grid point of every delay and slew table, into build/aging/tt_025C_1v80_aged/derate_points.csv, with a summary of each table |
 | `make aged-library` | scales the fresh library by its derates and sets the aged session's pin capacitances and constraints, into build/lib/tt_025C_1v80_aged/ |
+| `make derate-views` | derates.csv (a row per cell, arc and table kind) and derates.tcl (`set_timing_derate` for OpenSTA on the fresh library) in build/aging/, from the fresh and the aged library; with `RUN="..."` also the plot build/aging/derates.png, which needs the optional dependency `plots` (doc/aging.md) |
+| `make check-derate-rows` | recomputes every row of derates.csv from the two libraries with code of its own |
+| `make slack` | times synth/paths.v and synth/small.v in OpenSTA with derates.tcl on the fresh library and on the aged library, and fails where derates.tcl gives a better setup or hold slack at an endpoint that signoff/pending does not list with its optimism |
+| `make aged-paths` | times the paths of synth/paths.v on the aged library and the aged netlists, within 10%, and prints each delay beside the fresh one |
+| `make aged-report RUN="..."` | writes the ageing report build/aging/report.md from what the steps above left in build/ |
 | `make check-points` | compares the written tables with direct ngspice runs at midpoints and unseen points; `make aged-check-points` does the same for the aged library against the aged session |
 | `make check-settled` | runs isobufsrc_4 SLEEP→X rise and inputiso1p_1 A→X fall from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1% |
 | `make grid` | runs the grid study again and rewrites the generated file cells/grids.toml; `hidrift grid --recheck` runs one round on the grids as they stand and names the cells whose midpoints miss |

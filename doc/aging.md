@@ -4,9 +4,9 @@ The ageing stage turns a mission profile into a threshold shift for every PMOS o
 the characterisation again on netlists that carry those shifts. This note describes the parts built so
 far: the reaction-diffusion (R-D) solver of hidrift/aging/rd.py, the mission profile, the stress stage
 that gives each PMOS its duty and threshold shift, the aged netlists and the Id-Vg check of every
-shift, the aged session, the derates and the aged library. The derate views for reading and for OpenSTA
-(derates.csv, derates.tcl) and the ageing report come with a later release and stand on signoff/pending
-until then.
+shift, the aged session, the derates and the aged library, the derate views for reading and for OpenSTA
+(derates.csv, derates.tcl), the slack check that holds derates.tcl to the aged library, the aged timed
+paths and the ageing report.
 
 The solver's figures below were made by `hidrift rd check` on 2026-12-20 on the development machine,
 from the working tree of the commit that added the solver. The check has no input that varies, and
@@ -328,3 +328,73 @@ record of netlists, so the second benches check the aged library on the aged net
 The reference check is kept for the aged library, so its median error against the shipped tt tables
 is reported beside the fresh one in doc/results.md.
 
+
+## Derate views
+
+`hidrift age views` (`make derate-views`, hidrift/aging/derates.py) reads the fresh and the aged library
+back from their Liberty files and writes two views of the derates into build/aging/, and with
+`RUN="..."` a plot of them.
+
+| file | holds |
+|---|---|
+| derates.csv | a row per cell, arc and table kind: the points of at least 20 ps fresh and those left out, the median, smallest and largest derate over the first, the largest shift in ps over every point with where it lies, and for delay tables the cell's early and late derate with the largest optimism that each leaves at any point of the table |
+| derates.tcl | `set_timing_derate` for OpenSTA on the fresh library, described below |
+| derates.png | every arc's cell_rise and cell_fall derate over its slew and load grid, one panel a table, with the points under 20 ps greyed; it needs the optional extra `plots` (matplotlib) |
+
+`hidrift check derate-rows` (`make check-derate-rows`, hidrift/checks/derate_rows.py) recomputes every
+row of derates.csv from the two libraries with code of its own, which reads the tables without the
+derate module, and requires each figure within half a unit of its last printed decimal. A row given to
+the wrong arc or edge fails it (tests/test_derate_rows.py, with the table kinds of two rows swapped).
+
+## derates.tcl
+
+Each cell gets a `-cell_delay -late` derate, its largest aged/fresh delay over the points of all its
+delay tables whose fresh value is at least 20 ps, and an `-early` derate, its smallest. Both are cut at
+six decimals away from the optimistic side. The early derate matters because ageing makes some arcs
+faster: a weaker PMOS moves an inverter's switching point, so on a slow input its output falls earlier
+(doc/method.md, S3). The isolation latch also gets `-cell_check` derates. OpenSTA scales a setup margin
+by the `-late` cell_check derate and a hold margin by the `-early` one (a one-cell probe with each set to
+2 doubled only the setup or only the hold margin), so both carry the largest aged/fresh constraint of
+at least 20 ps, because a larger margin is the pessimistic one for setup and for hold alike.
+
+A multiplier cannot follow a table whose aged value moves by a nearly fixed amount through zero. For
+every delay table where the cell's early derate times the fresh value is later than the aged value, or
+the late derate times the fresh value earlier, and for every constraint table whose aged margin exceeds
+the derated fresh one, derates.tcl names the table beside its cell with its largest optimism and the
+point where it lies. Setup (late) or hold (early) through such a table must be timed on the aged
+library. derates.tcl also gives each cell's largest aged/fresh output transition, because
+set_timing_derate scales delays only, and a cell driven by an aged cell sees its fresh slew.
+
+## Slack with derates.tcl against the aged library
+
+`hidrift check slack` (`make slack`, hidrift/checks/slack.py, sta/derate_slack.tcl) times the two
+modules of synth/paths.v under sta/paths.sdc and synth/small.v under sta/small.sdc twice each: once on
+the fresh library with derates.tcl sourced, and once on the aged library. small.v is mapped onto the
+kit's library of the corner by synth/map.tcl, and the kit cells that it uses beside the lpflow cells are
+cut from the kit's file into a library of their own, so that every lpflow cell links to the library
+under test. small.v clocks its flops through clkbufkapwr_8, opens the isolation latch (an endpoint with
+setup and hold checks) through clkinvkapwr_2, and clamps the output less through isobufsrc_4, whose
+SLEEP input arrives early at a 1.5 ns transition with a load of 0.5 fF, where SLEEP→X cell_fall moves
+through zero.
+
+OpenSTA reports the worst path of every endpoint, max and min, with both clock paths expanded, to five
+decimals of a nanosecond. Any output of `sta` (a warning while derates.tcl loads, a black box, an
+unconstrained endpoint) fails the check, so derates.tcl is shown to load on the fresh library with no
+warning on every run. For each endpoint and check the slack with derates.tcl must be no better than on
+the aged library, compared in steps of the last printed decimal (0.01 ps). An endpoint that is better
+with derates.tcl is a miss only when signoff/pending lists it by name (hidrift:miss:slack:DESIGN:
+ENDPOINT:CHECK) with an optimism at least as large as measured, and the report says whether its path
+runs through a table that derates.tcl names. Any other fails CI.
+
+## Aged timed paths
+
+`make aged-paths` times the paths of synth/paths.v on the aged library in OpenSTA and on the aged
+netlists in ngspice, with the same decks and the same 10% bound as the fresh paths (doc/method.md), and
+prints each path delay beside the fresh one.
+
+## The ageing report
+
+`hidrift age report` (`make aged-report`, hidrift/aging/report.py) writes build/aging/report.md from the
+profile and what the stress stage, the R-D and Id-Vg checks, signoff, the check points, the timed paths
+and the slack check left in build/, and names the run that made it. Every input must be present and
+whole, or no report is written. CI prints the report.

@@ -3,7 +3,7 @@
 This note describes the method as it is built: the fresh characterisation of six lpflow cells of
 sky130_fd_sc_hd at tt_025C_1v80. They are the always-on clock buffer and inverter (clkbufkapwr_8,
 clkinvkapwr_2), the two isolation cells (inputiso1p_1, isobufsrc_4), the isolation latch
-(inputisolatch_1) and the low-to-high level shifter (lsbuf_lh_isowell_4). The rules for the parts that are not built yet close the note. doc/design_review.rst lists the findings of
+(inputisolatch_1) and the low-to-high level shifter (lsbuf_lh_isowell_4). The rule for early derates closes the note. doc/design_review.rst lists the findings of
 the design reviews and the tests that cover them.
 
 ## Inputs
@@ -323,12 +323,14 @@ constrained_pin_transition) and its pulse width hidrift_pulse_3 (related_pin_tra
 constraint's timing group carries violation_delay_degrade_pct : 10, the degradation that its pass rule
 allows, and the pulse width's carries related_output_pin Q.
 
-## A rule for a part not built yet
+## Early derates
 
-This rule comes from the second review of the plan (S3 in doc/design_review.rst) and stands on
-signoff/pending under the row named. The rules for periodic stress (S2) and for the stress duty (S1)
-are built in the R-D solver and the stress stage, and doc/aging.md describes them.
+This rule comes from the second review of the plan (S3 in doc/design_review.rst). The rules for
+periodic stress (S2) and for the stress duty (S1) are built in the R-D solver and the stress stage, and
+doc/aging.md describes them.
 
-- Early derates (hidrift:release3:aged:early-derates). derates.tcl writes `-early` derates with each
-  cell's smallest delay derate beside the `-late` ones, and a CI check requires setup and hold slack
-  with derates.tcl on the fresh library to be no better than with the aged library.
+- Early derates. derates.tcl writes `-early` derates with each cell's smallest delay derate beside the
+  `-late` ones, and `hidrift check slack` in CI requires setup and hold slack with derates.tcl on the
+  fresh library to be no better than on the aged library at every endpoint of synth/paths.v and
+  synth/small.v, or the endpoint to be listed by name on signoff/pending with its optimism
+  (doc/aging.md).
