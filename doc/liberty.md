@@ -112,11 +112,15 @@ grid line, and at the corners.
 
 For the report_checks proof, Yosys maps synth/small.v (flip-flops with and without reset or enable, a
 4-bit adder and comparator, and a latch open while the clock is low) onto the shipped tt library with
-`dfflibmap` and `abc`, using synth/map.tcl. The script asserts that the generic netlist holds a latch
-and at least eight flip-flops before mapping, and that no generic cell remains after it. OpenSTA then
-runs sta/report_checks.tcl twice on the mapped netlist under sta/small.sdc (a 10 ns clock, 2 ns input
-and output delays, a 0.1 ns input transition and a 10 fF load), once with the original file and once
-with the copy. hidrift/liberty/report_checks.py fails the run when a tool is missing or exits
+`dfflibmap` and `abc`, using synth/map.tcl. small.v also places four lpflow cells by name: the clock
+reaches the flops through clkbufkapwr_8 and opens the isolation latch inputisolatch_1 through
+clkinvkapwr_2, and isobufsrc_4 clamps one output. The script reads the library with `read_liberty -lib`
+so that these stay black boxes, asserts that the generic netlist holds a latch and at least eight
+flip-flops before mapping, and that no generic cell remains after it. OpenSTA then runs
+sta/report_checks.tcl twice on the mapped netlist under sta/small.sdc (a 10 ns propagated clock, 2 ns
+input and output delays, a 0.1 ns input transition and a 10 fF load, with the isolation enable at
+0.2 ns and a 1.5 ns transition and its clamped output at 0.5 fF), once with the original file and
+once with the copy. hidrift/liberty/report_checks.py fails the run when a tool is missing or exits
 non-zero, when Yosys warns of anything but the latch it is asked for, when OpenSTA prints anything
 (check_setup reports unclocked or unconstrained points), when a report is missing or empty, when a
 report holds no max or no min path, fewer than four endpoints of either or no path through the latch,

@@ -29,51 +29,55 @@ value identical. The run took 77 s of wall time.
 
 ## report_checks, original against round-tripped
 
-Run: `make report-checks` after the round trip above. Yosys mapped synth/small.v onto the shipped
-tt_025C_1v80 file as 50 cells (among them 4 dlxtn_1 latches and 13 flip-flops of kinds dfrtp_1,
-dfxtp_1 and edfxtp_1). OpenSTA's report_checks gave identical text for the original file and its
-round-tripped copy.
+Run: `make report-checks` in the CI run of commit be11139. Yosys mapped synth/small.v onto the shipped
+tt_025C_1v80 file as 54 cells (among them 4 dlxtn_1 latches, 13 flip-flops of kinds dfrtp_1, dfxtp_1 and
+edfxtp_1, the four lpflow cells that small.v places by name, and an lpflow_isobufsrc_1 that abc chose as
+a gate). OpenSTA's report_checks gave identical text for the original file and its round-tripped copy.
 
 | path type | paths | endpoints | paths through a latch |
 |---|---|---|---|
-| max | 38 | 30 | 12 |
-| min | 38 | 30 | 8 |
+| max | 40 | 32 | 14 |
+| min | 40 | 32 | 10 |
 
 ## CI step times
 
-Run: `.ci/run` in a clean clone of commit 7751927 on 2026-12-21, held to two cores with taskset and an
-empty HOME. It ended green in 1544 s of wall time, against the limit of 3600 s. After the install and
+Run: `.ci/run` in a clean clone of commit be11139 on 2026-12-21, held to two cores with taskset and an
+empty HOME. It ended green in 1422 s of wall time, against the limit of 3600 s. After the install and
 the stress stage, every step ran in one `make -k -j2 ci`, the two sessions first and side by side, and
-the rest beside them as cores came free. The steps' own times sum to 2958 s. The run printed 2940 s,
-because its sum missed the line of check-settled, which followed the tests' progress dots on one line.
-.ci/run now finds a step's line anywhere in a line.
+the rest beside them as cores came free. The 28 steps' own times sum to 2774 s.
 
 | step | time |
 |---|---|
-| install (venv, pip, apt) | 52 s |
-| stress | 21 s |
-| library (fresh session, wall 814.0 s, model load 55.8 s) | 823 s |
-| aged-session (wall 822.6 s, model load 51.2 s) | 831 s |
-| test (1033 tests) | 580 s |
-| roundtrip, two workers | 160 s |
-| report-checks | 4 s |
-| rd-check | 6 s |
-| check-idvg | 12 s |
+| install (venv, pip, apt) | 37 s |
+| stress | 19 s |
+| library (fresh session, wall 822.1 s, model load 52.6 s) | 827 s |
+| aged-session (wall 814.8 s, model load 51.1 s) | 824 s |
+| test (1147 tests) | 496 s |
+| roundtrip, two workers | 143 s |
+| report-checks | 5 s |
+| rd-check | 5 s |
+| check-idvg | 9 s |
 | check-points, aged-check-points | 1 s, 1 s |
-| check-settled | 18 s |
-| check-capacitance, aged-check-capacitance | 109 s, 127 s |
-| check-constraints, aged-check-constraints | 72 s, 73 s |
-| paths | 22 s |
+| check-settled | 14 s |
+| check-capacitance, aged-check-capacitance | 76 s, 78 s |
+| check-constraints, aged-check-constraints | 60 s, 74 s |
+| paths, aged-paths | 17 s, 20 s |
 | derates, aged-library | 2 s, 2 s |
-| mapping | 2 s |
-| signoff-fresh, signoff-aged | 16 s, 16 s |
-| histograms | 8 s |
+| derate-views (with the plot), check-derate-rows | 17 s, 2 s |
+| slack | 7 s |
+| aged-report | 1 s |
+| mapping | 1 s |
+| signoff-fresh, signoff-aged | 17 s, 12 s |
+| histograms | 7 s |
 
-The steps ran two at a time, so each took longer than alone. The tests took 580 s beside the
-capacitance and constraint benches, and 385 s for 1026 tests alone on the development machine on
-2026-12-21. The clean-clone run of
-commit b04e40c before it, in which the tests took the second core while the fresh session ran and the
-aged session waited for them, ended green in 1824 s, with model loads of 317.1 s and 353.0 s.
+The run of commit 7751927 before it, without the derate views, the slack check, the aged paths and
+the report, ended green in 1544 s with its steps summing to 2958 s (tests 580 s for 1033 tests), on the
+same machine on the same day.
+
+The steps ran two at a time, so each took longer than alone. The tests took 496 s beside the benches,
+and 352 s for 1143 tests alone on the development machine on 2026-12-21. The clean-clone run of
+commit b04e40c, in which the tests took the second core while the fresh session ran and the aged
+session waited for them, ended green in 1824 s, with model loads of 317.1 s and 353.0 s.
 
 The runs below were of the earlier serial .ci/run.
 
@@ -513,6 +517,65 @@ aged library that kept the fresh capacitances. What catches such a library is `h
 which requires every capacitance and constraint to equal the aged session's. The constraint bench does
 tell them apart: the aged setup_falling rise_constraint at 1.5 ns and 1.5 ns is −227.2 ps against
 −195.6 ps fresh, 32 times its bound.
+
+## Derate views, slack and the aged paths
+
+Run: the clean-clone `.ci/run` of commit be11139 on 2026-12-21, on the default profile. Its kit medians,
+check points and signoff results match those of the aged library above.
+
+derates.tcl sets these derates on the fresh library, each cut at six decimals away from the optimistic
+side, over points whose fresh value is at least 20 ps:
+
+| cell | -cell_delay -early | -cell_delay -late | -cell_check -late (setup) | -cell_check -early (hold) |
+|---|---|---|---|---|
+| lpflow_clkbufkapwr_8 | 0.999768 | 1.065353 | | |
+| lpflow_clkinvkapwr_2 | 0.687768 | 1.151489 | | |
+| lpflow_inputiso1p_1 | 0.998886 | 1.062610 | | |
+| lpflow_inputisolatch_1 | 0.995209 | 1.060122 | 1.061872 | 1.392040 |
+| lpflow_isobufsrc_4 | 0.740530 | 1.099191 | | |
+| lpflow_lsbuf_lh_isowell_4 | 0.990074 | 1.079310 | | |
+
+It names four tables that these multipliers leave optimistic, each on the hold side:
+
+| table | largest optimism | at slew, load (or related, constrained transition) |
+|---|---|---|
+| clkinvkapwr_2 A→Y cell_fall | 15.17 ps | 1.5 ns, 0.5 fF |
+| isobufsrc_4 SLEEP→X cell_fall | 9.00 ps | 1.5 ns, 0.5 fF |
+| inputisolatch_1 SLEEP_B→D hold_falling rise_constraint | 56.44 ps | 0.01 ns, 1.5 ns |
+| inputisolatch_1 SLEEP_B→D hold_falling fall_constraint | 167.12 ps | 0.01 ns, 1.5 ns |
+
+The latch's hold margins run from +339 ps to −512 ps fresh and move with age by −33.5 to +30.5 ps, in
+no fixed proportion to their size. Its one hold derate of 1.392, taken from the margin of at least
+20 ps that grows most in proportion (32.9 ps to 45.8 ps), makes the negative margins more negative,
+which is why a multiplier serves the latch's hold so badly.
+The largest aged/fresh output transition of a cell, which derates.tcl cannot apply, lies between
+1.0331 and 1.0452 for rise and 1.0144 and 1.0260 for fall. `hidrift check derate-rows` found all 36
+rows of derates.csv equal to its own computation from the two libraries.
+
+The slack check compared 84 checks at 42 endpoints (setup and hold at each) of paths.v and small.v.
+derates.tcl loaded on the fresh library with no output from OpenSTA. 78 checks were no better with
+derates.tcl than on the aged library, and six were better, each now listed on signoff/pending:
+
+| endpoint | check | optimism | cause |
+|---|---|---|---|
+| small less | hold | 9.00 ps | isobufsrc_4 SLEEP→X cell_fall at 1.5 ns, whose aged delay moves through zero |
+| small keeper/D (the isolation latch) | hold | 6.35 ps | the latch's hold_falling rise_constraint under its hold derate |
+| small _58_/D, _59_/D, _60_/D | setup | 0.20 ps each | no named table: clkbufkapwr_8's aged output transition slows the kit flop's CLK→Q by more than it shortens its setup time |
+| small _61_/D | setup | 0.15 ps | as _58_/D |
+
+The paths of paths.v timed on the aged library agreed with ngspice on the aged netlists as the fresh
+ones did on the fresh netlists:
+
+| path | input edge | OpenSTA fresh | OpenSTA aged | ngspice fresh | ngspice aged | aged error |
+|---|---|---|---|---|---|---|
+| kapwr_clock | rise | 0.14982 ns | 0.15209 ns | 0.15517 ns | 0.15773 ns | −3.57% |
+| kapwr_clock | fall | 0.17534 ns | 0.17889 ns | 0.18101 ns | 0.18474 ns | −3.17% |
+| isolation | rise | 0.33639 ns | 0.34320 ns | 0.34941 ns | 0.35624 ns | −3.66% |
+| isolation | fall | 0.45460 ns | 0.46633 ns | 0.45848 ns | 0.47032 ns | −0.85% |
+
+The report build/aging/report.md of that run gives r(S) after 10 cycles at S = 0.5 as 0.7735 from the
+cycled solve (0.7071 over many cycles), so an enable switched about ten times shifts 9.4% more than the
+report's figures.
 
 ## Pin capacitance against a second simulation
 
