@@ -3,11 +3,8 @@ import shutil
 import pytest
 
 from hidrift import cli
-from hidrift.aging import derates
 from hidrift.aging.profile import load_profile
-from hidrift.aging.report import (DERATE_COLUMNS, INPUTS, SLACK_COLUMNS, ReportError, age_report,
-                                  extrapolation_flag)
-from hidrift.checks import slack
+from hidrift.aging.report import INPUTS, ReportError, age_report, extrapolation_flag
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "report"
@@ -181,11 +178,3 @@ def test_output_may_not_be_an_input(tmp_path):
     with pytest.raises(ReportError, match="is the input stress"):
         age_report(dict(FILES, stress=stress), RUN, stress, log=lambda line: None)
     assert stress.read_text() == FILES["stress"].read_text()
-
-
-def test_derate_columns_are_those_of_the_views():
-    assert DERATE_COLUMNS == derates.VIEW_COLUMNS
-
-
-def test_slack_columns_are_those_of_the_check():
-    assert SLACK_COLUMNS == slack.COLUMNS

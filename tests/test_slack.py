@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 from decimal import Decimal
 from pathlib import Path
 
@@ -177,3 +179,21 @@ def test_a_missing_pending_list_fails(tmp_path):
 def test_the_committed_pending_list_reads():
     assert all(value > 0 for value in listed_misses().values())
     assert np.all([name.count(":") == 5 for name in listed_misses()])
+
+
+# OPENSTA'S CELL_CHECK DERATES
+
+def test_opensta_scales_setup_by_the_late_and_hold_by_the_early_cell_check_derate():
+    liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "cell_check.tcl")],
+                          env=dict(os.environ, LIBERTY=str(liberty)), capture_output=True, text=True, check=True)
+    margins = {}
+    for line in done.stdout.splitlines():
+        label, path_type, margin = line.split()
+        margins[(label, path_type)] = Decimal(margin)
+    step = Decimal("0.00001")                                   # the last printed decimal, each side rounded
+    assert len(margins) == 6 and margins[("plain", "min")] != 0 and margins[("plain", "max")] != 0
+    assert abs(margins[("early", "min")] - 2 * margins[("plain", "min")]) <= step        # hold, with -early
+    assert margins[("early", "max")] == margins[("plain", "max")]
+    assert abs(margins[("late", "max")] - 2 * margins[("plain", "max")]) <= step         # setup, with -late
+    assert margins[("late", "min")] == margins[("plain", "min")]

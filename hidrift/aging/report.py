@@ -4,11 +4,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from hidrift.aging.derates import DerateError, read_optimistic
+from hidrift.aging.derates import VIEW_COLUMNS, DerateError, read_optimistic
 from hidrift.aging.profile import MODEL_TEMPERATURE_C, PROBABILITY, ProfileError, load_profile
 from hidrift.characterize import check as checkpoints
 from hidrift.characterize import paths as timed_paths
-from hidrift.checks import idvg, rd_model
+from hidrift.checks import idvg, rd_model, slack
 from hidrift.liberty.writer import write_atomic
 from hidrift.report.histograms import HistogramError, group_errors, overall_median_abs, read_reference, summarise
 
@@ -33,13 +33,11 @@ MEANINGS = {
 FEW_CYCLES = 10          # an isolation enable set tens of times in the lifetime
 FEW_DUTY = 0.5
 
-DERATE_COLUMNS = ("cell", "pin", "related_pin", "timing_type", "when", "table", "counted", "left_out", "median",
-                  "smallest", "largest", "shift_ps", "shift_slew_ns", "shift_load_pf", "early", "late",
-                  "early_optimism_ps", "late_optimism_ps")
+DERATE_COLUMNS = VIEW_COLUMNS
 DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
 CHECKPOINT_COLUMNS = (*checkpoints.POINT_COLUMNS, "table_ns", "error_of_bound", "passed")
-SLACK_COLUMNS = ("design", "endpoint", "check", "derated_ns", "aged_ns", "optimism_ps", "through", "verdict")
+SLACK_COLUMNS = slack.COLUMNS
 SLACK_VERDICTS = ("pass", "miss", "fail")
 FLAGS = {"True": True, "False": False}
 

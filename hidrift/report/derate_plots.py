@@ -61,7 +61,8 @@ def _draw_panel(axis, derate, colours, norm, span):
             axis.text(j, i, f"{factors[i, j]:.3f}", ha="center", va="center", fontsize="x-small",
                       color="white" if dark else ("black" if counted[i, j] else "0.35"))
 
-    axis.set_xticks(range(len(derate.index_2)), [f"{value:g}" for value in derate.index_2], fontsize="x-small")
+    axis.set_xticks(range(len(derate.index_2)), [f"{value:g}" for value in derate.index_2], fontsize="x-small",
+                    rotation=90)
     axis.set_yticks(range(len(derate.index_1)), [f"{value:g}" for value in derate.index_1], fontsize="x-small")
     axis.set_xlabel("load, pF", fontsize="small")
     axis.set_ylabel("input transition, ns", fontsize="small")

@@ -353,8 +353,9 @@ delay tables whose fresh value is at least 20 ps, and an `-early` derate, its sm
 six decimals away from the optimistic side. The early derate matters because ageing makes some arcs
 faster: a weaker PMOS moves an inverter's switching point, so on a slow input its output falls earlier
 (doc/method.md, S3). The isolation latch also gets `-cell_check` derates. OpenSTA scales a setup margin
-by the `-late` cell_check derate and a hold margin by the `-early` one (a one-cell probe with each set to
-2 doubled only the setup or only the hold margin), so both carry the largest aged/fresh constraint of
+by the `-late` cell_check derate and a hold margin by the `-early` one (tests/test_slack.py sets each to 2
+in turn on the kit's inputisolatch_1 and finds only the setup or only the hold margin doubled), so both
+carry the largest aged/fresh constraint of
 at least 20 ps, because a larger margin is the pessimistic one for setup and for hold alike.
 
 A multiplier cannot follow a table whose aged value moves by a nearly fixed amount through zero. For
