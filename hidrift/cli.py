@@ -8,11 +8,11 @@ from hidrift.characterize import flow
 from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.characterize.constraint_bench import run_constraint_bench
-from hidrift.characterize.paths import beside_lines, read_report as read_path_report, run_paths
+from hidrift.characterize.paths import beside_lines, run_paths
 from hidrift.aging import derates as aging_derates
 from hidrift.aging.library import build as build_aged_library, session_facts
 from hidrift.aging.profile import load_profile
-from hidrift.aging.report import age_report
+from hidrift.aging.report import age_report, read_paths as read_paths_report
 from hidrift.aging.stress import age_stress
 from hidrift.checks import idvg, rd_model, slack
 from hidrift.checks.derate_rows import check_derate_rows
@@ -181,7 +181,7 @@ def command_check_settled(args):
 
 
 def command_check_paths(args):
-    fresh = read_path_report(args.beside) if args.beside else None
+    fresh = read_paths_report(args.beside) if args.beside else None
     rows = run_paths(args.library, args.corner, args.out, _session(args))
     if fresh is not None:
         print(f"path delays fresh ({args.beside}) and aged ({args.out / 'report.csv'}), aged/fresh in brackets:")

@@ -9,7 +9,7 @@ from hidrift.characterize.paths import (BOUND_SHARE, COLUMNS, EDGES, LOAD_PF, TR
                                         left_out_line, measure_names, pin_capacitance, plan_paths, read_deck_log,
                                         read_modules, read_paths, read_sta_report, render_deck, run_deck, run_paths,
                                         run_sta, sta_stages, within_bound, worst, beside_lines)
-from hidrift.characterize.paths import read_report as read_path_report
+from hidrift.aging.report import ReportError, read_paths as read_path_report
 from hidrift.liberty.operations import edit, scale, subset
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import interpolate
@@ -397,9 +397,9 @@ def test_an_aged_path_without_a_fresh_one_and_a_garbled_report_fail(tmp_path):
     fresh = read_path_report(_report(tmp_path, [["isolation", "c", "rise", "rise", "0.3", "0.3", "0", "10", "True"]]))
     with pytest.raises(PathsError, match="isolation input fall: no fresh delay"):
         beside_lines(fresh, [Row("isolation", "c", "fall", "fall", 0.3, 0.3, 0, 10, True)])
-    with pytest.raises(PathsError, match=r"report.csv:2: could not convert"):
+    with pytest.raises(ReportError, match=r"report.csv:2: sta_ns '0.3x' is not a finite number"):
         read_path_report(_report(tmp_path, [["isolation", "c", "rise", "rise", "0.3x", "0.3", "0", "10", "True"]]))
-    with pytest.raises(PathsError, match="no path delay"):
+    with pytest.raises(ReportError, match="no rows below the header"):
         read_path_report(_report(tmp_path, []))
-    with pytest.raises(PathsError, match="No such file"):
+    with pytest.raises(ReportError, match="no such file"):
         read_path_report(tmp_path / "absent.csv")

@@ -1,4 +1,3 @@
-import csv
 import math
 import re
 from dataclasses import dataclass
@@ -935,34 +934,15 @@ def run_paths(library, corner, out, session, verilog=VERILOG, slew=TRANSITION_NS
 
 # FRESH BESIDE AGED
 
-def read_report(path):
-    """The path delays of a report.csv of run_paths, by path and input edge."""
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames != COLUMNS:
-                raise PathsError(f"{path}: columns {reader.fieldnames}, not {COLUMNS}")
-            found = {}
-            for line, row in enumerate(reader, start=2):
-                try:
-                    found[(row["path"], row["input_edge"])] = (float(row["sta_ns"]), float(row["spice_ns"]))
-                except (TypeError, ValueError) as error:
-                    raise PathsError(f"{path}:{line}: {error}") from None
-    except OSError as error:
-        raise PathsError(f"{path}: {error}") from None
-    if not found:
-        raise PathsError(f"{path}: no path delay")
-    return found
-
-
 def beside_lines(fresh, rows):
-    """Each aged path delay beside the fresh one of the same path and input edge, in OpenSTA and in ngspice."""
+    """Each aged path delay beside the fresh one of the same path and input edge, in OpenSTA and in ngspice;
+    fresh holds the rows of the fresh report by path and input edge."""
     lines = []
     for row in rows:
         key = (row.path, row.input_edge)
         if key not in fresh:
             raise PathsError(f"{row.path} input {row.input_edge}: no fresh delay to set beside the aged one")
-        sta, spice = fresh[key]
+        sta, spice = fresh[key].sta_ns, fresh[key].spice_ns
         lines.append(f"{row.path} input {row.input_edge}: sta {sta:.5f} ns fresh, {row.sta_ns:.5f} ns aged "
                      f"({row.sta_ns / sta:.4f}); spice {spice:.5f} ns fresh, {row.spice_ns:.5f} ns aged "
                      f"({row.spice_ns / spice:.4f})")

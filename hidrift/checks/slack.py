@@ -8,7 +8,7 @@ from hidrift.aging.derates import cell_derates, check_pairs, derate_tables, unco
 from hidrift.characterize.paths import read_modules
 from hidrift.liberty.operations import subset
 from hidrift.liberty.parser import parse_file
-from hidrift.liberty.report_checks import ReportChecksError, _run, _tool, synthesize
+from hidrift.liberty.report_checks import BORROW_ROW, BORROW_TITLE, ReportChecksError, _run, _tool, synthesize
 from hidrift.liberty.writer import write_csv, write_file
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -80,8 +80,6 @@ _TEXTS = re.compile(r"clock \S+ \((?:rise|fall) edge\)|clock source latency|cloc
                     r"|clock reconvergence pessimism|clock uncertainty|(?:input|output) external delay"
                     r"|library (setup|hold|recovery|removal) time|time borrowed from endpoint"
                     r"|time given to startpoint")
-_BORROW_TITLE = "Time Borrowing Information"
-_BORROW_ROW = re.compile(rf"(?:\S+ )?[a-z][a-z ]*[a-z]\s+{_NUMBER}")
 
 
 def _steps(text):
@@ -164,10 +162,10 @@ def read_report(text, source="report"):
 
         while index < len(lines) and not lines[index].strip():
             index += 1
-        if index < len(lines) and lines[index] == _BORROW_TITLE:
+        if index < len(lines) and lines[index] == BORROW_TITLE:
             index += 1
             while index < len(lines) and lines[index].strip():
-                if not (_RULE.fullmatch(lines[index]) or _BORROW_ROW.fullmatch(lines[index])):
+                if not (_RULE.fullmatch(lines[index]) or BORROW_ROW.fullmatch(lines[index])):
                     fail(f"unparsed line {lines[index]!r} in time borrowing", index)
                 index += 1
 

@@ -25,8 +25,8 @@ _HEADER = ("Startpoint", "Endpoint", "Path Group", "Path Type")
 _POINT = re.compile(r"(\S+) \((.+)\)")
 _SLACK = re.compile(r"\s+-?\d+(?:\.\d+)? +slack \((?:MET|VIOLATED)\)")
 _RULE = re.compile(r"-+")
-_BORROW_TITLE = "Time Borrowing Information"
-_BORROW_ROW = re.compile(r"(?:\S+ )?[a-z][a-z ]*[a-z]\s+-?\d+(?:\.\d+)?")  # a clock's name may lead
+BORROW_TITLE = "Time Borrowing Information"
+BORROW_ROW = re.compile(r"(?:\S+ )?[a-z][a-z ]*[a-z]\s+-?\d+(?:\.\d+)?")  # a clock's name may lead
 
 
 class ReportChecksError(RuntimeError):
@@ -124,11 +124,11 @@ def read_report(text, source="report"):
         # time borrowing of a latch path
         while index < len(lines) and not lines[index].strip():
             index += 1
-        if index < len(lines) and lines[index] == _BORROW_TITLE:
+        if index < len(lines) and lines[index] == BORROW_TITLE:
             index += 1
             while index < len(lines) and lines[index].strip():
                 line = lines[index]
-                if not (_RULE.fullmatch(line) or _BORROW_ROW.fullmatch(line)):
+                if not (_RULE.fullmatch(line) or BORROW_ROW.fullmatch(line)):
                     raise ReportChecksError(f"{source} line {index + 1}: unexpected line {line!r} in time borrowing")
                 index += 1
 
