@@ -21,13 +21,17 @@ AGED_LIB = $(AGED_DIR)/hidrift_lpflow_$(CORNER)_aged_$(PROFILE_NAME).lib
 AGED_DONE = $(AGED_DIR)/session.json
 VIEWS = build/aging/derates.csv
 KIT_CORNER_LIB = $(KIT_LIB)/sky130_fd_sc_hd__$(CORNER).lib
+# The committed libraries, per cell, and the committed ageing report of the default profile
+COMMITTED = lib/hd
+SAMPLE_REPORT = build/aging/report.sample.md
+SAMPLE_RUN = make rebuild at the commit that holds this file
 
 # With STEP=.ci/step each step prints its time
 step = $(if $(STEP),$(STEP) $(1) )
 
 .PHONY: all library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
 	check-capacitance check-constraints paths aged-check-points aged-check-capacitance aged-check-constraints test \
-	derate-views aged-paths check-derate-rows slack aged-report \
+	derate-views aged-paths check-derate-rows slack aged-report check-derate report-sample libraries rebuild \
 	grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
 
 all: library stress aged-library derate-views
@@ -125,18 +129,29 @@ slack: $(VIEWS)
 
 # reads what the stress stage, the R-D and Id-Vg checks, signoff, the check points, the paths and the slack check
 # left in build/; RUN names the run
-aged-report: $(VIEWS) signoff-aged aged-check-points paths aged-paths slack check-idvg rd-check
+REPORT_INPUTS = --profile $(PROFILE) --stress $(STRESS) --idvg build/aging/idvg.csv --rd build/aging/rd_check.csv \
+	--derates $(VIEWS) --tcl build/aging/derates.tcl --reference build/signoff/aged/models/reference.$(CORNER).csv \
+	--points $(AGED_DIR)/checkpoints.report.csv --paths build/paths/report.csv \
+	--aged-paths build/paths/aged/report.csv --slack build/slack/report.csv
+REPORT_NEEDS = $(VIEWS) signoff-aged aged-check-points paths aged-paths slack check-idvg rd-check
+
+aged-report: $(REPORT_NEEDS)
 	$(if $(RUN),,$(error give RUN="..." to name the run in the report))
-	$(call step,aged-report)$(HIDRIFT) age report --profile $(PROFILE) --stress $(STRESS) --idvg build/aging/idvg.csv \
-		--rd build/aging/rd_check.csv --derates $(VIEWS) --tcl build/aging/derates.tcl --reference build/signoff/aged/models/reference.$(CORNER).csv \
-		--points $(AGED_DIR)/checkpoints.report.csv --paths build/paths/report.csv \
-		--aged-paths build/paths/aged/report.csv --slack build/slack/report.csv --run "$(RUN)" \
-		--out build/aging/report.md
+	$(call step,aged-report)$(HIDRIFT) age report $(REPORT_INPUTS) --run "$(RUN)" --out build/aging/report.md
+
+# the same report as doc/aging_report.md names its run, which signoff's rebuilt check (signoff/fresh.toml)
+# compares with the committed file
+report-sample: $(REPORT_NEEDS)
+	$(call step,report-sample)$(HIDRIFT) age report $(REPORT_INPUTS) --run "$(SAMPLE_RUN)" --out $(SAMPLE_REPORT)
 
 # CHECKS OF BOTH
 
 rd-check: $(VENV)/installed
 	$(call step,rd-check)$(HIDRIFT) rd check
+
+# self-contained: it writes its own aged netlists through the stress stage and runs its own transients
+check-derate: $(VENV)/installed
+	$(call step,check-derate)$(HIDRIFT) check derate --corner $(CORNER) --profile $(PROFILE) --out build/derate_check
 
 # reads what `make stress` leaves in build/aging
 check-idvg: $(STRESS)
@@ -171,8 +186,9 @@ grid: $(VENV)/installed
 
 # SIGNOFF
 
-# SIGNOFF OPEN leaves every failing item on signoff/pending, so it passes here
-signoff-fresh: $(FRESH)
+# SIGNOFF OPEN leaves every failing item on signoff/pending, so it passes here. signoff/fresh.toml holds the
+# committed ageing report to the one just built, so signoff-fresh waits for the report's sample.
+signoff-fresh: $(FRESH) report-sample
 signoff-aged: $(AGED_DONE) $(STRESS)
 signoff-fresh signoff-aged: signoff-%:
 	mkdir -p build
@@ -187,12 +203,30 @@ histograms: $(VENV)/plots-installed signoff-fresh
 	$(call step,histograms)$(HIDRIFT) report histograms --reference build/signoff/fresh/models/reference.$(CORNER).csv \
 		--run "$(RUN)" --text build/histograms/reference.$(CORNER).md --png build/histograms/reference.$(CORNER).png
 
+# COMMITTED LIBRARIES
+
+# the committed per-cell files merged into build/lib/hd/, with no simulator
+libraries: $(VENV)/installed $(wildcard $(COMMITTED)/*/cells/*.lib)
+	rm -rf build/lib/hd
+	mkdir -p build/lib/hd/$(CORNER) build/lib/hd/$(AGED)
+	$(call step,libraries)$(HIDRIFT) merge build/lib/hd/$(CORNER)/$(notdir $(FRESH_LIB)) $(COMMITTED)/$(CORNER)/cells/*.lib
+	$(HIDRIFT) merge build/lib/hd/$(AGED)/$(notdir $(AGED_LIB)) $(COMMITTED)/$(AGED)/cells/*.lib
+
+# every session run again, and lib/ and doc/aging_report.md written from them
+rebuild: library aged-library report-sample
+	rm -rf $(COMMITTED)/$(CORNER) $(COMMITTED)/$(AGED)
+	mkdir -p $(COMMITTED)/$(CORNER)/cells $(COMMITTED)/$(AGED)/cells
+	cp $(FRESH_DIR)/cells/*.lib $(COMMITTED)/$(CORNER)/cells/
+	cp $(AGED_DIR)/cells/*.lib $(COMMITTED)/$(AGED)/cells/
+	cp $(SAMPLE_REPORT) doc/aging_report.md
+
 # CI
 
 # The two sessions come first, so that they start together and the rest runs beside them
 ci: library aged-session test rd-check check-idvg report-checks check-points check-settled check-capacitance \
 	check-constraints paths signoff-fresh histograms aged-check-points aged-check-capacitance aged-check-constraints \
-	mapping signoff-aged derate-views check-derate-rows aged-paths slack aged-report
+	mapping signoff-aged derate-views check-derate-rows aged-paths slack aged-report check-derate report-sample \
+	libraries
 
 clean:
 	rm -rf build

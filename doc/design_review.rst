@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates, the aged library, the derate views, the slack check and the ageing report of release 3. A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates, the aged library, the derate views, the slack check, the ageing report, the derate check and its planted fault of release 3 A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -52,15 +52,15 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
    * - R7
      - The planted fault has no build of its own, so the derate check reads results from before the patch, and a full aged rebuild would stop at the Id-Vg gate as a crash.
      - medium
-     - Not built yet (release 3). The derate check will be one self-contained command with no Id-Vg gate on its path.
+     - Built (release 3e). ``hidrift check derate`` (hidrift/checks/derate.py) runs the stress stage on its own check profile, writes the aged netlists through the stress stage's writer, and runs its own saturation sweep and fresh and aged transients, with no Id-Vg gate and nothing built before it on its path. signoff/aged.toml plants tests/faults/shift_on_nmos.patch and runs the check in the copy. Tests: tests/test_derate_check.py (the check passes on the product; a missing profile fails and leaves no report).
      - ``signoff run`` catches shift_on_nmos and names both arcs, and the same check passes on a clean copy.
-     - no
+     - yes
    * - R8
      - The hand estimate takes α from the linear region while the output PMOS works in saturation, and its band of 0.5 to 2 lets a factor of 2 through.
      - medium
-     - Not built yet (release 3). α and \|Vth\| will come from a saturation sweep, and the band will be 0.67 to 1.5 times the estimate.
+     - Built (release 3e). α and \|Vth\| come from a sweep of the fresh output PMOS at \|Vds\| = VDD, fitted over \|Vgs\| from 2/3 VDD to VDD, and the band is 0.67 to 1.5 times the estimate. Tests in tests/test_derate_check.py: the band just inside and just outside each end; the fit of a synthetic curve of known \|Vth\| and α, and its rms limit just inside and just past; missing or garbled sweep and transient results; the estimate worked out by hand from the printed \|Vth\|, α and ΔVth at clkinvkapwr_2 A→Y; and a copy patched by tests/faults/doubled_shift.patch, whose netlists take twice the requested shift, which fails on both arcs.
      - The check prints measured and estimated excess for both arcs, and a copy with ΔVth doubled must fail it.
-     - no
+     - yes
    * - R9
      - Merge compares only part of the header, so per-cell files of two corners that differ in temperature or default_arc_mode would be joined silently.
      - medium

@@ -123,7 +123,13 @@ def test_the_commands_write_the_derate_points_the_aged_library_and_its_session_r
                  "--profile", "profiles/ten_years.toml", "--out", str(tmp_path / "aged")]) == 0
     library = tmp_path / "aged" / "hidrift_lpflow_tt_025C_1v80_aged_ten_years.lib"
     assert parse_file(library).names == ["hidrift_lpflow_tt_025C_1v80_aged_ten_years"]
-    assert "aged by profile ten_years (profiles/ten_years.toml)" in library.read_text().splitlines()[0]
+    first = library.read_text().splitlines()[0]
+    assert "aged by profile ten_years (profiles/ten_years.toml)" in first
+    # the header names the command that made the library, as it was given
+    assert (f"Made by `hidrift age library --fresh {fresh} --direct {direct} --derates {points} --profile "
+            f"profiles/ten_years.toml --out {tmp_path / 'aged'}`." in first)
+    cell_files = sorted((tmp_path / "aged" / "cells").glob("*.lib"))
+    assert cell_files and all(path.read_text().splitlines()[0] == first for path in cell_files)
     facts = json.loads((tmp_path / "aged" / "session.json").read_text())
     assert facts["netlists"] == record["netlists"] and facts["profile"] == "profiles/ten_years.toml"
 

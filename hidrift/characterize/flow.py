@@ -285,9 +285,10 @@ def session_points(grids):
 
 
 def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, run_name=None, netlists=None,
-                 profile=None):
+                 profile=None, command=None):
     """The session of a corner on the kit's netlists, or with a netlist folder and its profile, on aged
-    netlists. run_name (the corner's by default) names the run folder and the output folder under lib_root."""
+    netlists. run_name (the corner's by default) names the run folder and the output folder under lib_root.
+    command, the command line that ran the session, heads the library."""
     if (netlists is None) != (profile is None):
         raise FlowError("aged netlists and their profile are given together")
     run_name = run_name or corner_name
@@ -316,13 +317,14 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     if netlist_record(inputs.netlists) != record:
         raise FlowError(f"a netlist of {', '.join(names)} changed while the session ran")
     (out / "cells").mkdir(parents=True, exist_ok=True)
+    made = f" Made by `{command}`." if command else ""
     if profile is None:
-        header = library_header(inputs.header, inputs.corner, results, shown(folder))
+        header = library_header(inputs.header, inputs.corner, results, shown(folder), note=made)
     else:
         header = library_header(inputs.header, inputs.corner, results, shown(folder),
                                 f"{LIBRARY_PREFIX}_{run_name}_{profile.name}_direct",
                                 f" Aged session of profile {profile.name} ({shown(profile.path)}) on the aged "
-                                f"netlists of {shown(netlists)}")
+                                f"netlists of {shown(netlists)}.{made}")
 
     cell_files = []
     try:

@@ -399,3 +399,42 @@ prints each path delay beside the fresh one.
 profile and what the stress stage, the R-D and Id-Vg checks, signoff, the check points, the timed paths
 and the slack check left in build/, and names the run that made it. Every input must be present and
 whole, or no report is written. CI prints the report.
+
+doc/aging_report.md is the report of the default profile, committed. `make report-sample` writes the
+same report into build/aging/report.sample.md, naming its run as `make rebuild` of the commit that holds
+the file rather than by the commit's hash, and signoff's rebuilt check (signoff/fresh.toml) requires it
+to equal the committed file byte for byte, so CI fails when the report goes stale. `make rebuild` copies
+it to doc/aging_report.md with the per-cell library files of lib/hd/.
+
+## The derate check and the planted fault
+
+`hidrift check derate` (`make check-derate`, hidrift/checks/derate.py) is one command that needs
+nothing built before it. For each output-rise arc of an inverting single-stage path, clkinvkapwr_2 A→Y
+and isobufsrc_4 SLEEP→X with A = 1, it:
+
+1. runs the stress stage on a check profile stated in the module: the lifetime, temperatures and
+   reference shift of the profile given (profiles/ten_years.toml by default), with P(A) = 0 for
+   clkinvkapwr_2 and P(A) = 1, P(SLEEP) = 0 for isobufsrc_4. The check fails unless every PMOS on the
+   output-rise path (those reached from the output through PMOS channels without passing a supply) has a
+   duty of 1 and one shift, so the series stack of isobufsrc_4 shifts as one device;
+2. writes the aged netlist with the stress stage's own writer (`write_outputs`), into the check's folder;
+3. sweeps the fresh output PMOS at |Vds| = VDD (decks/saturation.sp, |Vgs| in steps of VDD/36) and fits
+   Id = k·(|Vgs| − |Vth|)^α by least squares in ln Id over |Vgs| from 2/3 VDD to VDD, failing when the
+   fit's rms in ln Id is over 0.01. The α-power law describes strong inversion, and at the smallest slew
+   the gate sits at its rail through the whole output edge, so the fit takes the top of the curve;
+4. runs its own fresh and aged transients from the DC state (decks/settled_edge.sp) at the smallest slew
+   and the largest load of the arc's grid in cells/grids.toml, where the output stage sets the delay;
+5. compares the measured excess, aged/fresh − 1, with the estimated excess
+   ((VDD − |Vth|)/(VDD − |Vth| − ΔVth))^α − 1, where ΔVth is the shift that the stress stage requested.
+   The ratio must lie within 0.67 to 1.5, the specification's band.
+
+It prints each arc's measured and estimated excess and their ratio, writes build/derate_check/report.csv,
+and on a failure ends with a line naming every arc outside the band. No Id-Vg gate stands on its path, so
+a patched copy fails the check rather than crashing.
+
+tests/faults/shift_on_nmos.patch is the planted fault: it moves each PMOS's shift in the aged-netlist
+writer to the NMOS that share its gate net. signoff cannot see it, because the aged session runs the same
+netlists that the aged library then follows. signoff/aged.toml plants it in a copy of the project and runs
+the derate check there, which must fail and name both arcs; signoff also runs the check on a clean copy,
+where it must pass. The Id-Vg check does not catch this fault either: it compares the aged netlists with
+what the (patched) writer gives and sweeps devices that it shifts itself.

@@ -577,6 +577,48 @@ The report build/aging/report.md of that run gives r(S) after 10 cycles at S = 0
 cycled solve (0.7071 over many cycles), so an enable switched about ten times shifts 9.4% more than the
 report's figures.
 
+## The derate check and the planted fault
+
+Run: `hidrift check derate` (signoff 1.6c for the fault) on the development machine on 2026-12-21, from
+the working tree of release 3e, on the default profile with the check's own probabilities. Each arc
+runs at the smallest slew and the largest load of its grid. Every PMOS of each output-rise path took a
+duty of 1 and the reference shift of 40 mV. The fresh output PMOS, X0 of either cell (the same
+pfet_01v8_hvt at W = 1 µm, L = 0.15 µm), gave |Vth| 0.9284 V and α 1.2722 from the saturation fit over
+|Vgs| from 1.2 V to 1.8 V, with an rms of 0.0045 in ln Id, so the estimate is 6.1591% for both.
+
+| arc | load | fresh | aged | measured excess | estimated | ratio |
+|---|---|---|---|---|---|---|
+| clkinvkapwr_2 A→Y cell_rise | 0.395518 pF | 983.187 ps | 1039.177 ps | 5.6947% | 6.1591% | 0.9246 |
+| isobufsrc_4 SLEEP→X cell_rise (A = 1) | 0.254527 pF | 1010.617 ps | 1078.887 ps | 6.7553% | 6.1591% | 1.0968 |
+
+The same check in copies with a deliberate test bug of tests/faults/ applied:
+
+| copy | clkinvkapwr_2 A→Y | isobufsrc_4 SLEEP→X | verdict |
+|---|---|---|---|
+| shift_on_nmos.patch (the shift on the NMOS), in signoff's faults check | −0.0051%, ratio −0.0008 | −0.0188%, ratio −0.0031 | both arcs fail, named |
+| doubled_shift.patch (the netlist takes twice the requested shift) | 12.1594%, ratio 1.9742 | 14.4674%, ratio 2.3489 | both arcs fail, named |
+
+`signoff run signoff/aged.toml` passed its faults check (1 of 1, 166 s): the check passed on a clean copy
+and failed in the patched one with the line that names both arcs.
+
+The isobufsrc_4 stack is slowed more than the single-device estimate says (ratio 1.10) and the inverter
+less (0.92). The slope of ln Id at |Vgs| = VDD, from the sweep's last two points, predicts 5.74% for
+40 mV, close to the inverter's 5.69%. A first fit over |Vgs| from VDD/2 gave |Vth| 0.7801 V, α 1.7338
+and an rms of 0.031 in ln Id, an estimate of 7.18% and ratios of 0.79 and 0.94, which also lie in the
+band. The fit's lower end was moved to 2/3 VDD because its points below that bend into the subthreshold
+tail (the rms fell to 0.0045), not to move a ratio.
+
+## Release 3: which run made which figure
+
+| figures | run |
+|---|---|
+| the R-D solver's model check and cycled rows (doc/aging.md) | `hidrift rd check` on the development machine on 2026-12-20, from the working tree of the commit that added the solver; every CI run prints the same rows |
+| the stress table of the default profile and the Id-Vg check (doc/aging.md) | `make stress` and `make check-idvg` on the development machine on 2026-12-20, from the working tree of the commit that added the stress stage; the clean-clone CI run of bfb7eaa printed the same |
+| the aged session, the aged library, its kit median, check points, capacitances and constraints (The aged library, above) | the clean-clone CI run of 7751927 on 2026-12-21 |
+| derates.tcl, the tables it leaves optimistic, the slack check, the aged timed paths and r(S) after 10 cycles (Derate views, slack and the aged paths, above) | the clean-clone CI run of be11139 on 2026-12-21 |
+| the derate check and the planted fault (above) | `hidrift check derate` and `signoff run signoff/aged.toml` on the development machine on 2026-12-21, from the working tree of release 3e |
+| lib/hd/ and doc/aging_report.md | the sessions and the report of the development machine on 2026-12-21, from the working tree of release 3e, copied as `make rebuild` copies them; signoff's rebuilt check holds them to every CI build |
+
 ## Pin capacitance against a second simulation
 
 Run: `make check-capacitance` on the library of the session above (about 60 s, two benches at a
