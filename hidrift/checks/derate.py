@@ -1,11 +1,3 @@
-"""The derate check (`hidrift check derate`): the aged netlist's rise derate of an inverting single-stage arc
-against an alpha-power estimate from the requested threshold shift.
-
-The check is one command that needs nothing built before it: for each arc it runs the product's stress stage on
-the check profile below, writes the aged netlist through the product's own writer, sweeps the fresh output PMOS
-in saturation for |Vth| and alpha, and runs its own fresh and aged transients at the smallest slew and the
-largest load of the arc's grid, where the output stage sets the delay."""
-
 import dataclasses
 import math
 import re
@@ -337,7 +329,7 @@ def check_arc(arc, base, inputs, grids, out):
                         str(inputs.paths["models"]), profile, folder / "stress_run")
     shift = path_shift(arc, stress, path)
     written = write_outputs(stress, profile, {arc.cell: netlist}, folder / "stress")
-    aged_netlist = [path for path in written if path.name == "netlists"][0] / f"{arc.cell}.sp"
+    aged_netlist = [written_path for written_path in written if written_path.name == "netlists"][0] / f"{arc.cell}.sp"
 
     # |Vth| AND ALPHA OF THE FRESH OUTPUT PMOS
     device = next(device for device in path if arc.pin.lower() in (device.drain.lower(), device.source.lower()))

@@ -12,8 +12,9 @@ on the same machine from the working tree of the commit that runs each edge from
 `.ci/run` repeats the session and every check after it and prints the same figures, because every
 input and seed is fixed. The Liberty core's runs were made on 2026-12-20 on the same machine
 (8 cores, Python 3.11.7), from commit ea08f8d, which added `hidrift roundtrip`. The aged library's
-figures and the newest CI step times come from the clean-clone CI run of commit 7751927 on 2026-12-21,
-and the model-loading probes from the development machine on the same day.
+figures come from the clean-clone CI run of commit 7751927 on 2026-12-21, the newest CI step times
+from that of commit b595372 on the same day, and the model-loading probes from the development machine
+on the same day.
 
 ## Round trip of the kit's corners
 
@@ -41,36 +42,44 @@ a gate). OpenSTA's report_checks gave identical text for the original file and i
 
 ## CI step times
 
-Run: `.ci/run` in a clean clone of commit be11139 on 2026-12-21, held to two cores with taskset and an
-empty HOME. It ended green in 1422 s of wall time, against the limit of 3600 s. After the install and
+Run: `.ci/run` in a clean clone of commit b595372 on 2026-12-21, held to two cores with taskset and an
+empty HOME. It ended green in 1764 s of wall time, against the limit of 3600 s. After the install and
 the stress stage, every step ran in one `make -k -j2 ci`, the two sessions first and side by side, and
-the rest beside them as cores came free. The 28 steps' own times sum to 2774 s.
+the rest beside them as cores came free. The 31 steps' own times sum to 3423 s.
 
 | step | time |
 |---|---|
-| install (venv, pip, apt) | 37 s |
-| stress | 19 s |
-| library (fresh session, wall 822.1 s, model load 52.6 s) | 827 s |
-| aged-session (wall 814.8 s, model load 51.1 s) | 824 s |
-| test (1147 tests) | 496 s |
-| roundtrip, two workers | 143 s |
+| install (venv, pip, apt) | 48 s |
+| stress | 23 s |
+| library (fresh session, wall 852.9 s, model load 58.4 s) | 861 s |
+| aged-session (wall 885.9 s, model load 57.6 s) | 896 s |
+| test (1197 tests) | 673 s |
+| roundtrip, two workers | 163 s |
 | report-checks | 5 s |
-| rd-check | 5 s |
-| check-idvg | 9 s |
-| check-points, aged-check-points | 1 s, 1 s |
-| check-settled | 14 s |
-| check-capacitance, aged-check-capacitance | 76 s, 78 s |
-| check-constraints, aged-check-constraints | 60 s, 74 s |
-| paths, aged-paths | 17 s, 20 s |
+| rd-check | 10 s |
+| check-idvg | 24 s |
+| check-points, aged-check-points | 1 s, 2 s |
+| check-settled | 23 s |
+| check-capacitance, aged-check-capacitance | 98 s, 85 s |
+| check-constraints, aged-check-constraints | 66 s, 93 s |
+| paths, aged-paths | 23 s, 15 s |
 | derates, aged-library | 2 s, 2 s |
-| derate-views (with the plot), check-derate-rows | 17 s, 2 s |
-| slack | 7 s |
-| aged-report | 1 s |
-| mapping | 1 s |
-| signoff-fresh, signoff-aged | 17 s, 12 s |
+| derate-views (with the plot), check-derate-rows | 20 s, 1 s |
+| slack | 4 s |
+| check-derate | 85 s |
+| aged-report, report-sample | 2 s, 1 s |
+| libraries | 1 s |
+| mapping | 3 s |
+| signoff-fresh, signoff-aged (with the planted fault, 158 s) | 14 s, 172 s |
 | histograms | 7 s |
 
-The run of commit 7751927 before it, without the derate views, the slack check, the aged paths and
+The run of commit be11139 before it, without the derate check, the planted fault and the committed
+samples, ended green in 1422 s with its 28 steps summing to 2774 s (tests 496 s for 1147 tests). The
+derate check runs five times in this run: once as its own step, twice in signoff's faults check (on a
+clean copy and on the patched one) and twice in the tests (the clean check and the doubled-shift copy),
+about 80 s each.
+
+The run of commit 7751927 before that, without the derate views, the slack check, the aged paths and
 the report, ended green in 1544 s with its steps summing to 2958 s (tests 580 s for 1033 tests), on the
 same machine on the same day.
 
@@ -580,7 +589,8 @@ report's figures.
 ## The derate check and the planted fault
 
 Run: `hidrift check derate` (signoff 1.6c for the fault) on the development machine on 2026-12-21, from
-the working tree of release 3e, on the default profile with the check's own probabilities. Each arc
+the working tree of release 3e, and the clean-clone CI run of its commit b595372 on the same day, which
+printed the same figures to the last digit, on the default profile with the check's own probabilities. Each arc
 runs at the smallest slew and the largest load of its grid. Every PMOS of each output-rise path took a
 duty of 1 and the reference shift of 40 mV. The fresh output PMOS, X0 of either cell (the same
 pfet_01v8_hvt at W = 1 µm, L = 0.15 µm), gave |Vth| 0.9284 V and α 1.2722 from the saturation fit over
@@ -591,15 +601,18 @@ pfet_01v8_hvt at W = 1 µm, L = 0.15 µm), gave |Vth| 0.9284 V and α 1.2722 fro
 | clkinvkapwr_2 A→Y cell_rise | 0.395518 pF | 983.187 ps | 1039.177 ps | 5.6947% | 6.1591% | 0.9246 |
 | isobufsrc_4 SLEEP→X cell_rise (A = 1) | 0.254527 pF | 1010.617 ps | 1078.887 ps | 6.7553% | 6.1591% | 1.0968 |
 
-The same check in copies with a deliberate test bug of tests/faults/ applied:
+The same check in copies with a deliberate test bug of tests/faults/ applied, on the development machine
+on 2026-12-21: shift_on_nmos in signoff's faults check, and doubled_shift in a copy of hidrift/, decks/,
+cells/ and profiles/ made as the test makes it:
 
 | copy | clkinvkapwr_2 A→Y | isobufsrc_4 SLEEP→X | verdict |
 |---|---|---|---|
 | shift_on_nmos.patch (the shift on the NMOS), in signoff's faults check | −0.0051%, ratio −0.0008 | −0.0188%, ratio −0.0031 | both arcs fail, named |
 | doubled_shift.patch (the netlist takes twice the requested shift) | 12.1594%, ratio 1.9742 | 14.4674%, ratio 2.3489 | both arcs fail, named |
 
-`signoff run signoff/aged.toml` passed its faults check (1 of 1, 166 s): the check passed on a clean copy
-and failed in the patched one with the line that names both arcs.
+`signoff run signoff/aged.toml` passed its faults check (1 of 1, 166 s on the development machine, 158 s
+in the CI run): the check passed on a clean copy and failed in the patched one with the line that names
+both arcs.
 
 The isobufsrc_4 stack is slowed more than the single-device estimate says (ratio 1.10) and the inverter
 less (0.92). The slope of ln Id at |Vgs| = VDD, from the sweep's last two points, predicts 5.74% for
@@ -616,8 +629,8 @@ tail (the rms fell to 0.0045), not to move a ratio.
 | the stress table of the default profile and the Id-Vg check (doc/aging.md) | `make stress` and `make check-idvg` on the development machine on 2026-12-20, from the working tree of the commit that added the stress stage; the clean-clone CI run of bfb7eaa printed the same |
 | the aged session, the aged library, its kit median, check points, capacitances and constraints (The aged library, above) | the clean-clone CI run of 7751927 on 2026-12-21 |
 | derates.tcl, the tables it leaves optimistic, the slack check, the aged timed paths and r(S) after 10 cycles (Derate views, slack and the aged paths, above) | the clean-clone CI run of be11139 on 2026-12-21 |
-| the derate check and the planted fault (above) | `hidrift check derate` and `signoff run signoff/aged.toml` on the development machine on 2026-12-21, from the working tree of release 3e |
-| lib/hd/ and doc/aging_report.md | the sessions and the report of the development machine on 2026-12-21, from the working tree of release 3e, copied as `make rebuild` copies them; signoff's rebuilt check holds them to every CI build |
+| the derate check and the planted fault (above) | `hidrift check derate` and `signoff run signoff/aged.toml` on the development machine on 2026-12-21, from the working tree of release 3e, and the clean-clone CI run of b595372 |
+| lib/hd/ and doc/aging_report.md | the sessions and the report of the development machine on 2026-12-21, from the working tree of release 3e, copied as `make rebuild` copies them; signoff's rebuilt check held them to the CI build of b595372 (7 of 7 in fresh.toml, 6 of 6 in aged.toml) and holds them to every later one |
 
 ## Pin capacitance against a second simulation
 
