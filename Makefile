@@ -6,6 +6,10 @@ AGED ?= $(CORNER)_aged
 HIDRIFT = $(VENV)/bin/hidrift
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 PROFILE_NAME = $(basename $(notdir $(PROFILE)))
+PROCESS = $(firstword $(subst _, ,$(CORNER)))
+MODELS = build/models/sky130_$(PROCESS).spice
+# The flat copies that the tests include: the equivalence test runs tt, ss and ff
+TEST_MODELS = $(sort $(MODELS) build/models/sky130_tt.spice build/models/sky130_ss.spice build/models/sky130_ff.spice)
 
 # Each session leaves session.json last, so that file stands for the whole session
 SOURCES := $(shell find hidrift -name '*.py' -o -name '*.lark') $(wildcard decks/*.sp cells/*.toml)
@@ -29,7 +33,7 @@ SAMPLE_RUN = make rebuild at the commit that holds this file
 # With STEP=.ci/step each step prints its time
 step = $(if $(STEP),$(STEP) $(1) )
 
-.PHONY: all library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
+.PHONY: all models library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
 	check-capacitance check-constraints paths aged-check-points aged-check-capacitance aged-check-constraints test \
 	derate-views aged-paths check-derate-rows slack aged-report check-derate report-sample libraries rebuild \
 	grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
@@ -42,6 +46,15 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# MODELS
+
+# The flat copy of a model section, which every deck but the characterisation session includes. Its generator
+# writes a make rule beside it that lists every kit file it was made from, so a kit update makes it again.
+models: $(MODELS)
+build/models/sky130_%.spice: $(VENV)/installed hidrift/spice/models.py
+	$(call step,models-$*)$(HIDRIFT) models --section $*
+-include $(wildcard build/models/*.d)
+
 # SESSIONS AND LIBRARIES
 
 library: $(FRESH)
@@ -49,7 +62,7 @@ $(FRESH): $(VENV)/installed $(SOURCES)
 	$(call step,library)$(HIDRIFT) characterize --corner $(CORNER)
 
 stress: $(STRESS)
-$(STRESS): $(VENV)/installed $(SOURCES) $(PROFILE)
+$(STRESS): $(VENV)/installed $(SOURCES) $(PROFILE) $(MODELS)
 	$(call step,stress)$(HIDRIFT) age stress --corner $(CORNER) --profile $(PROFILE)
 
 aged-session: $(SESSION)
@@ -85,19 +98,19 @@ check-points: $(FRESH)
 SETTLED_POINTS = sky130_fd_sc_hd__lpflow_isobufsrc_4:SLEEP:X:cell_rise:0.122474:0.00141285 \
 	sky130_fd_sc_hd__lpflow_inputiso1p_1:A:X:cell_fall:0.122474:0.00131413
 
-check-settled: $(FRESH)
+check-settled: $(FRESH) $(MODELS)
 	$(call step,check-settled)$(HIDRIFT) check settled --library $(FRESH_LIB) --corner $(CORNER) \
 		--out build/settled $(SETTLED_POINTS:%=--point %)
 
-check-capacitance: $(FRESH)
+check-capacitance: $(FRESH) $(MODELS)
 	$(call step,check-capacitance)$(HIDRIFT) check capacitance --library $(FRESH_LIB) --corner $(CORNER) \
 		--out build/capacitance/$(CORNER) --report build/capacitance/$(CORNER)/report.csv
 
-check-constraints: $(FRESH)
+check-constraints: $(FRESH) $(MODELS)
 	$(call step,check-constraints)$(HIDRIFT) check constraints --library $(FRESH_LIB) --corner $(CORNER) \
 		--out build/constraint_bench/$(CORNER)
 
-paths: $(FRESH)
+paths: $(FRESH) $(MODELS)
 	$(call step,paths)$(HIDRIFT) check paths --library $(FRESH_LIB) --corner $(CORNER) --out build/paths
 
 # CHECKS OF THE AGED LIBRARY
@@ -108,15 +121,15 @@ aged-check-points: $(AGED_DONE)
 		--points $(SESSION_DIR)/checkpoints.csv --report $(AGED_DIR)/checkpoints.report.csv
 
 # the benches simulate the aged netlists that session.json beside the aged library records
-aged-check-capacitance: $(AGED_DONE)
+aged-check-capacitance: $(AGED_DONE) $(MODELS)
 	$(call step,aged-check-capacitance)$(HIDRIFT) check capacitance --library $(AGED_LIB) --corner $(CORNER) \
 		--out build/capacitance/$(AGED) --report build/capacitance/$(AGED)/report.csv
 
-aged-check-constraints: $(AGED_DONE)
+aged-check-constraints: $(AGED_DONE) $(MODELS)
 	$(call step,aged-check-constraints)$(HIDRIFT) check constraints --library $(AGED_LIB) --corner $(CORNER) \
 		--out build/constraint_bench/$(AGED)
 
-aged-paths: $(AGED_DONE) paths
+aged-paths: $(AGED_DONE) paths $(MODELS)
 	$(call step,aged-paths)$(HIDRIFT) check paths --library $(AGED_LIB) --corner $(CORNER) --out build/paths/aged \
 		--beside build/paths/report.csv
 
@@ -150,17 +163,17 @@ rd-check: $(VENV)/installed
 	$(call step,rd-check)$(HIDRIFT) rd check
 
 # self-contained: it writes its own aged netlists through the stress stage and runs its own transients
-check-derate: $(VENV)/installed
+check-derate: $(VENV)/installed $(MODELS)
 	$(call step,check-derate)$(HIDRIFT) check derate --corner $(CORNER) --profile $(PROFILE) --out build/derate_check
 
 # reads what `make stress` leaves in build/aging
-check-idvg: $(STRESS)
+check-idvg: $(STRESS) $(MODELS)
 	$(call step,check-idvg)$(HIDRIFT) check idvg --corner $(CORNER)
 
 mapping: $(FRESH) $(AGED_DONE)
 	$(call step,mapping)$(HIDRIFT) check mapping $(FRESH_LIB) $(AGED_LIB) --out build/mapping
 
-test: $(VENV)/plots-installed
+test: $(VENV)/plots-installed $(TEST_MODELS)
 	$(call step,test)$(VENV)/bin/python -m pytest -q
 
 roundtrip: $(VENV)/installed
@@ -181,7 +194,7 @@ $(VENV)/plots-installed: $(VENV)/installed
 	$(VENV)/bin/pip install --quiet -e '.[test,plots]'
 	touch $@
 
-grid: $(VENV)/installed
+grid: $(VENV)/installed $(MODELS)
 	$(HIDRIFT) grid --corner $(CORNER)
 
 # SIGNOFF

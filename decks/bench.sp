@@ -1,5 +1,6 @@
 * hidrift bench ${cell} at ${corner}
-.lib "${models}" ${process}
+* .lib of the kit's model file in the session, .include of its flat copy in the grid study and the tests
+${models}
 .include "${netlist}"
 .temp ${temp}
 .option ${options}

@@ -1,5 +1,5 @@
 * hidrift constraint bench: ${cell} at ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temp}
 .option reltol=1e-4

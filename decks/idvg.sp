@@ -1,5 +1,5 @@
 * hidrift Id-Vg check of the aged netlists, ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .temp ${temp}
 
 * DEVICES

@@ -1,5 +1,5 @@
 * hidrift timed path ${path} at ${corner}: ${cells}
-.lib "${models}" ${process}
+.include "${models}"
 ${includes}
 .temp ${temp}
 .option ${options}

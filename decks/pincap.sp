@@ -1,5 +1,5 @@
 * hidrift pin capacitance bench: ${cell} pin ${pin}, side inputs ${state}, ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temp}
 

@@ -1,5 +1,5 @@
 * hidrift saturation sweep of ${cell} ${device} (${model}), |Vds| = ${vdd} V, ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .temp ${temp}
 .option reltol=1e-4
 

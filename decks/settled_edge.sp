@@ -1,5 +1,5 @@
 * hidrift settled edge: ${cell} ${arc} ${kind}, slew ${slew} ns, load ${load} pF, ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 .include "${netlist}"
 .temp ${temp}
 .option reltol=1e-4

@@ -1,5 +1,5 @@
 * hidrift stress states ${corner}
-.lib "${models}" ${process}
+.include "${models}"
 ${includes}
 .temp ${temp}
 .option ${options}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), and H1, a finding on the built session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates, the aged library, the derate views, the slack check, the ageing report, the derate check and its planted fault of release 3 A test marked "no" under exists is planned and not built yet.
+This table lists every finding of the design review of the plan (R1 to R15) and every case of a second review of the plan filed later (S1 to S6), H1, a finding on the built session, and H5 and V10 of the fifth review, on the model loading of every deck but the session, each with its fix and the test or run that covers it. Its status is that of the Liberty core of release 1, the build of six cells at tt_025C_1v80 (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, clkbufkapwr_8, inputiso1p_1, isobufsrc_4, inputisolatch_1 and lsbuf_lh_isowell_4) and the R-D solver, the stress stage, the aged netlists, the Id-Vg check, the aged session, the derates, the aged library, the derate views, the slack check, the ageing report, the derate check and its planted fault of release 3, and the flat model copy. A test marked "no" under exists is planned and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,18 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - high
      - Each edge of every combinational arc runs in a transient of its own from the DC operating point at the input's starting level (decks/char_point.sp). The latch's enable arc runs two transients from the DC state of the open latch (decks/char_edge.sp), each storing its value with its own closing edge.
      - ``make check-settled`` in CI runs that isobufsrc_4 point from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1%. tests/test_edges.py renders both point blocks and runs a made-up inverter with a 1 ms leakage node against a hand calculation.
+     - yes
+   * - H5
+     - Release 4 does not fit CI as the flow stands. About 100 ngspice processes outside the sessions each load the models with ``.lib`` of the combined file, which reads the includes of all 19 of its sections, at 6 to 10 s a load.
+     - high
+     - Every deck but the characterisation session includes a flat copy of its corner's section, written by ``hidrift models --section SECTION`` (hidrift/spice/models.py) into build/models/ with every ``.include`` expanded in place. The session keeps ``.lib``.
+     - tests/test_models.py runs an edge of clkinvkapwr_2 and the Id-Vg deck at tt, ss and ff with ``.lib`` and with the copy and requires byte-identical raw files less the Date line, and a copy with one parameter moved by 1e-8 relative must differ. It also refuses a missing include, a section with no ``.endl``, an analysis, ``.control``, ``.lib``, ``.end`` or ``.endl`` line inside the section and an unknown section, each with its file and line. doc/results.md gives the load times, the test suite's time and the CI step times before and after.
+     - yes
+   * - V10
+     - The flat copy is not tied to the models that the session read. After a kit update the session loads the new models by ``.lib`` while build/models/ keeps the old copy, and every bench then simulates old models.
+     - medium
+     - The copy's header records the sha256 of every file read and of its own body. Every deck renderer takes the copy through ``Models.include``, which refuses a stale or edited copy and names the changed file. The generator writes a make rule that lists every file read, which the Makefile includes. session.json records the model files of the section, and the capacitance and constraint benches and the timed paths refuse a copy made from other files.
+     - tests/test_models.py (a copied kit with one included file changed is refused, as are a removed file, an edited body and a copy of another section or file), and the tests of the three benches, which refuse a session whose model record is missing or differs from the copy.
      - yes
 
 Second review

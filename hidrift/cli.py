@@ -9,6 +9,7 @@ from hidrift.characterize import flow
 from hidrift.characterize.capacitance import check_capacitance
 from hidrift.characterize.check import check_points_file
 from hidrift.characterize.constraint_bench import run_constraint_bench
+from hidrift.characterize.corner import kit_paths
 from hidrift.characterize.paths import beside_lines, run_paths
 from hidrift.aging import derates as aging_derates
 from hidrift.aging.library import build as build_aged_library, session_facts
@@ -26,6 +27,7 @@ from hidrift.liberty import mapping, report_checks
 from hidrift.liberty.roundtrip import library_files, round_trip_all
 from hidrift.liberty.writer import write_csv, write_file
 from hidrift.report.histograms import histograms
+from hidrift.spice.models import MODELS_DIR, Models
 
 
 def _settled_point(text):
@@ -58,6 +60,13 @@ def command_characterize(args):
     library, _ = flow.characterize(args.corner, args.cells, args.grids, args.lib, args.runs, run_name=args.name,
                                    netlists=args.netlists, profile=profile, command=args.command_line)
     print(f"library written to {library}")
+
+
+def command_models(args):
+    models = Models(kit_paths()["models"], args.section, args.out)
+    flat = models.write()
+    print(f"section {args.section} of {flat.entry}: {len(flat.files)} files read, {len(flat.body)} lines written "
+          f"to {models.flat}, its make rule to {models.flat.with_suffix('.d')}")
 
 
 def command_roundtrip(args):
@@ -310,6 +319,13 @@ def main(argv=None):
     build.add_argument("--netlists", type=Path, help="a folder of aged netlists CELL.sp, simulated as they lie")
     build.add_argument("--profile", type=Path, help="the profile that aged the netlists of --netlists")
     build.set_defaults(run=command_characterize)
+
+    flat = commands.add_parser("models", help="a flat copy of a section of the kit's model file, which every deck "
+                               "but the characterisation session includes")
+    flat.add_argument("--section", required=True, help="the section of libs.tech/combined/sky130.lib.spice, "
+                      "such as tt")
+    flat.add_argument("--out", type=Path, default=MODELS_DIR, help="the folder of the copy")
+    flat.set_defaults(run=command_models)
 
     roundtrip = commands.add_parser("roundtrip", help="parse, write, parse again and compare Liberty files")
     roundtrip.add_argument("files", nargs="+", type=Path, help="Liberty files, or folders standing for their .lib files")

@@ -4,12 +4,13 @@ from pathlib import Path
 import pytest
 
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, kit_paths, parse_corner
 from hidrift.characterize.flow import cell_netlists
 from hidrift.characterize.header import Header
 from hidrift.characterize.recorded import RecordError, netlist_record
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants
 from hidrift.liberty.tree import Group
+from hidrift.spice.models import Models
 from hidrift.spice.netlist import subckt_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,23 +29,29 @@ def small_header():
     return header
 
 
-def inverter_session(corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=((0.2, 0.02),), step_cut=1):
+def inverter_session(corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=((0.2, 0.02),), step_cut=1,
+                     by_lib=False):
     cells = load_cells(ROOT / "cells" / "lpflow.toml")
     cell = cells[INVERTER]
     paths = kit_paths()
     plan = CellPlan(cell, INVERTER, subckt_text(paths["spice"].read_text(), INVERTER))
     grids = {("A", "Y"): (slews, loads)}
     plan.variants = make_variants(cell, grids, {("A", "Y"): list(checks)}, "c0a")
-    return SessionPlan(parse_corner(corner), small_header(), [plan], str(paths["models"]), step_cut)
+    return SessionPlan(parse_corner(corner), small_header(), [plan], corner_models(parse_corner(corner)), step_cut,
+                       by_lib=by_lib)
 
 
-def write_session(folder, names):
-    """folder/session.json recording the kit's netlists of the named cells, written to folder/netlists."""
+def write_session(folder, names, models=None):
+    """folder/session.json recording the kit's netlists of the named cells, written to folder/netlists, and the
+    model files of models where given."""
     folder = Path(folder)
     cells = load_cells(ROOT / "cells" / "lpflow.toml")
     netlists = cell_netlists([cells[name] for name in names], folder / "netlists")
+    facts = {"netlists": netlist_record(netlists)}
+    if models is not None:
+        facts["models"] = models.record()
     session = folder / "session.json"
-    session.write_text(json.dumps({"netlists": netlist_record(netlists)}, indent=1))
+    session.write_text(json.dumps(facts, indent=1))
     return session
 
 
@@ -68,6 +75,40 @@ def refused_before_any_run(monkeypatch, module, folder, names, spoiled, how, run
         run(session)
 
 
+def unrecorded_models(facts):
+    del facts["models"]
+
+
+def other_model_digest(facts):
+    files = facts["models"]["files"]
+    files[next(iter(files))] = "0" * 64
+
+
+MODELS_SPOILED = {"unrecorded": (unrecorded_models, "the session records no model files, so the flat copy "),
+                  "other_digest": (other_model_digest, r"the session read \S+ as sha256 0{64}, the flat copy \S+ "
+                                                       r"was made from sha256 [0-9a-f]{64}$")}
+
+
+def models_refused_before_any_run(monkeypatch, module, folder, names, how, run):
+    """run(session) on a session of the kit's tt models whose record of them is then removed or given another
+    sha256 of a model file is refused, with no tool run."""
+    session = write_session(folder, names, corner_models(parse_corner("tt_025C_1v80")))
+    spoil, message = MODELS_SPOILED[how]
+    facts = json.loads(session.read_text())
+    spoil(facts)
+    session.write_text(json.dumps(facts, indent=1))
+    monkeypatch.setattr(f"{module}.run_tool", lambda *args, **kwargs: pytest.fail("a tool ran"))
+    with pytest.raises(RecordError, match=f"session.json: {message}"):
+        run(session)
+
+
 @pytest.fixture
 def header():
     return small_header()
+
+
+@pytest.fixture
+def case_models(tmp_path):
+    """Section tt of a small model file of tests/cases/models, whose flat copy goes to tmp_path: for decks that
+    are rendered and read, never run."""
+    return Models(ROOT / "tests" / "cases" / "models" / "good.lib.spice", "tt", tmp_path / "models")

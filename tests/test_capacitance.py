@@ -10,9 +10,10 @@ from hidrift.characterize.capacitance import (DECK, Bench, BenchError, BenchResu
                                               bench_result, bound, folder_names, judge, largest, plan_pins,
                                               read_bench_log, render_bench, within_bound, check_capacitance)
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.corner import parse_corner
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.liberty.parser import parse_file
-from tests.conftest import ROOT, SPOILED, refused_before_any_run, small_header, write_session
+from tests.conftest import (MODELS_SPOILED, ROOT, SPOILED, models_refused_before_any_run, refused_before_any_run,
+                            small_header, write_session)
 
 CASES = ROOT / "tests" / "cases" / "capacitance"
 LIBRARY = CASES / "clkinvkapwr_2.lib"
@@ -300,35 +301,36 @@ def test_latch_data_pin_expects_q_to_follow_d(cells):
         bench_result(dict(values, v_out_rise=0.0), data_bench(), cells[LATCH], small_header(), "log")
 
 
-def test_deck_of_the_enable_stores_the_opposite_value_before_the_rise(cells):
+def test_deck_of_the_enable_stores_the_opposite_value_before_the_rise(cells, case_models):
     for data, start, end in ((1, 0, 1.8), (0, 1.8, 0)):
         text = render_bench(DECK.read_text(), enable_bench(data), cells[LATCH], small_header(),
-                            parse_corner("tt_025C_1v80"), "models.spice", "cell.sp")
+                            parse_corner("tt_025C_1v80"), case_models, "cell.sp")
         assert "vdrive drive 0 pwl(0 1.8 {p1} 1.8 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
         assert f"vd d 0 pwl(0 {start:g} {{p3}} {start:g} {{p4}} {end:g})\n" in text
         assert "vmeter drive sleep_b 0\n" in text and "${" not in text
 
 
-def test_deck_of_the_data_pin_holds_the_latch_open(cells):
+def test_deck_of_the_data_pin_holds_the_latch_open(cells, case_models):
     text = render_bench(DECK.read_text(), data_bench(), cells[LATCH], small_header(), parse_corner("tt_025C_1v80"),
-                        "models.spice", "cell.sp")
+                        case_models, "cell.sp")
     assert "vsleep_b sleep_b 0 1.8\n" in text
     assert "vdrive drive 0 pwl(0 0 {p1} 0 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
 
 
-def test_stored_value_on_a_cell_without_latch_is_refused(cells):
+def test_stored_value_on_a_cell_without_latch_is_refused(cells, case_models):
     bench = Bench(ISOLATION, "SLEEP", "X", (("A", 1),), 0.01, 0.0005, (0, 1))
     with pytest.raises(BenchError, match="a stored value is set only through the enable of a latch"):
         render_bench(DECK.read_text(), bench, cells[ISOLATION], small_header(), parse_corner("tt_025C_1v80"),
-                     "models.spice", "cell.sp")
+                     case_models, "cell.sp")
 
 
 # DECK
 
-def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells):
+def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells, case_models):
     bench = Bench(ISOLATION, "A", "X", (("SLEEP", 1),), 0.01, 0.0005)
     text = render_bench(DECK.read_text(), bench, cells[ISOLATION], small_header(), parse_corner("tt_025C_1v80"),
-                        "models.spice", "cell.sp")
+                        case_models, "cell.sp")
+    assert f'.include "{case_models.flat.resolve()}"\n' in text
     assert "vsleep sleep 0 1.8\n" in text
     assert "vdrive drive 0 pwl(0 0 {p1} 0 {p2} 0 {t1} 0 {t2} 1.8 {t3} 1.8 {t4} 0)" in text
     assert "vmeter drive a 0\n" in text
@@ -337,10 +339,10 @@ def test_deck_holds_side_inputs_and_drives_the_pin_through_the_ammeter(cells):
     assert "${" not in text
 
 
-def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused(cells):
+def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused(cells, case_models):
     with pytest.raises(CapacitanceError, match="window_end"):
         render_bench(DECK.read_text() + "* ${window_end}\n", inverter_bench(), cells[INVERTER], small_header(),
-                     parse_corner("tt_025C_1v80"), "models.spice", "cell.sp")
+                     parse_corner("tt_025C_1v80"), case_models, "cell.sp")
 
 
 # KIT: these run ngspice on the kit's models
@@ -350,7 +352,7 @@ def run_check(tmp_path, deck, library=LIBRARY):
     assert shutil.which("ngspice"), "ngspice is not on the PATH; the capacitance bench needs it"
     lines = []
     report = tmp_path / "report.csv"
-    session = write_session(tmp_path, [INVERTER, LATCH])
+    session = write_session(tmp_path, [INVERTER, LATCH], corner_models(parse_corner("tt_025C_1v80")))
     status = check_capacitance(library, "tt_025C_1v80", tmp_path / "runs", report, session, deck=deck,
                                out=lines.append)
     with open(report, newline="") as handle:
@@ -418,4 +420,12 @@ def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypa
     refused_before_any_run(monkeypatch, "hidrift.characterize.capacitance", tmp_path, [INVERTER], INVERTER, how,
                            lambda session: check_capacitance(LIBRARY, "tt_025C_1v80", tmp_path / "runs",
                                                              tmp_path / "report.csv", session, out=print))
+    assert not (tmp_path / "runs").exists() and not (tmp_path / "report.csv").exists()
+
+
+@pytest.mark.parametrize("how", MODELS_SPOILED)
+def test_session_without_models_or_with_other_model_digests_is_refused_before_any_run(tmp_path, monkeypatch, how):
+    models_refused_before_any_run(monkeypatch, "hidrift.characterize.capacitance", tmp_path, [INVERTER], how,
+                                  lambda session: check_capacitance(LIBRARY, "tt_025C_1v80", tmp_path / "runs",
+                                                                    tmp_path / "report.csv", session, out=print))
     assert not (tmp_path / "runs").exists() and not (tmp_path / "report.csv").exists()

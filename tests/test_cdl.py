@@ -79,14 +79,14 @@ def test_kit_level_shifter_converts():
 
 
 def shifter_levels(tmp_path, netlist_text):
-    from hidrift.characterize.corner import kit_paths
+    from hidrift.characterize.corner import corner_models, parse_corner
     from hidrift.characterize.session import DeckTemplate
 
     netlist = tmp_path / "shifter.sp"
     netlist.write_text(netlist_text)
     deck = tmp_path / "dc.sp"
     deck.write_text(DeckTemplate((CASES / "shifter_dc.sp").read_text()).substitute(
-        models=kit_paths()["models"], netlist=netlist))
+        models=corner_models(parse_corner("tt_025C_1v80")).include("tt"), netlist=netlist))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:]
     levels = dict(line.split()[1:3] for line in run.stdout.splitlines() if line.startswith("LEVEL "))

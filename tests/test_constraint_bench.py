@@ -12,11 +12,12 @@ from hidrift.characterize.constraint_bench import (CELL, DECK, ConstraintBenchEr
                                                    read_constraints, read_log, render_deck, run_deck,
                                                    run_constraint_bench, smallest_index, trial_passes, widest_gap,
                                                    within_step, write_report)
-from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.characterize.flow import cell_netlists
 from hidrift.liberty.parser import LibertyError, parse_file
 from hidrift.liberty.tables import Table
-from tests.conftest import ROOT, SPOILED, refused_before_any_run, small_header
+from tests.conftest import (MODELS_SPOILED, ROOT, SPOILED, models_refused_before_any_run, refused_before_any_run,
+                            small_header)
 
 CASES = ROOT / "tests" / "cases" / "constraint_bench"
 LIBRARY = CASES / "latch.lib"
@@ -174,12 +175,12 @@ def test_brackets_and_step_counts_end_under_the_bench_step():
         assert width / 2 ** each.steps() <= 0.1 < width / 2 ** (each.steps() - 1)
 
 
-def test_deck_carries_the_plan_models_and_settings():
+def test_deck_carries_the_plan_models_and_settings(case_models):
     cell = load_cells(ROOT / "cells" / "lpflow.toml")[CELL]
     text = render_deck(DECK.read_text(), case_plan().jobs, cell, small_header(), parse_corner("tt_025C_1v80"),
-                       "models.spice", "cell.sp")
+                       case_models, "cell.sp")
     assert "${" not in text
-    for line in ('.lib "models.spice" tt', '.include "cell.sp"', ".temp 25", ".option reltol=1e-4",
+    for line in (f'.include "{case_models.flat.resolve()}"', '.include "cell.sp"', ".temp 25", ".option reltol=1e-4",
                  "set num_threads=1", "cq q 0 0.0005p", "xdut d sleep_b vgnd vnb vpb vpwr q " + CELL,
                  "vvpwr vpwr 0 1.8", "vvgnd vgnd 0 0", "let steps_setup_rise = 17", "let kind_hold_fall = 1",
                  "let new_pulse_d0 = 0", "let degrade = 1 + 10 / 100",
@@ -187,20 +188,20 @@ def test_deck_carries_the_plan_models_and_settings():
         assert line in text.splitlines(), line
 
 
-def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused():
+def test_deck_with_a_placeholder_the_bench_does_not_fill_is_refused(case_models):
     cell = load_cells(ROOT / "cells" / "lpflow.toml")[CELL]
     with pytest.raises(ConstraintBenchError, match="window"):
         render_deck(DECK.read_text() + "* ${window}\n", case_plan().jobs, cell, small_header(),
-                    parse_corner("tt_025C_1v80"), "models.spice", "cell.sp")
+                    parse_corner("tt_025C_1v80"), case_models, "cell.sp")
 
 
-def test_header_with_unequal_rise_and_fall_thresholds_is_refused():
+def test_header_with_unequal_rise_and_fall_thresholds_is_refused(case_models):
     header = small_header()
     header.thresholds["input_threshold_pct_fall"] = 40.0
     cell = load_cells(ROOT / "cells" / "lpflow.toml")[CELL]
     with pytest.raises(ConstraintBenchError, match="input_threshold_pct"):
         render_deck(DECK.read_text(), case_plan().jobs, cell, header, parse_corner("tt_025C_1v80"),
-                    "models.spice", "cell.sp")
+                    case_models, "cell.sp")
 
 
 def test_time_step_is_a_fortieth_of_the_shorter_ramp_in_both_orders():
@@ -211,11 +212,11 @@ def test_time_step_is_a_fortieth_of_the_shorter_ramp_in_both_orders():
     assert dataclasses.replace(job, enable_slew=1.5, data_slew=0.5).max_step_ps() == 4.0
 
 
-def test_deck_refuses_jobs_planned_on_another_rail():
+def test_deck_refuses_jobs_planned_on_another_rail(case_models):
     cell = load_cells(ROOT / "cells" / "lpflow.toml")[CELL]
     jobs = [dataclasses.replace(job, vhigh=1.6) for job in case_plan().jobs]
     with pytest.raises(ConstraintBenchError, match="planned on a 1.6 V rail, the kit header gives 1.8 V"):
-        render_deck(DECK.read_text(), jobs, cell, small_header(), parse_corner("tt_025C_1v80"), "models.spice",
+        render_deck(DECK.read_text(), jobs, cell, small_header(), parse_corner("tt_025C_1v80"), case_models,
                     "cell.sp")
 
 
@@ -428,8 +429,9 @@ def run_single(tmp_path, job, deck_text=None):
     assert shutil.which("ngspice"), "ngspice is not on the PATH; the constraint bench needs it"
     cell = load_cells(ROOT / "cells" / "lpflow.toml")[CELL]
     netlist = cell_netlists([cell], tmp_path / "netlists")[CELL]
-    text = render_deck(deck_text or DECK.read_text(), [job], cell, small_header(), parse_corner("tt_025C_1v80"),
-                       str(kit_paths()["models"]), netlist)
+    corner = parse_corner("tt_025C_1v80")
+    text = render_deck(deck_text or DECK.read_text(), [job], cell, small_header(), corner, corner_models(corner),
+                       netlist)
     log_text, log_path = run_deck(text, tmp_path / "run")
     return read_log(log_text, [job], str(log_path))[job.name]
 
@@ -459,4 +461,12 @@ def test_deck_that_runs_the_opposite_d_edge_fails_its_bracket(tmp_path):
 def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
     refused_before_any_run(monkeypatch, "hidrift.characterize.constraint_bench", tmp_path, [CELL], CELL, how,
                            lambda session: run_constraint_bench(LIBRARY, "tt_025C_1v80", tmp_path / "out", session))
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("how", MODELS_SPOILED)
+def test_session_without_models_or_with_other_model_digests_is_refused_before_any_run(tmp_path, monkeypatch, how):
+    models_refused_before_any_run(monkeypatch, "hidrift.characterize.constraint_bench", tmp_path, [CELL], how,
+                                  lambda session: run_constraint_bench(LIBRARY, "tt_025C_1v80", tmp_path / "out",
+                                                                       session))
     assert not (tmp_path / "out").exists()

@@ -1,7 +1,9 @@
+import dataclasses
 import re
 
 import pytest
 
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.characterize.session import (Progress, SessionError, SessionPlan, Variant, CellPlan, source_seconds,
                                           render_bench, render_session)
 from tests.conftest import inverter_session
@@ -12,7 +14,17 @@ def test_bench_for_tt_025C_1v80_sets_temp_25():
     text = render_bench(session.cells[0], session, "cell.sp")
     assert text.splitlines()[0].startswith("* hidrift bench sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
     assert re.search(r"^\.temp 25$", text, re.MULTILINE)
-    assert '.lib "' in text and text.rstrip().endswith(".end")
+    assert '.include "' in text and text.rstrip().endswith(".end")
+
+
+def test_session_bench_loads_the_section_by_lib_and_the_grid_study_bench_includes_its_flat_copy(case_models):
+    session = dataclasses.replace(inverter_session(), models=case_models, by_lib=True)
+    lines = render_bench(session.cells[0], session, "cell.sp").splitlines()
+    assert f'.lib "{case_models.entry}" tt' in lines and not case_models.flat.exists()
+
+    study = dataclasses.replace(session, by_lib=False)
+    lines = render_bench(study.cells[0], study, "cell.sp").splitlines()
+    assert f'.include "{case_models.flat.resolve()}"' in lines and not any(line.startswith(".lib") for line in lines)
 
 
 def test_bench_temperature_follows_the_corner():
@@ -57,15 +69,15 @@ def test_source_times_come_from_the_source_marks():
         source_seconds([("source-start", "a", 1.0), ("session-done", None, 9.0)])
 
 
-def _progress_session():
+def _progress_session(models):
     variant = Variant("c0a0", "inv", "A", "Y", "negative_unate", None, {}, (0.1, 0.2), (0.001, 0.002),
                       ((0.15, 0.0015),))
-    return SessionPlan(None, None, [CellPlan(None, "inv", "", variants=[variant])], "models")
+    return SessionPlan(parse_corner("tt_025C_1v80"), None, [CellPlan(None, "inv", "", variants=[variant])], models)
 
 
-def test_progress_reports_each_share_of_the_points_once():
+def test_progress_reports_each_share_of_the_points_once(case_models):
     reports = []
-    progress = Progress(_progress_session(), reports.append, step_pct=20)
+    progress = Progress(_progress_session(case_models), reports.append, step_pct=20)
     assert progress.total == 5
     progress.line("MARK source-start inv")
     for slew, load in ((0.1, 0.001), (0.1, 0.002), (0.2, 0.001)):
@@ -84,8 +96,7 @@ def test_progress_reports_each_share_of_the_points_once():
 def latch_session():
     from hidrift.characterize.cells import load_cells
     from hidrift.characterize.constraints import constraint_checks
-    from hidrift.characterize.corner import kit_paths, parse_corner
-    from hidrift.characterize.session import CellPlan, SessionPlan, make_variants
+    from hidrift.characterize.session import make_variants
     from tests.conftest import ROOT, small_header
 
     name = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -99,7 +110,8 @@ def latch_session():
            ("SLEEP_B", "D", "hold_falling"): ((0.01, 1.5), (0.01, 1.5)),
            ("SLEEP_B", "SLEEP_B", "min_pulse_width"): ((0.01, 1.5), ())}
     plan.constraints = constraint_checks(cell, kit, header, "c0k")
-    return SessionPlan(parse_corner("tt_025C_1v80"), header, [plan], str(kit_paths()["models"]))
+    corner = parse_corner("tt_025C_1v80")
+    return SessionPlan(corner, header, [plan], corner_models(corner))
 
 
 def test_latch_enable_arc_drives_the_data_pin_with_its_own_waveform():

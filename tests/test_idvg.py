@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.characterize.flow import cell_netlists
 from hidrift.checks.idvg import (PORTS, SUBCIRCUIT, IdvgError, Row, check_inputs, idvg_deck, measure, read_log,
                                  report, run_idvg)
@@ -168,7 +168,7 @@ def test_shift_on_the_drain_fails(tmp_path, inputs):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the Id-Vg check needs the kit"
     corner = parse_corner(CORNER)
     entries = check_inputs(*inputs)
-    deck = idvg_deck(entries, corner, drain_shift_subcircuits(entries), kit_paths()["models"])
+    deck = idvg_deck(entries, corner, drain_shift_subcircuits(entries), corner_models(corner))
     rows = measure(deck, entries, corner.vdd, tmp_path / "run")
     assert {row.device: row.passes for row in rows} == {"X0": False, "X1": True, "X2": False}
     assert report(rows, tmp_path / "idvg.csv", lambda line: None) == 1

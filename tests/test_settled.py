@@ -35,9 +35,8 @@ def clean_log():
     return (CASES / "isobufsrc_4_rise.log").read_text()
 
 
-def deck(point, cells, header, sense):
-    text, edge = settled_deck(point, cells[point.cell], sense, header, parse_corner(CORNER), "models.spice",
-                              "cell.sp")
+def deck(point, cells, header, sense, models):
+    text, edge = settled_deck(point, cells[point.cell], sense, header, parse_corner(CORNER), models, "cell.sp")
     return text, edge
 
 
@@ -132,8 +131,8 @@ def test_input_edge_follows_the_table_and_the_sense():
         edges("cell_rise", "non_unate", "arc")
 
 
-def test_negative_unate_deck_starts_the_input_high_with_the_side_input_high(cells, header):
-    text, edge = deck(SLEEP_RISE, cells, header, "negative_unate")
+def test_negative_unate_deck_starts_the_input_high_with_the_side_input_high(cells, header, case_models):
+    text, edge = deck(SLEEP_RISE, cells, header, "negative_unate", case_models)
     assert text.startswith("* hidrift settled edge")
     assert source_line(text, "sleep").startswith("v_sleep sleep 0 pwl(0 1.8 0.1n 1.8 ")
     assert source_line(text, "sleep").endswith(" 0)")
@@ -146,9 +145,9 @@ def test_negative_unate_deck_starts_the_input_high_with_the_side_input_high(cell
     assert (edge.start, edge.final) == (0.0, 1.8)
 
 
-def test_positive_unate_deck_starts_the_input_low_with_the_side_input_low(cells, header):
+def test_positive_unate_deck_starts_the_input_low_with_the_side_input_low(cells, header, case_models):
     point = Point(INPUTISO, "A", "X", "cell_rise", 0.122474, 0.00131413)
-    text, edge = deck(point, cells, header, "positive_unate")
+    text, edge = deck(point, cells, header, "positive_unate", case_models)
     assert source_line(text, "a").startswith("v_a a 0 pwl(0 0 0.1n 0 ")
     assert source_line(text, "a").endswith(" 1.8)")
     assert source_line(text, "sleep").startswith("v_sleep sleep 0 pwl(0 0 ")
@@ -157,25 +156,25 @@ def test_positive_unate_deck_starts_the_input_low_with_the_side_input_low(cells,
     assert (edge.input_edge, edge.output_edge) == ("rise", "rise")
 
 
-def test_ramp_and_time_step(cells, header):
-    text, _ = deck(SLEEP_RISE, cells, header, "negative_unate")
+def test_ramp_and_time_step(cells, header, case_models):
+    text, _ = deck(SLEEP_RISE, cells, header, "negative_unate", case_models)
     # 0.122474 ns over 60% of the swing is 0.2041233 ns rail to rail
     assert "pwl(0 1.8 0.1n 1.8 0.304123333n 0)" in text
     step = re.search(r"^tran (\S+)n (\S+)n 0 (\S+)n$", text, re.MULTILINE)
     assert float(step.group(3)) <= 0.001
 
 
-def test_sense_that_differs_from_the_cell_file_fails(cells, header):
+def test_sense_that_differs_from_the_cell_file_fails(cells, header, case_models):
     with pytest.raises(SettledError, match="'positive_unate' in the library, 'negative_unate' in"):
-        deck(SLEEP_RISE, cells, header, "positive_unate")
+        deck(SLEEP_RISE, cells, header, "positive_unate", case_models)
 
 
-def test_arc_with_two_side_states_fails(cells, header):
+def test_arc_with_two_side_states_fails(cells, header, case_models):
     cell = cells[ISOBUFSRC]
     arcs = tuple(dataclasses.replace(arc, when=None) for arc in cell.arcs)
     cells[ISOBUFSRC] = dataclasses.replace(cell, arcs=arcs)
     with pytest.raises(SettledError, match="a point with 2 side states is not checked yet"):
-        deck(SLEEP_RISE, cells, header, "negative_unate")
+        deck(SLEEP_RISE, cells, header, "negative_unate", case_models)
 
 
 # LOG

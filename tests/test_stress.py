@@ -8,7 +8,7 @@ from hidrift.aging.profile import load_profile
 from hidrift.aging.stress import (DeviceStress, State, StressError, StressResult, cell_states, check_profile_pins,
                                   check_settled, duties, read_states, run_stress, stressed, write_outputs)
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.characterize.flow import cell_netlists
 from hidrift.spice.aged import Device, read_subcircuit
 
@@ -183,7 +183,7 @@ def test_hand_calculations_of_duty_and_shift(tmp_path, header):
     cells = {name: CELLS[name] for name in names}
     netlists = cell_netlists(cells.values(), tmp_path / "netlists")
     profile = load_profile(CASES / "hand.toml")
-    result = run_stress(CORNER, header, cells, netlists, str(kit_paths()["models"]), profile, tmp_path / "run")
+    result = run_stress(CORNER, header, cells, netlists, corner_models(CORNER), profile, tmp_path / "run")
     found = {(row.cell.removeprefix(PREFIX), row.gate): [] for row in result.rows}
     for row in result.rows:
         found[(row.cell.removeprefix(PREFIX), row.gate)].append(row)
@@ -216,17 +216,17 @@ def test_a_failed_operating_point_or_an_unsettled_output_names_the_cell_and_stat
     cells = {name: load_cells(CASES / "cells.toml")[name]}
     profile = load_profile(CASES / "hand.toml")
     with pytest.raises(StressError, match=message):
-        run_stress(CORNER, header, cells, {name: CASES / netlist}, str(kit_paths()["models"]), profile,
+        run_stress(CORNER, header, cells, {name: CASES / netlist}, corner_models(CORNER), profile,
                    tmp_path / "run")
 
 
-def test_a_missing_ngspice_stops_the_run(tmp_path, header, monkeypatch):
+def test_a_missing_ngspice_stops_the_run(tmp_path, header, monkeypatch, case_models):
     monkeypatch.setenv("PATH", str(tmp_path))
     cells = {PREFIX + "clkinvkapwr_2": CELLS[PREFIX + "clkinvkapwr_2"]}
     with pytest.raises(StressError, match="^ngspice is not on the path$"):
-        run_stress(CORNER, header, cells, {}, "models", load_profile(CASES / "hand.toml"), tmp_path / "run")
+        run_stress(CORNER, header, cells, {}, case_models, load_profile(CASES / "hand.toml"), tmp_path / "run")
 
 
-def test_a_run_without_cells_is_refused(tmp_path, header):
+def test_a_run_without_cells_is_refused(tmp_path, header, case_models):
     with pytest.raises(StressError, match="^no cell to stress$"):
-        run_stress(CORNER, header, {}, {}, "models", load_profile(CASES / "hand.toml"), tmp_path / "run")
+        run_stress(CORNER, header, {}, {}, case_models, load_profile(CASES / "hand.toml"), tmp_path / "run")

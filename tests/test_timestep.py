@@ -21,7 +21,7 @@ def test_delay_moves_less_than_0p2_ps_when_the_step_is_cut_tenfold(tmp_path):
 def setup_value(tmp_path, step_cut):
     from hidrift.characterize.cells import load_cells
     from hidrift.characterize.constraints import STEP_NS, ConstraintPoint, bracket, constraint_checks, replay, steps_for
-    from hidrift.characterize.corner import kit_paths, parse_corner
+    from hidrift.characterize.corner import corner_models, kit_paths, parse_corner
     from hidrift.characterize.session import CellPlan, SessionPlan
     from hidrift.spice.netlist import subckt_text
     from tests.conftest import ROOT, small_header
@@ -34,7 +34,8 @@ def setup_value(tmp_path, step_cut):
     grids = {("SLEEP_B", "D", "setup_falling"): ((0.01,), (1.5,)), ("SLEEP_B", "D", "hold_falling"): ((0.01,), (1.5,)),
              ("SLEEP_B", "SLEEP_B", "min_pulse_width"): ((0.01,), ())}
     plan.constraints = constraint_checks(cell, grids, header, "c0k")[:1]
-    session = SessionPlan(parse_corner("tt_025C_1v80"), header, [plan], str(paths["models"]), step_cut)
+    corner = parse_corner("tt_025C_1v80")
+    session = SessionPlan(corner, header, [plan], corner_models(corner), step_cut)
     summary = run_session(session, tmp_path / f"setup{step_cut}")
     check = plan.constraints[0]
     return replay(check, 0, summary.steps[(name, check.key, 0)], 1.8, name), STEP_NS

@@ -191,7 +191,7 @@ def render_circuit(states, circuits, netlists, header, corner, models):
             reads.append(f"echo EARLIER s{index} $&e{index}")
 
     supplies = [f"vrail_{net} {net} 0 {number_text(volts)}" for net, volts in sorted(rails_used.items())]
-    return render("stress.sp", corner=corner.name, models=models, process=corner.process,
+    return render("stress.sp", corner=corner.name, models=models.include(corner.process),
                   includes="\n".join(includes), temp=f"{corner.temp:g}", options=OPTIONS,
                   supplies="\n".join(supplies), states="\n".join(lines), op_reads="\n".join(op_reads),
                   tran=f"tran {number_text(STEP)} {number_text(STOP)}" if latches else "* no latch",
@@ -353,7 +353,7 @@ def run_stress(corner, header, cells, netlists, models, profile, folder):
     for name, circuit in circuits.items():
         for device in circuit.pmos():
             if device.model not in capacitances:
-                capacitances[device.model] = oxide_capacitance(oxide(models, corner.process, device.model))
+                capacitances[device.model] = oxide_capacitance(oxide(models.entry, models.section, device.model))
             duty = found[(name, device.name)]
             shift_text = f"{threshold_shift(profile, duty) * 1e3:.6f}"
             rows.append(DeviceStress(name, device.name, device.gate, device.model, duty, shift_text,
@@ -440,7 +440,7 @@ def age_stress(corner_name, names, profile_path, out, run_root, log=print):
     inputs = Inputs(corner_name, names)
     check_profile_pins(profile, load_cells(CELLS_FILE))
     remove_outputs(out)
-    result = run_stress(inputs.corner, inputs.header, inputs.cells, inputs.netlists, str(inputs.paths["models"]),
+    result = run_stress(inputs.corner, inputs.header, inputs.cells, inputs.netlists, inputs.models,
                         profile, Path(run_root) / f"stress_{corner_name}")
     write_outputs(result, profile, inputs.netlists, out)
 

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from hidrift.characterize import logic
 from hidrift.characterize.cells import CONSTRAINT_TYPES, PULSE_TYPES, load_cells
-from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, kit_liberty, parse_corner
 from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header, read_kit
 from hidrift.characterize.measure import largest_entry
-from hidrift.characterize.recorded import recorded_netlists
+from hidrift.characterize.recorded import recorded_models, recorded_netlists
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -311,7 +311,7 @@ def render_bench(template, bench, cell, header, corner, models, netlist):
     low, high = rails(cell, header, bench.pin)
     values = dict(
         cell=cell.name, pin=bench.pin, state=bench.state_label, corner=corner.name,
-        models=models, process=corner.process, netlist=str(netlist), temp=f"{corner.temp:g}",
+        models=models.include(corner.process), netlist=str(netlist), temp=f"{corner.temp:g}",
         slew=f"{bench.slew:.10g}", ramp_share=f"{one_ramp_share(header):.10g}", load=f"{bench.load:.10g}",
         supplies="\n".join(supplies), sides="\n".join(sides) or "* none",
         low=f"{low:g}", high=f"{high:g}", start=f"{(high if start[bench.pin] else low):g}",
@@ -488,7 +488,7 @@ def check_capacitance(library, corner, out_dir, report, session, deck=DECK, cell
                                f"{library_header.temperature:g} C are not corner {corner.name}")
     header, _ = read_kit(kit_liberty(corner.name), [])
     share = one_ramp_share(header)
-    models = str(kit_paths()["models"])
+    models = corner_models(corner)
     described = load_cells(CELLS_FILE)
     names = list(cells) if cells else [group.names[0] for group in parsed.groups("cell")]
     if not names:
@@ -498,6 +498,7 @@ def check_capacitance(library, corner, out_dir, report, session, deck=DECK, cell
     plans = plan_pins(parsed, described, names)
     benched = {plan.cell for plan in plans if plan.benches and plan.problem is None}
     netlists = recorded_netlists(session, [name for name in names if name in benched])
+    recorded_models(session, models)
     benches = [bench for plan in plans if plan.problem is None for bench in plan.benches]
     folders = folder_names(benches)
     texts = {}

@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from hidrift.characterize.cells import load_cells
-from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, kit_liberty, parse_corner
 from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import read_header, read_kit
 from hidrift.characterize.measure import largest_entry
-from hidrift.characterize.recorded import recorded_netlists
+from hidrift.characterize.recorded import recorded_models, recorded_netlists
 from hidrift.characterize.session import DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -281,7 +281,7 @@ def render_deck(template, jobs, cell, header, corner, models, netlist):
             f"let steps_{job.name} = {job.steps()}",
         ]
     values = dict(
-        cell=cell.name, corner=corner.name, models=models, process=corner.process, netlist=str(netlist),
+        cell=cell.name, corner=corner.name, models=models.include(corner.process), netlist=str(netlist),
         temp=f"{corner.temp:g}", supplies="\n".join(supplies), data=DATA.lower(), enable=ENABLE.lower(),
         output=OUTPUT.lower(), load=f"{LOAD_PF:g}", ports=" ".join(port.lower() for port in cell.ports),
         vhigh=f"{vhigh:g}", input_share=repr(header.share("input_threshold_pct_rise")),
@@ -635,8 +635,9 @@ def run_constraint_bench(library, corner, out, session, deck=DECK, print_line=pr
     plan = plan_jobs(constraints, header.ramp_share, rail(cell, header))
 
     netlist = recorded_netlists(session, [CELL])[CELL].resolve()
-    text = render_deck(Path(deck).read_text(), plan.jobs, cell, header, corner, str(kit_paths()["models"]),
-                       netlist)
+    models = corner_models(corner)
+    recorded_models(session, models)
+    text = render_deck(Path(deck).read_text(), plan.jobs, cell, header, corner, models, netlist)
     log_text, log_path = run_deck(text, out)
     bisections = read_log(log_text, plan.jobs, str(log_path))
 

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 import os
 
+from hidrift.spice.models import Models
+
 
 class CornerError(ValueError):
     pass
@@ -59,3 +61,9 @@ def kit_liberty(corner_name, pdk="sky130A", library="sky130_fd_sc_hd"):
     if not path.is_file():
         raise CornerError(f"the kit has no Liberty file for corner {corner_name}: {path}")
     return path
+
+
+def corner_models(corner, pdk="sky130A"):
+    """The kit's model section of a corner, which the session loads with .lib and every other deck includes
+    as a flat copy."""
+    return Models(kit_paths(pdk)["models"], corner.model_section)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from hidrift.characterize.cells import DELAY_TYPES, kit_view, lef_area, load_cells
 from hidrift.characterize.check import POINT_COLUMNS
-from hidrift.characterize.corner import kit_liberty, kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, kit_liberty, kit_paths, parse_corner
 from hidrift.characterize.grid import (MAX_POINTS_PER_AXIS, ArcStudy, flagged_intervals, read_entries, read_grids,
                                        split, study_entries, write_grids)
 from hidrift.characterize.constraints import constraint_checks, constraint_tables
@@ -49,6 +49,7 @@ class Inputs:
         self.corner = parse_corner(corner_name)
         self.names = list(names)
         self.paths = kit_paths()
+        self.models = corner_models(self.corner)
         self.header, self.kit_grids, self.kit_constraints = read_kit_constraints(kit_liberty(corner_name),
                                                                                   self.names)
         if (abs(self.header.temperature - self.corner.temp) > 1e-9
@@ -65,9 +66,10 @@ class Inputs:
         else:
             self.netlists = given_netlists(self.names, netlists)
 
-    def session(self, grids, checks, step_cut=1, names=None, constraints=True):
+    def session(self, grids, checks, step_cut=1, names=None, constraints=True, by_lib=False):
         """The session of the named cells; with constraints, a latch's setup, hold and pulse width too,
-        with the smallest load of its delay grids on the output."""
+        with the smallest load of its delay grids on the output. by_lib loads the models with .lib on the
+        kit's file, as the characterisation session does; else the benches include the flat copy."""
         plans = []
         loads = []
         for index, name in enumerate(names or self.names):
@@ -79,7 +81,7 @@ class Inputs:
             if plan.constraints:
                 loads += [min(variant.loads) for variant in plan.variants]
             plans.append(plan)
-        session = SessionPlan(self.corner, self.header, plans, str(self.paths["models"]), step_cut)
+        session = SessionPlan(self.corner, self.header, plans, self.models, step_cut, by_lib=by_lib)
         if loads:
             session.constraint_load = min(loads)
         return session
@@ -305,7 +307,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
             if lost:
                 raise FlowError(f"{grids_path}: {name} {key[0]}->{key[1]} lacks the kit's index points {lost}")
     checks, origins = session_points(grids)
-    session = inputs.session(grids, checks)
+    session = inputs.session(grids, checks, by_lib=True)
     folder = Path(run_root) / run_name
 
     # A failed run must leave no library of an earlier run behind for signoff to judge
@@ -313,9 +315,12 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     for stale in [*out.glob("*.lib"), *out.glob("cells/*.lib"), out / "checkpoints.csv", out / "session.json"]:
         stale.unlink(missing_ok=True)
     record = netlist_record(inputs.netlists)
+    models = inputs.models.record()
     summary, results = measure(inputs, session, folder, progress(run_name, log))
     if netlist_record(inputs.netlists) != record:
         raise FlowError(f"a netlist of {', '.join(names)} changed while the session ran")
+    if inputs.models.record() != models:
+        raise FlowError(f"the kit's model files of section {inputs.models.section} changed while the session ran")
     (out / "cells").mkdir(parents=True, exist_ok=True)
     made = f" Made by `{command}`." if command else ""
     if profile is None:
@@ -355,7 +360,7 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     facts = {"corner": corner_name, "name": run_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "source_seconds": summary.source_seconds,
              "transients": summary.transients, "library": shown(library_path),
-             "profile": shown(profile.path) if profile else None, "netlists": record}
+             "profile": shown(profile.path) if profile else None, "netlists": record, "models": models}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {run_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s")

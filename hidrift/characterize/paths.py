@@ -5,10 +5,10 @@ from pathlib import Path
 
 from hidrift.characterize import logic
 from hidrift.characterize.cells import load_cells, subckt_ports
-from hidrift.characterize.corner import kit_paths, parse_corner
+from hidrift.characterize.corner import corner_models, parse_corner
 from hidrift.characterize.flow import CELLS_FILE
 from hidrift.characterize.header import one_ramp_share, pg_voltage, rails, read_header
-from hidrift.characterize.recorded import recorded_netlists
+from hidrift.characterize.recorded import recorded_models, recorded_netlists
 from hidrift.characterize.session import OPTIONS, DeckTemplate
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -488,7 +488,7 @@ def render_deck(design, described, header, corner, models, netlists, slew=TRANSI
 
     low, high = found[INPUT_PORT]
     values = dict(
-        path=design.name, corner=corner.name, cells=design.label(), models=str(models), process=corner.process,
+        path=design.name, corner=corner.name, cells=design.label(), models=models.include(corner.process),
         includes="\n".join(f'.include "{Path(netlists[cell.name]).resolve()}"' for cell in cells),
         temp=f"{corner.temp:g}", options=OPTIONS, slew=f"{slew:.10g}", ramp_share=f"{share:.10g}",
         hold=f"{HOLD_NS:g}",
@@ -904,7 +904,8 @@ def run_paths(library, corner, out, session, verilog=VERILOG, slew=TRANSITION_NS
     cells = [described[name] for name in dict.fromkeys(cell for design in timed for cell in design.cells)]
     netlists = recorded_netlists(session, [cell.name for cell in cells])
     check_ports(cells, netlists)
-    models = kit_paths()["models"]
+    models = corner_models(corner)
+    recorded_models(session, models)
     template = DECK.read_text()
     rows = []
     for design in timed:

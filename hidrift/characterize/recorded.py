@@ -45,6 +45,16 @@ def _recorded_path(session_path, name, entry, root):
     return path
 
 
+def _session(session_path, asked):
+    try:
+        return json.loads(Path(session_path).read_text())
+    except FileNotFoundError:
+        raise RecordError(f"{session_path}: the session file is missing, so {asked} are not known") from None
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise RecordError(f"{session_path}: the session file is not JSON ({error}), so {asked} "
+                          "are not known") from None
+
+
 def recorded_netlists(session_path, names):
     """{cell: path} of the named cells' netlists as the session recorded them, each found unchanged."""
     from hidrift.characterize import flow
@@ -52,14 +62,7 @@ def recorded_netlists(session_path, names):
     session_path = Path(session_path)
     names = list(dict.fromkeys(names))
     asked = ", ".join(names) or "no cell"
-    try:
-        session = json.loads(session_path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"{session_path}: the session file is missing, so the netlists of {asked} "
-                          "are not known") from None
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise RecordError(f"{session_path}: the session file is not JSON ({error}), so the netlists of {asked} "
-                          "are not known") from None
+    session = _session(session_path, f"the netlists of {asked}")
     record = session.get("netlists") if isinstance(session, dict) else None
     if not isinstance(record, dict):
         raise RecordError(f"{session_path}: the session records no netlists, so the netlists of {asked} "
@@ -70,3 +73,26 @@ def recorded_netlists(session_path, names):
         raise RecordError(f"{session_path}: {', '.join(unrecorded)} not recorded; the session simulated "
                           f"{', '.join(record) or 'no cell'}")
     return {name: _recorded_path(session_path, name, record[name], flow.ROOT) for name in names}
+
+
+def recorded_models(session_path, models):
+    """The header of the flat model copy, written first where there is none; a copy made from other kit files
+    than the session read is refused, so that a bench and the session it checks simulate the same models."""
+    session = _session(session_path, "the models it read")
+    record = session.get("models") if isinstance(session, dict) else None
+    if (not isinstance(record, dict) or not isinstance(record.get("entry"), str)
+            or not isinstance(record.get("section"), str) or not isinstance(record.get("files"), dict)
+            or not record["files"]):
+        raise RecordError(f"{session_path}: the session records no model files, so the flat copy {models.flat} "
+                          "cannot be matched to them")
+    models.include(models.section)
+    header = models.check()
+    if (record["entry"], record["section"].lower()) != (header.entry, header.section.lower()):
+        raise RecordError(f"{session_path}: the session read section {record['section']} of {record['entry']}, "
+                          f"the flat copy {models.flat} holds section {header.section} of {header.entry}")
+    for name in [*record["files"], *(name for name in header.files if name not in record["files"])]:
+        read, copied = record["files"].get(name), header.files.get(name)
+        if read != copied:
+            raise RecordError(f"{session_path}: the session read {name} as sha256 {read or 'no file'}, the flat "
+                              f"copy {models.flat} was made from sha256 {copied or 'no file'}")
+    return header

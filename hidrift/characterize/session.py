@@ -81,9 +81,10 @@ class SessionPlan:
     corner: object
     header: object
     cells: list
-    models: str
+    models: object                   # the corner's Models
     step_cut: int = 1
     constraint_load: float = 0.0005  # pF, the load on the output while constraints are searched
+    by_lib: bool = False             # .lib on the kit's model file, as the characterisation session loads it
 
     def expected(self):
         keys = []
@@ -209,7 +210,7 @@ def render_bench(plan, session, netlist_file):
     lines += constraint_plan(plan)
 
     return render("bench.sp",
-        cell=cell.name, corner=corner.name, models=session.models, process=corner.process,
+        cell=cell.name, corner=corner.name, models=model_line(session),
         netlist=netlist_file, temp=f"{corner.temp:g}", options=OPTIONS,
         supplies="\n".join(supplies), inputs="\n".join(inputs), output=spice_name(output),
         ports=" ".join(spice_name(port) for port in cell.ports),
@@ -221,6 +222,13 @@ def render_bench(plan, session, netlist_file):
 
 
 OPTIONS = "reltol=1e-4"
+
+
+def model_line(session):
+    models = session.models
+    if session.by_lib:
+        return f'.lib "{models.entry}" {models.section}'
+    return f'.include "{models.include(session.corner.process)}"'
 
 
 def render_session(session):

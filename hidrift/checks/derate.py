@@ -19,6 +19,7 @@ from hidrift.checks.settled import Point, SettledError, read_log as read_edge_lo
 from hidrift.liberty.parser import LibertyError
 from hidrift.liberty.writer import write_csv
 from hidrift.spice.aged import AgedNetlistError, read_subcircuit
+from hidrift.spice.models import ModelsError
 from hidrift.spice.netlist import NetlistError
 from hidrift.spice.results import ERROR_LINE
 from hidrift.spice.run import clear_folder, run_tool
@@ -176,7 +177,7 @@ def sweep_deck(cell, device, corner, models):
         measures.append(f"meas dc i{k} find i(vmeter) at={gate:.9g}")
         measures.append(f"echo {RESULT} {vdd * k / SWEEP_POINTS:.9g} $&i{k}")
     return render("saturation.sp", cell=cell, device=device.name, model=device.model, corner=corner.name,
-                  models=models, process=corner.process, temp=f"{corner.temp:g}", vdd=f"{vdd:.9g}",
+                  models=models.include(corner.process), temp=f"{corner.temp:g}", vdd=f"{vdd:.9g}",
                   device_line=device.line(("d", "g", "s", "b")), high=f"{vdd + SWEEP_STEP:.9g}",
                   low=f"{-SWEEP_STEP:.9g}", step=f"{SWEEP_STEP:.9g}", measures="\n".join(measures))
 
@@ -296,8 +297,8 @@ def edge_delay(point, cell, inputs, netlist, folder):
         raise DerateCheckError(f"{point.label}: {len(arc)} arcs in the cell file, not one")
     if arc[0].timing_sense != "negative_unate":
         raise DerateCheckError(f"{point.label}: timing_sense {arc[0].timing_sense}; the check takes inverting arcs")
-    deck, edge = settled_deck(point, cell, arc[0].timing_sense, inputs.header, inputs.corner,
-                              inputs.paths["models"], Path(netlist).resolve())
+    deck, edge = settled_deck(point, cell, arc[0].timing_sense, inputs.header, inputs.corner, inputs.models,
+                              Path(netlist).resolve())
     (folder / "edge.sp").write_text(deck)
     output = run_tool(["ngspice", "-b", "edge.sp"], folder, folder / "edge.log", DerateCheckError)
     values = edge_values(output, point.label, str(folder / "edge.log"))
@@ -310,8 +311,7 @@ def edge_delay(point, cell, inputs, netlist, folder):
 def saturation_fit(cell, device, inputs, folder):
     """|Vth| and alpha of a fresh PMOS of the cell from its own saturation sweep in folder."""
     folder = clear_folder(folder)
-    models = str(inputs.paths["models"])
-    (folder / "saturation.sp").write_text(sweep_deck(cell, device, inputs.corner, models))
+    (folder / "saturation.sp").write_text(sweep_deck(cell, device, inputs.corner, inputs.models))
     text = run_tool(["ngspice", "-b", "saturation.sp"], folder, folder / "saturation.log", DerateCheckError)
     return fit_alpha_power(read_sweep(text, inputs.corner.vdd, str(folder / "saturation.log")), inputs.corner.vdd)
 
@@ -325,8 +325,8 @@ def check_arc(arc, base, inputs, grids, out):
 
     # THE AGED NETLIST, THROUGH THE STRESS STAGE AND ITS WRITER
     profile = check_profile(base, arc, cell)
-    stress = run_stress(inputs.corner, inputs.header, {arc.cell: cell}, {arc.cell: netlist},
-                        str(inputs.paths["models"]), profile, folder / "stress_run")
+    stress = run_stress(inputs.corner, inputs.header, {arc.cell: cell}, {arc.cell: netlist}, inputs.models, profile,
+                        folder / "stress_run")
     shift = path_shift(arc, stress, path)
     written = write_outputs(stress, profile, {arc.cell: netlist}, folder / "stress")
     aged_netlist = [written_path for written_path in written if written_path.name == "netlists"][0] / f"{arc.cell}.sp"
@@ -368,7 +368,7 @@ def check_derate(corner_name, profile_path, out, report_csv=None, arcs=CHECK_ARC
         grids = read_grids(GRIDS_FILE, corner_name)
         results = [check_arc(arc, base, inputs, grids, out) for arc in arcs]
     except (ProfileError, StressError, FlowError, CornerError, CellError, GridError, HeaderError, LibertyError,
-            SettledError, AgedNetlistError, NetlistError) as error:
+            SettledError, AgedNetlistError, NetlistError, ModelsError) as error:
         raise DerateCheckError(str(error)) from None
 
     table = [REPORT_COLUMNS] + [result.fields() for result in results]

@@ -5,9 +5,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from hidrift.characterize.corner import CornerError, kit_paths, parse_corner
+from hidrift.characterize.corner import CornerError, corner_models, parse_corner
 from hidrift.characterize.session import render
 from hidrift.spice.aged import SHIFT_SOURCE, AgedNetlistError, aged_netlist, read_subcircuit, shifted_lines
+from hidrift.spice.models import ModelsError
 from hidrift.spice.netlist import NetlistError
 from hidrift.spice.results import ERROR_LINE
 from hidrift.liberty.writer import write_csv
@@ -283,7 +284,7 @@ def idvg_deck(entries, corner, subcircuits, models):
             instances.append(f"vm_{suffix} d_{suffix} drain 0")
             measures.append(f"meas dc vg_{suffix} when i(vm_{suffix})={entry.target_current:.9g} rise=1")
             measures.append(f"echo {RESULT} {entry.cell} {entry.device.name} {kind} $&vg_{suffix}")
-    return render("idvg.sp", corner=corner.name, models=models, process=corner.process, temp=f"{corner.temp:g}",
+    return render("idvg.sp", corner=corner.name, models=models.include(corner.process), temp=f"{corner.temp:g}",
                   vdd=f"{corner.vdd:g}", drain=f"{corner.vdd - DRAIN_DROP:.9g}", subcircuits=subcircuits,
                   instances="\n".join(instances), measures="\n".join(measures))
 
@@ -378,12 +379,13 @@ def report(rows, report_csv, out=print):
 def run_idvg(stress_csv, fresh_folder, aged_folder, corner_name, out_folder, report_csv, out=print):
     try:
         corner = parse_corner(corner_name)
-        models = kit_paths()["models"]
+        models = corner_models(corner)
     except CornerError as error:
         raise IdvgError(str(error)) from None
-    if not models.is_file():
-        raise IdvgError(f"the kit's models {models} are missing")
     entries = check_inputs(stress_csv, fresh_folder, aged_folder)
-    deck = idvg_deck(entries, corner, device_subcircuits(entries), models)
+    try:
+        deck = idvg_deck(entries, corner, device_subcircuits(entries), models)
+    except ModelsError as error:
+        raise IdvgError(str(error)) from None
     rows = measure(deck, entries, corner.vdd, out_folder)
     return report(rows, report_csv, out)

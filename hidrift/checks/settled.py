@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from hidrift.characterize.cells import CellError, check_ports, load_cells
-from hidrift.characterize.corner import CornerError, kit_paths, parse_corner
+from hidrift.characterize.corner import CornerError, corner_models, parse_corner
 from hidrift.characterize.flow import CELLS_FILE, cell_netlists
 from hidrift.characterize.header import HeaderError, one_ramp_share, pg_voltage, rails, read_header
 from hidrift.characterize.logic import ExpressionError, side_states
@@ -12,6 +12,7 @@ from hidrift.characterize.session import render, spice_name
 from hidrift.liberty.parser import LibertyError, parse_file
 from hidrift.liberty.tables import Table, interpolate
 from hidrift.liberty.writer import write_csv
+from hidrift.spice.models import ModelsError
 from hidrift.spice.results import ERROR_LINE
 from hidrift.spice.run import clear_folder, run_tool
 
@@ -165,8 +166,8 @@ def settled_deck(point, cell, sense, header, corner, models, netlist):
         ("slew_lower", point.pin, "slew_lower_threshold_pct", output_edge),
         ("slew_upper", point.pin, "slew_upper_threshold_pct", output_edge))}
     text = render("settled_edge.sp", cell=cell.name, arc=f"{point.related_pin}->{point.pin}", kind=point.kind,
-                  slew=f"{point.slew_ns:.9g}", load=f"{point.load_pf:.9g}", corner=corner.name, models=models,
-                  process=corner.process, netlist=netlist, temp=f"{corner.temp:g}", supplies="\n".join(supplies),
+                  slew=f"{point.slew_ns:.9g}", load=f"{point.load_pf:.9g}", corner=corner.name,
+                  models=models.include(corner.process), netlist=netlist, temp=f"{corner.temp:g}", supplies="\n".join(supplies),
                   inputs="\n".join(inputs), output=spice_name(point.pin), input=node, input_edge=input_edge,
                   output_edge=output_edge, ports=" ".join(spice_name(port) for port in cell.ports),
                   t0=f"{START_NS:.9g}", ramp=f"{ramp_ns:.9g}", step=f"{STEP_NS:.9g}", tstop=f"{tstop:.9g}",
@@ -233,7 +234,8 @@ def check_settled(library_path, corner_name, points, out_folder, out=print):
 
     try:
         corner = parse_corner(corner_name)
-        models = kit_paths()["models"]
+        models = corner_models(corner)
+        models.include(corner.process)
         cells = load_cells(CELLS_FILE)
         for point in points:
             if point.cell not in cells:
@@ -243,10 +245,8 @@ def check_settled(library_path, corner_name, points, out_folder, out=print):
         header = read_header(library, library_path)
     except OSError as error:
         raise SettledError(f"{error.filename}: cannot read it ({error.strerror})") from None
-    except (CornerError, CellError, LibertyError, HeaderError) as error:
+    except (CornerError, CellError, LibertyError, HeaderError, ModelsError) as error:
         raise SettledError(str(error)) from None
-    if not models.is_file():
-        raise SettledError(f"the kit's models {models} are missing")
     if not math.isclose(header.temperature, corner.temp, abs_tol=1e-9):
         raise SettledError(f"{library_path}: nom_temperature {header.temperature:g}, where corner {corner.name} "
                            f"is at {corner.temp:g} C")

@@ -1,5 +1,5 @@
 * level shifter output levels at tt, 25 C, both supplies 1.8 V
-.lib "${models}" tt
+.include "${models}"
 .include "${netlist}"
 .temp 25
 

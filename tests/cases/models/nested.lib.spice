@@ -1,0 +1,4 @@
+* section tt loads a section of another file
+.lib tt
+.lib "good.lib.spice" tt
+.endl tt

@@ -1,0 +1,3 @@
+* section tt never ends
+.lib tt
+.param corner_factor=1

@@ -1,0 +1,1 @@
+.model dummy_c c cj=1e-3

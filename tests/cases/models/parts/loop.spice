@@ -1,0 +1,2 @@
+.param corner_factor=1
+.include loop.spice

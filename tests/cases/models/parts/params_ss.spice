@@ -1,0 +1,2 @@
+* slow parameters
+.param vth_shift=0.05

@@ -1,0 +1,2 @@
+* typical parameters
+.param vth_shift=0.0

@@ -1,0 +1,1 @@
+.model dummy_r r rsh=100

@@ -22,6 +22,7 @@ plots themselves need; nothing else in hidrift imports it. Other targets:
 
 | target | what it does |
 |---|---|
+| `make models` | writes build/models/sky130_tt.spice, the flat copy of the kit's model section that every deck but the characterisation session includes, with a make rule beside it that remakes it when a kit file changes; any command that needs a copy writes it first where there is none, and refuses a stale one (doc/method.md, Models) |
 | `make rd-check` | runs the R-D solver's model check and its cycled-stress rows, and fails on any miss (doc/aging.md) |
 | `make stress` | runs the stress stage on the default profile (`PROFILE=` names another): the duty and threshold shift of every PMOS into build/aging/stress.csv, and the aged netlists into build/aging/netlists/ (doc/aging.md) |
 | `make check-idvg` | sweeps every PMOS of the aged netlists against its fresh twin in ngspice and fails unless each shift is the one asked for within 1 mV (run `make stress` first) |
