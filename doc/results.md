@@ -42,8 +42,53 @@ a gate). OpenSTA's report_checks gave identical text for the original file and i
 
 ## CI step times
 
-Run: `.ci/run` in a clean clone of commit b595372 on 2026-12-21, held to two cores with taskset and an
-empty HOME. It ended green in 1764 s of wall time, against the limit of 3600 s. After the install and
+Runs: `.ci/run` in clean clones of commit 9a9e783 (the flat model copy) and of commit 9829490 before it
+(the landed release 3), both on the development machine on 2026-12-21, each held to the same two cores
+with taskset and an empty HOME. Both ended green. 9a9e783 took 1450 s of wall time and its 34 steps sum
+to 2719 s. 9829490 took 1710 s and its 31 steps sum to 3307 s. The landed release 3 had taken 1898 s
+with steps summing to 3711 s on the machine that landed it. Each run shared the machine with a run of the
+test suite on a third core (Model loading outside the session, below).
+
+| step | 9829490 | 9a9e783 |
+|---|---|---|
+| install (venv, pip, apt) | 53 s | 54 s |
+| models-tt, models-ss, models-ff (the flat copies) | | 2 s, 2 s, 2 s |
+| stress | 21 s | 13 s |
+| library (fresh session) | 840 s (wall 832.0 s, model load 55.5 s) | 874 s (wall 865.5 s, model load 58.8 s) |
+| aged-session | 872 s (wall 862.3 s, model load 56.3 s) | 896 s (wall 883.0 s, model load 60.6 s) |
+| test | 596 s (1197 tests) | 335 s (1240 tests) |
+| rd-check | 6 s | 7 s |
+| check-idvg | 14 s | 4 s |
+| roundtrip, two workers | 130 s | 167 s |
+| report-checks | 4 s | 6 s |
+| check-points, aged-check-points | 1 s, 2 s | 2 s, 1 s |
+| check-settled | 14 s | 4 s |
+| check-capacitance, aged-check-capacitance | 92 s, 131 s | 56 s, 37 s |
+| check-constraints, aged-check-constraints | 58 s, 114 s | 59 s, 64 s |
+| paths, aged-paths | 17 s, 24 s | 4 s, 5 s |
+| derates, aged-library | 2 s, 1 s | 2 s, 2 s |
+| derate-views (with the plot), check-derate-rows | 19 s, 2 s | 21 s, 2 s |
+| slack | 7 s | 8 s |
+| check-derate | 66 s | 12 s |
+| aged-report, report-sample | 2 s, 2 s | 2 s, 1 s |
+| libraries | 2 s | 2 s |
+| mapping | 3 s | 3 s |
+| signoff-fresh | 13 s | 16 s |
+| signoff-aged (its planted fault) | 192 s (179 s) | 47 s (33 s) |
+| histograms | 7 s | 7 s |
+
+Every figure that the flat copy should not move came out the same in both runs. The kit medians
+(13.524572% fresh and 13.154970% aged, 22.031423% and 22.924947% for the latch's constraints), signoff's
+verdicts (arcs 86 of 86, rebuilt 7 of 7 and 6 of 6, faults 1 of 1), and the files that the checks wrote
+were byte-identical: the check points, capacitance, constraint, timed-path, slack and settled reports,
+the derate check's report, stress.csv, states.csv, idvg.csv, derates.csv, derates.tcl, the aged
+netlists, the per-cell library files of both sessions and the report sample. The two sessions still load
+the models with `.lib`, so their steps did not shrink. The remaining differences between the runs
+(roundtrip 130 s and 167 s, the sessions 4% slower) come from the machine: the round trip runs no
+deck, and the sessions' benches differ from the earlier run's only by a comment line and their folder.
+
+An earlier clean-clone run of release 3e (commit b595372, 2026-12-21) was held to two cores with taskset
+and an empty HOME on the machine of that day. It ended green in 1764 s of wall time, against the limit of 3600 s. After the install and
 the stress stage, every step ran in one `make -k -j2 ci`, the two sessions first and side by side, and
 the rest beside them as cores came free. The 31 steps' own times sum to 3423 s.
 
@@ -277,11 +322,30 @@ six benches in 8.2, 15.0, 33.0, 56.2, 70.6 and 79.0 s (262.0 s). A copy of its r
 change alone, run in a folder of its own on the same machine and day, loaded them in 8.8, 8.6, 6.4,
 8.4, 9.2 and 10.3 s (51.7 s), and all 14,766 RESULT and constraint lines of its log were identical to
 the original's. The same copy with the tt section's lines in place of
-`.lib` loaded each bench in 0.3 to 0.5 s (2.2 s in all), again with every line identical. That second
-change is not made: it needs a reader of the combined file's sections that fails on a missing section
-or an unparsed line, and it would move every deck of the project off the kit's `.lib` line, so it is
-left for its own change. Each `.lib` load still costs about 8 s, as in a fresh ngspice process, because
-one load reads 2,186 files.
+`.lib` loaded each bench in 0.3 to 0.5 s (2.2 s in all), again with every line identical. The session
+keeps `.lib`, as the kit names its models, so each of its loads still costs about 8 s, as in a fresh
+ngspice process, because one load reads 2,186 files. Every other deck now includes a flat copy of the
+section (next section).
+
+## Model loading outside the session
+
+Run: the decks of `bench/model_load.py` (the models of a section and one NMOS at its operating point)
+on the development machine on 2026-12-21, from the working tree of commit 9a9e783. Each way was run
+whole five times after one run not counted, the two ways in turn and pinned to one core, timed from
+outside the process.
+
+| section | `.lib` of the combined file, median | flat copy, median | flat over `.lib`, median of pairs |
+|---|---|---|---|
+| tt | 7.14 s | 0.318 s | 0.049 |
+| ss | 8.37 s | 0.377 s | 0.042 |
+| ff | 8.01 s | 0.325 s | 0.043 |
+
+The test suite, in a clean clone with an empty HOME, pinned to one core with taskset beside the CI
+run of the same commit on two other cores, took 515.8 s for 1197 tests at commit 9829490 and 344.3 s for
+1240 tests at commit 9a9e783 (pytest's own figures). About 60 s of the second figure is the equivalence
+test of tests/test_models.py, which loads the kit with `.lib` six times on purpose. The suite's longest
+tests now run transients rather than loads: the time-step study of the latch's setup takes 59 s, the
+constraint bench's bisection 29 s and the capacitance bench of the latch about 20 s a test.
 
 ## Check points
 
