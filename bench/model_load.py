@@ -2,15 +2,13 @@ import argparse
 import os
 import statistics
 import subprocess
-import sys
 import time
 from pathlib import Path
 from string import Template
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
 from hidrift.characterize.corner import corner_models, parse_corner
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SECTIONS = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}
 

@@ -146,7 +146,7 @@ This table lists every finding of the design review of the plan (R1 to R15) and 
      - ``make check-settled`` in CI runs that isobufsrc_4 point from the DC state in decks/settled_edge.sp, a deck written apart from the session, and requires the written table within 1%. tests/test_edges.py renders both point blocks and runs a made-up inverter with a 1 ms leakage node against a hand calculation.
      - yes
    * - H5
-     - Release 4 does not fit CI as the flow stands. About 100 ngspice processes outside the sessions each load the models with ``.lib`` of the combined file, which reads the includes of all 19 of its sections, at 6 to 10 s a load.
+     - Release 4 does not fit CI as the flow stands. The ngspice processes outside the sessions each load the models with ``.lib`` of the combined file, which reads the includes of all 19 of its sections (7.1 to 8.4 s a load in doc/results.md, Model loading outside the session).
      - high
      - Every deck but the characterisation session includes a flat copy of its corner's section, written by ``hidrift models --section SECTION`` (hidrift/spice/models.py) into build/models/ with every ``.include`` expanded in place. The session keeps ``.lib``.
      - tests/test_models.py runs an edge of clkinvkapwr_2 and the Id-Vg deck at tt, ss and ff with ``.lib`` and with the copy and requires byte-identical raw files less the Date line, and a copy with one parameter moved by 1e-8 relative must differ. It also refuses a missing include, a section with no ``.endl``, an analysis, ``.control``, ``.lib``, ``.end`` or ``.endl`` line inside the section and an unknown section, each with its file and line. doc/results.md gives the load times, the test suite's time and the CI step times before and after.

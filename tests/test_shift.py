@@ -96,10 +96,10 @@ def test_model_outside_the_section_is_not_found():
     ("tt", "pfet_garbled", "bins.spice: pfet_garbled toxe: '4.23E-9x' is not a SPICE number"),
     ("tt", "pfet_expression", "bins.spice: pfet_expression toxe: '{tox_nom}' is not a SPICE number"),
     ("tt", "pfet_absent", "entry.lib.spice: no file included by section tt defines pfet_absent"),
-    ("ss", HVT, f"entry.lib.spice: no section .lib ss, read for {HVT}"),
-    ("open", HVT, f"entry.lib.spice: section .lib open has no .endl, read for {HVT}"),
-    ("broken", HVT, f"absent.spice: cannot be read for {HVT}"),
-    ("loop", HVT, f"loop.spice: includes .*loop.spice again inside itself, read for {HVT}"),
+    ("ss", HVT, rf"entry.lib.spice: no section .lib ss; it has tt, ff, broken, loop, unended, open \(read for {HVT}\)"),
+    ("open", HVT, rf"entry.lib.spice:29: section .lib open has no .endl \(read for {HVT}\)"),
+    ("broken", HVT, rf"entry.lib.spice:13: no file \S+/models/absent.spice \(read for {HVT}\)"),
+    ("loop", HVT, rf"loop.spice:2: includes \S+/models/loop.spice, which is already being read \(read for {HVT}\)"),
     ("unended", "pfet_unended", "unended.spice: pfet_unended has no .ends"),
 ])
 def test_refused(section, model, message):
@@ -108,5 +108,5 @@ def test_refused(section, model, message):
 
 
 def test_missing_entry_file(tmp_path):
-    with pytest.raises(OxideError, match=f"absent.lib.spice: cannot be read for {HVT}"):
+    with pytest.raises(OxideError, match=rf"the model entry file: no file \S+/absent.lib.spice \(read for {HVT}\)"):
         oxide(tmp_path / "absent.lib.spice", "tt", HVT)

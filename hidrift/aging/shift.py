@@ -6,14 +6,12 @@ from pathlib import Path
 from scipy.constants import Boltzmann, e, epsilon_0, zero_Celsius
 
 from hidrift.aging.rd import stress_ratio
+from hidrift.spice.models import ModelsError, flatten
 from hidrift.spice.netlist import NetlistError, spice_number
 
 BOLTZMANN_EV = Boltzmann / e  # eV/K
 TIME_EXPONENT = 0.25  # diffusion-limited R-D with atomic hydrogen
 
-_LIB = re.compile(r"\.lib\s+(\S+)\s*$", re.IGNORECASE)
-_ENDL = re.compile(r"\.endl\b", re.IGNORECASE)
-_INCLUDE = re.compile(r"""\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))\s*$""", re.IGNORECASE)
 _SUBCKT = re.compile(r"\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"\.ends\b", re.IGNORECASE)
 _OXIDE = re.compile(r"(?<![\w.])(toxe|epsrox)\s*=\s*(\S+)", re.IGNORECASE)
@@ -52,53 +50,21 @@ def implied_nit(shift_volts, capacitance):
 
 # KIT MODEL FILES
 
-def _lines(path, model):
-    try:
-        return [line.strip() for line in Path(path).read_text(encoding="utf-8").splitlines()]
-    except OSError as error:
-        raise OxideError(f"{path}: cannot be read for {model} ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise OxideError(f"{path}: is not UTF-8 text, read for {model}") from None
-
-
-def _section(path, section, model):
-    lines = _lines(path, model)
-    for start, line in enumerate(lines):
-        match = _LIB.match(line)
-        if match and match.group(1).lower() == section.lower():
-            break
-    else:
-        raise OxideError(f"{path}: no section .lib {section}, read for {model}")
-    for end in range(start + 1, len(lines)):
-        if _ENDL.match(lines[end]):
-            return lines[start + 1:end]
-    raise OxideError(f"{path}: section .lib {section} has no .endl, read for {model}")
-
-
-def _find(path, lines, model, chain):
-    """The file and lines of .subckt MODEL, searching lines and their includes in the order SPICE reads them."""
-    for number, line in enumerate(lines):
-        match = _SUBCKT.match(line)
-        if match and match.group(1).lower() == model.lower():
-            return path, lines[number:]
-        match = _INCLUDE.match(line)
-        if match:
-            included = (path.parent / next(name for name in match.groups() if name)).resolve()
-            if included in chain:
-                raise OxideError(f"{path}: includes {included} again inside itself, read for {model}")
-            found = _find(included, _lines(included, model), model, chain + (included,))
-            if found:
-                return found
-    return None
-
-
 def oxide(models_path, section, model):
     """toxe and epsrox of MODEL's bins, from the files that section SECTION of the entry file includes."""
-    models_path = Path(models_path)
-    found = _find(models_path, _section(models_path, section, model), model, (models_path.resolve(),))
-    if not found:
+    try:
+        lines = flatten(models_path, section).lines
+    except ModelsError as error:
+        raise OxideError(f"{error} (read for {model})") from None
+    for index, (path, _, text) in enumerate(lines):
+        match = _SUBCKT.match(text.strip())
+        if match and match.group(1).lower() == model.lower():
+            break
+    else:
         raise OxideError(f"{models_path}: no file included by section {section} defines {model}")
-    path, lines = found
+
+    # The subcircuit's own lines, up to its .ends in the same file
+    lines = [text.strip() for source, _, text in lines[index:] if source == path]
 
     # BIN VALUES
     values = {"toxe": [], "epsrox": []}

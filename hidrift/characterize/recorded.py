@@ -2,6 +2,8 @@ import hashlib
 import json
 from pathlib import Path
 
+from hidrift.spice.models import read_header
+
 
 class RecordError(RuntimeError):
     pass
@@ -86,7 +88,7 @@ def recorded_models(session_path, models):
         raise RecordError(f"{session_path}: the session records no model files, so the flat copy {models.flat} "
                           "cannot be matched to them")
     models.include(models.section)
-    header = models.check()
+    header = read_header(models.flat)
     if (record["entry"], record["section"].lower()) != (header.entry, header.section.lower()):
         raise RecordError(f"{session_path}: the session read section {record['section']} of {record['entry']}, "
                           f"the flat copy {models.flat} holds section {header.section} of {header.entry}")

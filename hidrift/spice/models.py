@@ -2,7 +2,7 @@ import hashlib
 import os
 import re
 import threading
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -78,6 +78,7 @@ class Flat:
     section: str
     body: list          # the section's lines, every .include expanded in place
     files: dict         # path -> sha256 of every file read, in reading order
+    lines: list = field(default_factory=list)   # (file, line number, text) of every line of body from a file
 
 
 def _included(line, path, number):
@@ -111,6 +112,7 @@ def _expand(path, numbered, flat, chain):
             raise ModelsError(f"{path}:{number}: {refused.group(1)} inside section {flat.section}: "
                               f"{line.strip()!r}")
         flat.body.append(line)
+        flat.lines.append((path, number, line))
 
 
 def flatten(entry, section):

@@ -35,10 +35,12 @@ the cell.
 The session loads the models as the kit names them, with `.lib` of libs.tech/combined/sky130.lib.spice
 and the corner's process section. That line makes ngspice read the include files of all 19 sections of
 the combined file, 2,185 includes in all, although section tt needs 118 of them (counted by
-hidrift/spice/models.py over every section of the kit on this machine), and each load costs 6 to 10 s. The session pays it six times, once a bench. Every other deck pays it once a process, and CI
-starts about 100 such processes (the stress stage, the Id-Vg, settled and derate checks, the saturation
-sweep, the capacitance and constraint benches, the timed paths and the tests), so every deck but the
-session includes a flat copy of the section instead.
+hidrift/spice/models.py over every section of the kit on the development machine on 2026-12-21). One
+load took 7.1 to 8.4 s on that machine (doc/results.md, Model loading outside the session). The session
+pays it six times, once a bench. Every other deck pays it once a process, and CI starts such a process
+for each run of the stress stage, the Id-Vg, settled and derate checks, the saturation sweep, the
+capacitance and constraint benches, the timed paths and many tests, so every deck but the session
+includes a flat copy of the section instead.
 
 `hidrift models --section SECTION` (`make models` for the corner's section) writes the copy to
 build/models/sky130_SECTION.spice. It holds the lines between `.lib SECTION` and its `.endl`, with every
