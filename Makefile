@@ -36,7 +36,7 @@ step = $(if $(STEP),$(STEP) $(1) )
 .PHONY: all models library aged-session derates aged-library rd-check stress check-idvg check-points check-settled \
 	check-capacitance check-constraints paths aged-check-points aged-check-capacitance aged-check-constraints test \
 	derate-views aged-paths check-derate-rows slack aged-report check-derate report-sample libraries rebuild \
-	grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
+	test-nokit grid roundtrip report-checks mapping bench histograms signoff signoff-fresh signoff-aged ci clean
 
 all: library stress aged-library derate-views
 
@@ -176,6 +176,17 @@ mapping: $(FRESH) $(AGED_DONE)
 test: $(VENV)/plots-installed $(TEST_MODELS)
 	$(call step,test)$(VENV)/bin/python -m pytest -q
 
+# The tests not marked kit, with PDK_ROOT unset and a PATH that holds only sh and python3, as on a machine
+# without the kit or its tools
+NOKIT_BIN = build/nokit/bin
+test-nokit: $(VENV)/plots-installed
+	rm -rf build/nokit
+	mkdir -p $(NOKIT_BIN)
+	ln -s "$$(command -v sh)" $(NOKIT_BIN)/sh
+	ln -s "$$(command -v python3)" $(NOKIT_BIN)/python3
+	$(call step,test-nokit)env -u PDK_ROOT PATH="$(CURDIR)/$(NOKIT_BIN)" $(VENV)/bin/python -m pytest -q \
+		-p no:cacheprovider -m "not kit"
+
 roundtrip: $(VENV)/installed
 	$(call step,roundtrip)$(HIDRIFT) roundtrip $(KIT_LIB) --out build/roundtrip --jobs 2 --report build/roundtrip.csv
 
@@ -236,7 +247,7 @@ rebuild: library aged-library report-sample
 # CI
 
 # The two sessions come first, so that they start together and the rest runs beside them
-ci: library aged-session test rd-check check-idvg report-checks check-points check-settled check-capacitance \
+ci: library aged-session test test-nokit rd-check check-idvg report-checks check-points check-settled check-capacitance \
 	check-constraints paths signoff-fresh histograms aged-check-points aged-check-capacitance aged-check-constraints \
 	mapping signoff-aged derate-views check-derate-rows aged-paths slack aged-report check-derate report-sample \
 	libraries

@@ -63,11 +63,23 @@ foreach up 1 0
   meas tran v_before find v($output) at=$&c3
   meas tran v_after find v($output) at=$&tprobe
   let delay = tx - tin
+
+  * ENABLE EDGE
+  * The enable's opening crossing, which the reader holds to the computed tin
+  foreach pin $pins
+    let mode = mode_{$arc}_{$pin}
+    if mode eq 2
+      let vth = vhigh_{$pin} * ${in_rise_share}
+      meas tran tcross when v({$pin})=$&vth rise=1
+      echo RESULT $cell $arc $pointset $slew $load input_{$open}_measured $&tcross
+      echo RESULT $cell $arc $pointset $slew $load input_{$open}_computed $&tin
+    end
+  end
   let transition = tr * ${slew_derate}
-  echo RESULT $cell $arc $group $slew $load {$out}_from_rise $&delay
-  echo RESULT $cell $arc $group $slew $load {$out}_transition $&transition
-  echo RESULT $cell $arc $group $slew $load v_before_{$out} $&v_before
-  echo RESULT $cell $arc $group $slew $load v_after_{$out} $&v_after
+  echo RESULT $cell $arc $pointset $slew $load {$out}_from_rise $&delay
+  echo RESULT $cell $arc $pointset $slew $load {$out}_transition $&transition
+  echo RESULT $cell $arc $pointset $slew $load v_before_{$out} $&v_before
+  echo RESULT $cell $arc $pointset $slew $load v_after_{$out} $&v_after
 
   * ENABLE CHARGE
   foreach pin $pins
@@ -75,8 +87,8 @@ foreach up 1 0
     if mode eq 2
       meas tran q_open integ i(v{$pin}) from=$&c3 to=$&c4
       meas tran q_close integ i(v{$pin}) from=$&c1 to=$&c2
-      echo RESULT $cell $arc $group $slew $load charge_{$open}_{$pin} $&q_open
-      echo RESULT $cell $arc $group $slew $load charge_{$close}_{$pin} $&q_close
+      echo RESULT $cell $arc $pointset $slew $load charge_{$open}_{$pin} $&q_open
+      echo RESULT $cell $arc $pointset $slew $load charge_{$close}_{$pin} $&q_close
     end
   end
   destroy all

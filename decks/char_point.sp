@@ -54,16 +54,32 @@ foreach up 1 0
   meas tran v_before find v($output) at=$&t1
   meas tran v_after find v($output) at=$&tprobe
   let delay = tx - tin
+
+  * INPUT EDGE
+  * The active input's own crossing, which the reader holds to the computed tin, so a PWL that an
+  * alter did not set shows as a failed point
+  foreach pin $pins
+    let mode = mode_{$arc}_{$pin}
+    if mode eq 2
+      let vth = vhigh_{$pin} * ${in_rise_share}
+      if $up eq 0
+        let vth = vhigh_{$pin} * ${in_fall_share}
+      end
+      meas tran tcross when v({$pin})=$&vth {$edge}=1
+      echo RESULT $cell $arc $pointset $slew $load input_{$edge}_measured $&tcross
+      echo RESULT $cell $arc $pointset $slew $load input_{$edge}_computed $&tin
+    end
+  end
   let transition = tr * ${slew_derate}
-  echo RESULT $cell $arc $group $slew $load {$out}_from_{$edge} $&delay
-  echo RESULT $cell $arc $group $slew $load {$out}_transition $&transition
-  echo RESULT $cell $arc $group $slew $load v_before_{$out} $&v_before
-  echo RESULT $cell $arc $group $slew $load v_after_{$out} $&v_after
+  echo RESULT $cell $arc $pointset $slew $load {$out}_from_{$edge} $&delay
+  echo RESULT $cell $arc $pointset $slew $load {$out}_transition $&transition
+  echo RESULT $cell $arc $pointset $slew $load v_before_{$out} $&v_before
+  echo RESULT $cell $arc $pointset $slew $load v_after_{$out} $&v_after
 
   * PIN CHARGE
   foreach pin $pins
     meas tran q integ i(v{$pin}) from=$&t1 to=$&t2
-    echo RESULT $cell $arc $group $slew $load charge_{$edge}_{$pin} $&q
+    echo RESULT $cell $arc $pointset $slew $load charge_{$edge}_{$pin} $&q
   end
   destroy all
 end

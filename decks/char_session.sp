@@ -23,7 +23,7 @@ foreach cell ${cells}
     let arc_kind = kind_{$arc}
     foreach slew $&arc_slews
       foreach load $&arc_loads
-        set group = grid
+        set pointset = grid
         setplot const
         if arc_kind eq 1
 ${edge_point}
@@ -44,7 +44,7 @@ ${point}
       let load_now = point_loads[$index]
       set slew = "$&slew_now"
       set load = "$&load_now"
-      set group = check
+      set pointset = check
       setplot const
       if arc_kind eq 1
 ${edge_point}

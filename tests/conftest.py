@@ -29,16 +29,37 @@ def small_header():
     return header
 
 
-def inverter_session(corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=((0.2, 0.02),), step_cut=1,
-                     by_lib=False):
+def _inverter_session(netlist, models, corner, slews, loads, checks, step_cut, by_lib):
     cells = load_cells(ROOT / "cells" / "lpflow.toml")
     cell = cells[INVERTER]
-    paths = kit_paths()
-    plan = CellPlan(cell, INVERTER, subckt_text(paths["spice"].read_text(), INVERTER))
+    plan = CellPlan(cell, INVERTER, subckt_text(netlist.read_text(), INVERTER))
     grids = {("A", "Y"): (slews, loads)}
     plan.variants = make_variants(cell, grids, {("A", "Y"): list(checks)}, "c0a")
-    return SessionPlan(parse_corner(corner), small_header(), [plan], corner_models(parse_corner(corner)), step_cut,
-                       by_lib=by_lib)
+    return SessionPlan(parse_corner(corner), small_header(), [plan], models, step_cut, by_lib=by_lib)
+
+
+def inverter_session(corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=((0.2, 0.02),), step_cut=1,
+                     by_lib=False):
+    return _inverter_session(kit_paths()["spice"], corner_models(parse_corner(corner)), corner, slews, loads, checks,
+                             step_cut, by_lib)
+
+
+# DECK CASES
+
+DECK_CASES = ROOT / "tests" / "cases" / "deck"
+
+
+def deck_models(corner, folder):
+    """The corner's section of the small model file of tests/cases/deck, whose flat copy goes to folder."""
+    return Models(DECK_CASES / "models.lib.spice", parse_corner(corner).model_section, Path(folder))
+
+
+def case_inverter_session(folder, corner="tt_025C_1v80", slews=(0.1,), loads=(0.01,), checks=((0.2, 0.02),),
+                          step_cut=1, by_lib=False):
+    """inverter_session on the inverter and models of tests/cases/deck, with the flat model copy in folder: for
+    decks that are rendered and read, never run."""
+    return _inverter_session(DECK_CASES / "inverter.sp", deck_models(corner, folder), corner, slews, loads, checks,
+                             step_cut, by_lib)
 
 
 def write_session(folder, names, models=None):

@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 import shutil
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 
 from hidrift.aging.derates import derate_tables, read_tables, write_points
 from hidrift.aging.library import AgedLibraryError, build, same_as_session
+from hidrift.characterize.provenance import provenance_text
 from hidrift.cli import main
 from hidrift.liberty.operations import edit, scale, split
 from hidrift.liberty.parser import parse_file, parse_text
@@ -111,8 +113,10 @@ def test_the_commands_write_the_derate_points_the_aged_library_and_its_session_r
     direct = tmp_path / "direct"
     direct.mkdir()
     shutil.copy(f"{CASES}/aged.lib", direct / "derate_aged.lib")
-    record = {"name": "tt_025C_1v80_aged", "netlists": {"inv": {"path": "build/aging/netlists/inv.sp", "sha256": "0"}}}
+    record = {"name": "tt_025C_1v80_aged", "netlists": {"inv": {"path": "build/aging/netlists/inv.sp", "sha256": "0"}},
+              "provenance": PROVENANCE}
     (direct / "session.json").write_text(json.dumps(record))
+    (fresh / "session.json").write_text(json.dumps({"provenance": PROVENANCE}))
 
     points = direct / "derate_points.csv"
     assert main(["age", "derates", "--fresh", f"{CASES}/fresh.lib", "--aged", str(direct / "derate_aged.lib"),
@@ -128,10 +132,36 @@ def test_the_commands_write_the_derate_points_the_aged_library_and_its_session_r
     # the header names the command that made the library, as it was given
     assert (f"Made by `hidrift age library --fresh {fresh} --direct {direct} --derates {points} --profile "
             f"profiles/ten_years.toml --out {tmp_path / 'aged'}`." in first)
+    assert first.endswith(f"`. {provenance_text(PROVENANCE)} */")
     cell_files = sorted((tmp_path / "aged" / "cells").glob("*.lib"))
     assert cell_files and all(path.read_text().splitlines()[0] == first for path in cell_files)
     facts = json.loads((tmp_path / "aged" / "session.json").read_text())
     assert facts["netlists"] == record["netlists"] and facts["profile"] == "profiles/ten_years.toml"
+
+
+PROVENANCE = {"ngspice": "ngspice-45", "kit": [{"role": role, "path": f"$PDK_ROOT/{role}", "sha256": "a" * 64}
+                                             for role in ("liberty", "netlist", "models")]}
+
+
+@pytest.mark.parametrize("fresh_record, message", [
+    ({}, "fresh/session.json: the session records no provenance"),
+    ({"provenance": {**PROVENANCE, "ngspice": "ngspice-44"}},
+     "the aged session was simulated with Simulated with ngspice-45 .* The fresh library .*fresh was simulated with "
+     "Simulated with ngspice-44 ")])
+def test_the_library_command_refuses_a_fresh_library_of_other_provenance(tmp_path, capsys, fresh_record, message):
+    fresh = tmp_path / "fresh"
+    split(parse_file(f"{CASES}/fresh.lib"), fresh / "cells")
+    (fresh / "cells" / "library-header.lib").unlink()
+    (fresh / "session.json").write_text(json.dumps(fresh_record))
+    direct = tmp_path / "direct"
+    direct.mkdir()
+    shutil.copy(f"{CASES}/aged.lib", direct / "derate_aged.lib")
+    (direct / "session.json").write_text(json.dumps({"netlists": {}, "provenance": PROVENANCE}))
+    write_points(derate_tables(parse_file(f"{CASES}/fresh.lib"), parse_file(f"{CASES}/aged.lib")), tmp_path / "p.csv")
+    assert main(["age", "library", "--fresh", str(fresh), "--direct", str(direct), "--derates", str(tmp_path / "p.csv"),
+                 "--profile", "profiles/ten_years.toml", "--out", str(tmp_path / "aged")]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not (tmp_path / "aged").exists()
 
 
 def test_the_library_command_refuses_a_session_without_its_netlist_record(tmp_path, capsys):

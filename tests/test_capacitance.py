@@ -360,6 +360,7 @@ def run_check(tmp_path, deck, library=LIBRARY):
     return status, rows, lines
 
 
+@pytest.mark.kit
 def test_unchanged_deck_passes_on_the_inverter(tmp_path):
     status, rows, lines = run_check(tmp_path, DECK)
     assert status == 0, "\n".join(lines)
@@ -367,6 +368,7 @@ def test_unchanged_deck_passes_on_the_inverter(tmp_path):
     assert (tmp_path / "runs" / f"{INVERTER}_A_none" / "pincap.log").is_file()
 
 
+@pytest.mark.kit
 def test_deck_that_integrates_until_the_output_settles_fails(tmp_path):
     text = DECK.read_text()
     patched = (text.replace("q_ramp_rise integ i(vmeter) from={t1} to={t2}", "q_ramp_rise integ i(vmeter) from={t1} to={t3}")
@@ -384,6 +386,7 @@ def test_deck_that_integrates_until_the_output_settles_fails(tmp_path):
         assert row["bench_ff"] == row["settled_ff"] and abs(float(row["difference_ff"])) > float(row["bound_ff"])
 
 
+@pytest.mark.kit
 def test_unchanged_deck_passes_on_the_latch(tmp_path):
     status, rows, lines = run_check(tmp_path, DECK, LATCH_LIBRARY)
     assert status == 0, "\n".join(lines)
@@ -393,6 +396,7 @@ def test_unchanged_deck_passes_on_the_latch(tmp_path):
     assert sum(line.startswith(f"bench {LATCH} SLEEP_B:") for line in lines) == 2
 
 
+@pytest.mark.kit
 def test_deck_that_closes_the_latch_after_the_data_moves_fails(tmp_path):
     text = DECK.read_text()
     patched = text.replace(".param p1=0.1n p2={p1 + tfull} p3={p2 + hold} p4={p3 + tfull}\n.param t1={p4 + settle}",
@@ -415,6 +419,7 @@ def test_deck_that_closes_the_latch_after_the_data_moves_fails(tmp_path):
 
 # SESSION RECORD
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", SPOILED)
 def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
     refused_before_any_run(monkeypatch, "hidrift.characterize.capacitance", tmp_path, [INVERTER], INVERTER, how,
@@ -423,6 +428,7 @@ def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypa
     assert not (tmp_path / "runs").exists() and not (tmp_path / "report.csv").exists()
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", MODELS_SPOILED)
 def test_session_without_models_or_with_other_model_digests_is_refused_before_any_run(tmp_path, monkeypatch, how):
     models_refused_before_any_run(monkeypatch, "hidrift.characterize.capacitance", tmp_path, [INVERTER], how,

@@ -70,6 +70,7 @@ def test_bad_subcircuit_fails(text, message):
         convert_cdl(text, "t", "t.cdl")
 
 
+@pytest.mark.kit
 def test_kit_level_shifter_converts():
     path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
     lines = convert_cdl(path.read_text(), SHIFTER, str(path)).splitlines()
@@ -93,6 +94,7 @@ def shifter_levels(tmp_path, netlist_text):
     return float(levels["low"]), float(levels["high"])
 
 
+@pytest.mark.kit
 def test_kit_spice_shifter_fails_and_converted_cdl_switches(tmp_path):
     root = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd"
     spice = (root / "spice/sky130_fd_sc_hd.spice").read_text()

@@ -51,10 +51,12 @@ def test_real_cells_load():
     assert kinds == ["combinational", "hold_falling", "min_pulse_width", "rising_edge", "setup_falling"]
 
 
+@pytest.mark.kit
 def test_real_ports_match_kit_netlists():
     check_ports(load_cells(CELLS))
 
 
+@pytest.mark.kit
 def test_real_cells_agree_with_kit_liberty(kit_cells):
     for name, cell in load_cells(CELLS).items():
         group = kit_cells[name]
@@ -72,6 +74,7 @@ def test_real_cells_agree_with_kit_liberty(kit_cells):
         assert ('is_level_shifter : "true"' in group) == cell.is_level_shifter, name
 
 
+@pytest.mark.kit
 def test_lef_area_matches_kit_liberty(kit_cells):
     lef = kit_view("lef")
     for name in SIX:
@@ -147,6 +150,7 @@ def test_lef_area_errors(macro, message):
         lef_area(CASES / "sizes.lef", macro)
 
 
+@pytest.mark.kit
 def test_lef_area_missing_macro_in_kit():
     with pytest.raises(CellError, match="no MACRO sky130_fd_sc_hd__lpflow_absent_1"):
         lef_area(kit_view("lef"), "sky130_fd_sc_hd__lpflow_absent_1")
@@ -174,6 +178,7 @@ def test_subckt_ports_errors():
         subckt_ports(text + "\n.SUBCKT INV_LONG A Y\n.ENDS\n", "inv_long")
 
 
+@pytest.mark.kit
 def test_check_ports_catches_swapped_order():
     cells = load_cells(CELLS)
     name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

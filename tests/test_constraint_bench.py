@@ -436,6 +436,7 @@ def run_single(tmp_path, job, deck_text=None):
     return read_log(log_text, [job], str(log_path))[job.name]
 
 
+@pytest.mark.kit
 def test_one_bisection_alone_repeats_its_value_of_the_whole_run(tmp_path):
     job = case_plan().jobs[3]
     bisection = run_single(tmp_path, job)
@@ -443,6 +444,7 @@ def test_one_bisection_alone_repeats_its_value_of_the_whole_run(tmp_path):
     assert len(bisection.trials) == job.steps() + 2
 
 
+@pytest.mark.kit
 def test_deck_that_runs_the_opposite_d_edge_fails_its_bracket(tmp_path):
     text = DECK.read_text()
     patched = text.replace("  let vold = vhigh * (1 - new)\n  let vnew = vhigh * new\n",
@@ -457,6 +459,7 @@ def test_deck_that_runs_the_opposite_d_edge_fails_its_bracket(tmp_path):
 
 # SESSION RECORD
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", SPOILED)
 def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
     refused_before_any_run(monkeypatch, "hidrift.characterize.constraint_bench", tmp_path, [CELL], CELL, how,
@@ -464,6 +467,7 @@ def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypa
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", MODELS_SPOILED)
 def test_session_without_models_or_with_other_model_digests_is_refused_before_any_run(tmp_path, monkeypatch, how):
     models_refused_before_any_run(monkeypatch, "hidrift.characterize.constraint_bench", tmp_path, [CELL], how,

@@ -3,22 +3,22 @@ import re
 
 import pytest
 
-from hidrift.characterize.corner import corner_models, parse_corner
+from hidrift.characterize.corner import parse_corner
 from hidrift.characterize.session import (Progress, SessionError, SessionPlan, Variant, CellPlan, source_seconds,
                                           render_bench, render_session)
-from tests.conftest import inverter_session
+from tests.conftest import case_inverter_session, deck_models
 
 
-def test_bench_for_tt_025C_1v80_sets_temp_25():
-    session = inverter_session("tt_025C_1v80")
+def test_bench_for_tt_025C_1v80_sets_temp_25(tmp_path):
+    session = case_inverter_session(tmp_path, "tt_025C_1v80")
     text = render_bench(session.cells[0], session, "cell.sp")
     assert text.splitlines()[0].startswith("* hidrift bench sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
     assert re.search(r"^\.temp 25$", text, re.MULTILINE)
     assert '.include "' in text and text.rstrip().endswith(".end")
 
 
-def test_session_bench_loads_the_section_by_lib_and_the_grid_study_bench_includes_its_flat_copy(case_models):
-    session = dataclasses.replace(inverter_session(), models=case_models, by_lib=True)
+def test_session_bench_loads_the_section_by_lib_and_the_grid_study_bench_includes_its_flat_copy(case_models, tmp_path):
+    session = dataclasses.replace(case_inverter_session(tmp_path / "deck"), models=case_models, by_lib=True)
     lines = render_bench(session.cells[0], session, "cell.sp").splitlines()
     assert f'.lib "{case_models.entry}" tt' in lines and not case_models.flat.exists()
 
@@ -27,13 +27,13 @@ def test_session_bench_loads_the_section_by_lib_and_the_grid_study_bench_include
     assert f'.include "{case_models.flat.resolve()}"' in lines and not any(line.startswith(".lib") for line in lines)
 
 
-def test_bench_temperature_follows_the_corner():
-    session = inverter_session("ss_n40C_1v60")
+def test_bench_temperature_follows_the_corner(tmp_path):
+    session = case_inverter_session(tmp_path, "ss_n40C_1v60")
     assert re.search(r"^\.temp -40$", render_bench(session.cells[0], session, "cell.sp"), re.MULTILINE)
 
 
-def test_bench_drives_every_supply_and_input():
-    session = inverter_session()
+def test_bench_drives_every_supply_and_input(tmp_path):
+    session = case_inverter_session(tmp_path)
     text = render_bench(session.cells[0], session, "cell.sp")
     for line in ("vkapwr kapwr 0 1.8", "vvpwr vpwr 0 1.8", "vvgnd vgnd 0 0", "vvnb vnb 0 0", "vvpb vpb 0 1.8"):
         assert line in text
@@ -41,8 +41,8 @@ def test_bench_drives_every_supply_and_input():
     assert "compose mode_c0a0_a values 2" in text
 
 
-def test_session_sources_each_bench_and_removes_it():
-    text = render_session(inverter_session())
+def test_session_sources_each_bench_and_removes_it(tmp_path):
+    text = render_session(case_inverter_session(tmp_path))
     assert text.splitlines()[0] == "* hidrift characterisation session tt_025C_1v80"
     assert re.search(r"^\.temp 25$", text, re.MULTILINE)
     assert "set num_threads=1" in text
@@ -93,7 +93,7 @@ def test_progress_reports_each_share_of_the_points_once(case_models):
 
 # LATCH
 
-def latch_session():
+def latch_session(folder):
     from hidrift.characterize.cells import load_cells
     from hidrift.characterize.constraints import constraint_checks
     from hidrift.characterize.session import make_variants
@@ -110,12 +110,11 @@ def latch_session():
            ("SLEEP_B", "D", "hold_falling"): ((0.01, 1.5), (0.01, 1.5)),
            ("SLEEP_B", "SLEEP_B", "min_pulse_width"): ((0.01, 1.5), ())}
     plan.constraints = constraint_checks(cell, kit, header, "c0k")
-    corner = parse_corner("tt_025C_1v80")
-    return SessionPlan(corner, header, [plan], corner_models(corner))
+    return SessionPlan(parse_corner("tt_025C_1v80"), header, [plan], deck_models("tt_025C_1v80", folder))
 
 
-def test_latch_enable_arc_drives_the_data_pin_with_its_own_waveform():
-    session = latch_session()
+def test_latch_enable_arc_drives_the_data_pin_with_its_own_waveform(tmp_path):
+    session = latch_session(tmp_path)
     plan = session.cells[0]
     kinds = [(v.related_pin, v.kind) for v in plan.variants]
     assert kinds == [("D", "combinational"), ("SLEEP_B", "rising_edge")]
@@ -126,8 +125,8 @@ def test_latch_enable_arc_drives_the_data_pin_with_its_own_waveform():
     assert "compose mode_c0a0_sleep_b values 1" in bench
 
 
-def test_latch_bench_declares_six_constraint_searches():
-    session = latch_session()
+def test_latch_bench_declares_six_constraint_searches(tmp_path):
+    session = latch_session(tmp_path)
     bench = render_bench(session.cells[0], session, "latch.subckt.sp")
     assert "set constraints = ( c0k0 c0k1 c0k2 c0k3 c0k4 c0k5 )" in bench
     assert "set constraint_clock = sleep_b" in bench
@@ -136,20 +135,20 @@ def test_latch_bench_declares_six_constraint_searches():
     assert "compose cedge_c0k1 values 0" in bench
 
 
-def test_session_deck_holds_the_enable_point_and_the_constraint_search():
-    text = render_session(latch_session())
+def test_session_deck_holds_the_enable_point_and_the_constraint_search(tmp_path):
+    text = render_session(latch_session(tmp_path))
     assert "if arc_kind eq 1" in text
     assert "echo CSTEP $cell $check $index" in text
     assert "${" not in text
 
 
-def test_cells_without_constraints_declare_an_empty_list():
-    session = inverter_session()
+def test_cells_without_constraints_declare_an_empty_list(tmp_path):
+    session = case_inverter_session(tmp_path)
     bench = render_bench(session.cells[0], session, "inverter.subckt.sp")
     assert "set constraints = (  )" in bench
 
 
-def test_negative_search_ends_are_declared_in_parentheses():
-    bench = render_bench(latch_session().cells[0], latch_session(), "latch.subckt.sp")
+def test_negative_search_ends_are_declared_in_parentheses(tmp_path):
+    bench = render_bench(latch_session(tmp_path).cells[0], latch_session(tmp_path), "latch.subckt.sp")
     line = next(text for text in bench.splitlines() if text.startswith("compose clow_c0k0 "))
     assert line.split("values ")[1].split()[0] == "(-1.16667e-10)"

@@ -240,6 +240,7 @@ def printed_arcs(text):
     return found
 
 
+@pytest.mark.kit
 def test_the_check_passes_on_the_product_and_its_estimate_is_the_hand_formula(tmp_path):
     lines = []
     assert check_derate("tt_025C_1v80", ROOT / "profiles" / "ten_years.toml", tmp_path, log=lines.append) == 0
@@ -267,6 +268,7 @@ def project_copy(folder, patch):
     return folder
 
 
+@pytest.mark.kit
 def test_a_copy_whose_netlist_takes_twice_the_requested_shift_fails_on_both_arcs(tmp_path):
     copy = project_copy(tmp_path / "copy", "doubled_shift.patch")
     environment = dict(os.environ, PYTHONPATH=str(copy))

@@ -6,7 +6,7 @@ import pytest
 
 from hidrift.characterize.measure import pin_charge, point_tables
 from hidrift.characterize.session import render_session, run_session
-from tests.conftest import inverter_session
+from tests.conftest import case_inverter_session, inverter_session
 
 CASES = Path(__file__).parent / "cases" / "edges"
 
@@ -18,8 +18,8 @@ def point_block(text):
 
 # RENDERED DECK
 
-def test_each_edge_runs_its_own_transient_from_its_starting_level():
-    block = point_block(render_session(inverter_session()))
+def test_each_edge_runs_its_own_transient_from_its_starting_level(tmp_path):
+    block = point_block(render_session(case_inverter_session(tmp_path)))
     assert "foreach up 1 0" in block
     assert len(re.findall(r"^\s*tran ", block, re.MULTILINE)) == 1
     assert block.index("foreach up 1 0") < block.index("tran ")
@@ -29,10 +29,10 @@ def test_each_edge_runs_its_own_transient_from_its_starting_level():
     assert "destroy all" in block[block.index("tran "):]
 
 
-def test_latch_edges_start_from_the_open_latch_at_the_data_level():
+def test_latch_edges_start_from_the_open_latch_at_the_data_level(tmp_path):
     from tests.test_deck import latch_session
 
-    text = render_session(latch_session())
+    text = render_session(latch_session(tmp_path))
     block = text[text.index("* two transients of an enable arc"):]
     block = block[:re.search(r"^ {8}else$", block, re.MULTILINE).start()]
     assert "foreach up 1 0" in block and "uic" not in block
@@ -51,6 +51,7 @@ def ramp_delay(tau, ramp):
     return tau * math.log(2 * tau * (math.exp(ramp / tau) - 1) / ramp) - ramp / 2
 
 
+@pytest.mark.kit
 def test_each_edge_sees_the_settled_leakage_node(tmp_path):
     # From the DC state the slow node sits at the input's level: 5.6 kohm while the input falls, 2 kohm
     # while it rises. A run of the falling edge soon after the rising one would see 2 kohm on both.
@@ -59,7 +60,7 @@ def test_each_edge_sees_the_settled_leakage_node(tmp_path):
     plan.netlist_text = (CASES / "leaky_inverter.sp").read_text()
     summary = run_session(session, tmp_path / "run")
     variant = plan.variants[0]
-    tables = point_tables(summary.values, plan.key, variant, "grid", 0.01, 0.01, 1.8)
+    tables = point_tables(summary.values, plan.key, variant, "grid", 0.01, 0.01, 1.8, session.header.ramp_share)
     ramp = 0.01 / 0.6
     assert tables["cell_rise"] == pytest.approx(ramp_delay(5.6e3 * 0.01e-12 * 1e9, ramp), rel=0.01)
     assert tables["cell_fall"] == pytest.approx(ramp_delay(2e3 * 0.01e-12 * 1e9, ramp), rel=0.01)

@@ -202,5 +202,6 @@ def test_recheck_command_names_the_cells_to_study_again(monkeypatch, capsys, mis
 
     rows = [("cella", "A", "Y", "2x2", 0.3, 0), ("cellb", "A", "Y", "2x2", 0.7, missed)]
     monkeypatch.setattr(cli.flow, "grid_recheck", lambda *args, **kwargs: rows)
+    monkeypatch.setattr(cli, "require_tools", lambda *names: None)
     assert cli.main(["grid", "--recheck", "--cells", "cella,cellb"]) == code
     assert message in capsys.readouterr().out

@@ -10,6 +10,7 @@ CASES = Path(__file__).parent / "cases" / "header"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 
+@pytest.mark.kit
 def test_kit_header_and_grid():
     header, grids = read_kit(kit_liberty("tt_025C_1v80"), [INVERTER])
     assert header.ramp_share == pytest.approx(0.6)
@@ -34,11 +35,13 @@ def test_bad_headers_fail(name, message):
         read_header(parse_file(CASES / f"{name}.lib"), f"{name}.lib")
 
 
+@pytest.mark.kit
 def test_cell_missing_from_the_kit_fails():
     with pytest.raises(HeaderError, match="no cell"):
         read_kit(kit_liberty("tt_025C_1v80"), ["sky130_fd_sc_hd__nokit_1"])
 
 
+@pytest.mark.kit
 def test_kit_constraint_grids_of_the_latch():
     from hidrift.characterize.header import read_kit_constraints
 

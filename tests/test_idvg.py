@@ -65,12 +65,14 @@ def test_a_miss_returns_1_and_is_written(tmp_path):
 
 # LOG
 
+@pytest.mark.kit
 def test_clean_log_gives_both_gate_voltages_of_every_device(inputs):
     gates = read_log((CASES / "clean.log").read_text(), check_inputs(*inputs))
     assert sorted(gates) == [(index, kind) for index in (1, 2, 3) for kind in ("aged", "fresh")]
     assert gates[(3, "fresh")] - gates[(3, "aged")] == pytest.approx(0.040, abs=1e-5)
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace(f"IDVG {INVERTER} X1 aged 0.902952\n", ""), "X1 aged: no result line"),
     (lambda text: text.replace("X2 fresh 0.902952", "X2 fresh 0.9o2952"), "X2 fresh: value '0.9o2952'"),
@@ -88,6 +90,7 @@ def test_missing_garbled_or_error_line_fails(inputs, edit, message):
 
 # INPUTS
 
+@pytest.mark.kit
 @pytest.mark.parametrize("case, message", [
     ("stress_missing_column.csv", "no column shift_mv"),
     ("stress_garbled.csv", "X2: shift_mv '40.0mV' is not a number"),
@@ -103,6 +106,7 @@ def test_stress_table_error_fails(inputs, case, message):
         check_inputs(CASES / case, fresh, aged)
 
 
+@pytest.mark.kit
 def test_aged_netlist_that_differs_fails_with_the_device(inputs):
     stress, fresh, aged = inputs
     path = aged / f"{INVERTER}.sp"
@@ -111,6 +115,7 @@ def test_aged_netlist_that_differs_fails_with_the_device(inputs):
         check_inputs(stress, fresh, aged)
 
 
+@pytest.mark.kit
 def test_aged_netlist_that_shifts_an_unstressed_device_fails(inputs):
     stress, fresh, aged = inputs
     path = aged / f"{INVERTER}.sp"
@@ -122,6 +127,7 @@ def test_aged_netlist_that_shifts_an_unstressed_device_fails(inputs):
         check_inputs(stress, fresh, aged)
 
 
+@pytest.mark.kit
 def test_first_line_of_the_aged_netlist_is_not_compared(inputs):
     stress, fresh, aged = inputs
     path = aged / f"{INVERTER}.sp"
@@ -129,6 +135,7 @@ def test_first_line_of_the_aged_netlist_is_not_compared(inputs):
     assert [entry.device.name for entry in check_inputs(stress, fresh, aged)] == ["X0", "X1", "X2"]
 
 
+@pytest.mark.kit
 def test_missing_aged_netlist_fails_with_the_cell(inputs):
     stress, fresh, aged = inputs
     (aged / f"{INVERTER}.sp").unlink()
@@ -138,6 +145,7 @@ def test_missing_aged_netlist_fails_with_the_cell(inputs):
 
 # KIT: these run ngspice on the kit's models
 
+@pytest.mark.kit
 def test_aged_inverter_passes_within_the_limit(tmp_path, inputs):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the Id-Vg check needs the kit"
     lines = []
@@ -164,6 +172,7 @@ def drain_shift_subcircuits(entries):
     return "\n".join(blocks)
 
 
+@pytest.mark.kit
 def test_shift_on_the_drain_fails(tmp_path, inputs):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the Id-Vg check needs the kit"
     corner = parse_corner(CORNER)

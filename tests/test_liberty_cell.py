@@ -15,6 +15,8 @@ from hidrift.liberty.tree import Group
 from hidrift.liberty.writer import write_file
 from tests.conftest import ROOT
 
+pytestmark = pytest.mark.kit
+
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 SLEWS = np.array([0.01, 0.5, 1.5])
 

@@ -151,6 +151,7 @@ def test_compare_reports_missing_children_and_stops_at_limit():
 
 # SHIPPED LIBRARY
 
+@pytest.mark.kit
 def test_shipped_tt_corner_round_trip(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set; the round trip of the shipped tt corner needs the kit"

@@ -54,6 +54,7 @@ def test_printed_errors(text, found):
 
 # MAPPING RUNS
 
+@pytest.mark.kit
 def test_small_library_maps(tmp_path, capsys):
     counts = check_mapping(SMALL, tmp_path)
     assert set(counts) == {"cases_inv_1", "cases_nand2_1", "cases_or2_1"}
@@ -65,6 +66,7 @@ def test_small_library_maps(tmp_path, capsys):
     assert "  not placed: cases_buf_1" in printed
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("name, message", [
     ("buffer_only.lib", "Library with only 1 cell classes cannot be used"),
     ("monotone.lib", "ERROR: ABC"),
@@ -75,6 +77,7 @@ def test_library_lacking_a_function_fails(tmp_path, name, message):
     assert not outputs(tmp_path)
 
 
+@pytest.mark.kit
 def test_garbled_library_fails(tmp_path):
     with pytest.raises(MappingError, match="garbled.lib exited with 1(?s:.*)Syntax error in liberty file on line"):
         check_mapping(CASES / "garbled.lib", tmp_path)
@@ -106,6 +109,7 @@ def test_library_given_twice_fails(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("order", [("small.lib", "garbled.lib"), ("garbled.lib", "small.lib")])
 def test_one_failing_library_fails_the_set(tmp_path, capsys, order):
     with pytest.raises(MappingError, match=r"1 of 2 libraries did not map: \S*garbled.lib$"):
@@ -118,6 +122,7 @@ def test_one_failing_library_fails_the_set(tmp_path, capsys, order):
 
 # SHIPPED LIBRARY
 
+@pytest.mark.kit
 def test_shipped_lpflow_cells_map(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set; the lpflow cells come from the shipped tt corner"

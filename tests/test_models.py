@@ -201,6 +201,7 @@ def test_kit_names_stand_under_pdk_root_and_back(monkeypatch, tmp_path):
         kit_path("$PDK_ROOT/sky130A/models.spice")
 
 
+@pytest.mark.kit
 def test_command_refuses_an_unknown_section_and_writes_nothing(tmp_path, capsys):
     assert main(["models", "--section", "xx", "--out", str(tmp_path)]) == 1
     assert "no section .lib xx" in capsys.readouterr().err
@@ -209,6 +210,7 @@ def test_command_refuses_an_unknown_section_and_writes_nothing(tmp_path, capsys)
 
 # KIT: these read the kit's model files, and the last ones run ngspice on them
 
+@pytest.mark.kit
 def test_copied_kit_with_one_included_file_changed_is_refused(monkeypatch, tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the copied kit needs the kit"
     kit = kit_paths()["models"]
@@ -234,6 +236,7 @@ def test_copied_kit_with_one_included_file_changed_is_refused(monkeypatch, tmp_p
         models.include("tt")
 
 
+@pytest.mark.kit
 def test_session_record_is_the_copy_header_of_the_kit():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set; the record needs the kit"
     models = corner_models(parse_corner("tt_025C_1v80"))
@@ -294,6 +297,7 @@ def perturbed(flat_path, folder):
     return path
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("corner_name", CORNERS)
 @pytest.mark.parametrize("deck_of", [edge_deck, idvg_sweep], ids=["edge", "idvg"])
 def test_flat_copy_gives_the_raw_file_of_lib_and_a_perturbed_copy_does_not(tmp_path, corner_name, deck_of):

@@ -275,6 +275,7 @@ def whole(built, session, tmp_path_factory):
     return rows, lines, out
 
 
+@pytest.mark.kit
 def test_whole_run_times_both_paths_within_the_bound(whole):
     rows, lines, out = whole
     assert [(row.path, row.input_edge, row.output_edge) for row in rows] == [
@@ -290,6 +291,7 @@ def test_whole_run_times_both_paths_within_the_bound(whole):
     assert {entry["passed"] for entry in written} == {"True"}
 
 
+@pytest.mark.kit
 def test_first_stage_in_ngspice_matches_the_library_table(whole, built, designs):
     rows, _, _ = whole
     clock = designs["kapwr_clock"]
@@ -312,6 +314,7 @@ def test_first_stage_in_ngspice_matches_the_library_table(whole, built, designs)
         assert abs(figure.spice_ns - 2 * table) > HAND_SHARE * 2 * table
 
 
+@pytest.mark.kit
 def test_a_library_lacking_one_cell_times_the_other_path(built, session, tmp_path):
     library = tmp_path / "no_shifter.lib"
     write_file(subset(built, CLOCK_CELLS + ISOLATION_CELLS[:2]), library)
@@ -323,6 +326,7 @@ def test_a_library_lacking_one_cell_times_the_other_path(built, session, tmp_pat
                        f"the library {library} lacks lpflow_lsbuf_lh_isowell_4"
 
 
+@pytest.mark.kit
 def test_a_library_slower_than_its_netlists_fails_and_reports_the_miss(whole, session, tmp_path):
     slow = parse_file(LIBRARY)
     scale(slow, "delay", 1.25)
@@ -339,6 +343,7 @@ def test_a_library_slower_than_its_netlists_fails_and_reports_the_miss(whole, se
     assert [float(entry["spice_ns"]) for entry in written] == [pytest.approx(row.spice_ns, abs=1e-5) for row in rows]
 
 
+@pytest.mark.kit
 def test_an_opensta_warning_on_reading_the_library_fails(built, designs, tmp_path):
     library = parse_file(LIBRARY)
     edit(library, f"cell({CLOCK_CELLS[1]})/pin(A)/direction", '"sideways"')
@@ -357,6 +362,7 @@ def test_a_missing_tool_fails(designs, tmp_path, monkeypatch):
 
 # SESSION RECORD
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", SPOILED)
 def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypatch, how):
     refused_before_any_run(monkeypatch, "hidrift.characterize.paths", tmp_path, CLOCK_CELLS + ISOLATION_CELLS,
@@ -365,6 +371,7 @@ def test_changed_or_missing_netlist_is_refused_before_any_run(tmp_path, monkeypa
     assert [entry.name for entry in (tmp_path / "paths").iterdir()] == []
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("how", MODELS_SPOILED)
 def test_session_without_models_or_with_other_model_digests_is_refused_before_any_run(tmp_path, monkeypatch, how):
     models_refused_before_any_run(monkeypatch, "hidrift.characterize.paths", tmp_path, CLOCK_CELLS + ISOLATION_CELLS,

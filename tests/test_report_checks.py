@@ -166,6 +166,7 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
         run(LIBERTY_CASES / "small.lib", LIBERTY_CASES / "small.lib", tmp_path / "out")
 
 
+@pytest.mark.kit
 def test_garbled_roundtrip_library_fails(tmp_path):
     with pytest.raises(ReportChecksError, match="sta on .*brace_missing.lib exited with 1"):
         run(shipped_tt(), LIBERTY_CASES / "brace_missing.lib", tmp_path)
@@ -175,6 +176,7 @@ def test_garbled_roundtrip_library_fails(tmp_path):
 
 # SHIPPED LIBRARY
 
+@pytest.mark.kit
 def test_shipped_tt_report_checks_identical(tmp_path):
     shipped = shipped_tt()
     copy = write_file(parse_file(shipped), tmp_path / shipped.name)

@@ -94,17 +94,20 @@ def test_kind_that_is_not_a_delay_fails(tmp_path):
                       tmp_path, quiet)
 
 
+@pytest.mark.kit
 def test_cell_not_in_the_cell_file_fails(tmp_path):
     point = SLEEP_RISE._replace(cell="sky130_fd_sc_hd__lpflow_nocell_1")
     with pytest.raises(SettledError, match="lpflow.toml has no cell sky130_fd_sc_hd__lpflow_nocell_1"):
         check_settled(LIBRARY, CORNER, [point], tmp_path, quiet)
 
 
+@pytest.mark.kit
 def test_table_missing_from_the_library_fails(tmp_path):
     with pytest.raises(SettledError, match="0 cell_fall tables in the library"):
         check_settled(LIBRARY, CORNER, [SLEEP_RISE._replace(kind="cell_fall")], tmp_path, quiet)
 
 
+@pytest.mark.kit
 def test_missing_library_fails_naming_it(tmp_path):
     with pytest.raises(SettledError, match="none.lib: cannot read it"):
         check_settled(tmp_path / "none.lib", CORNER, [SLEEP_RISE], tmp_path, quiet)
@@ -233,6 +236,7 @@ def test_falling_output_levels_are_judged_against_their_own_rails():
 
 # RUNS
 
+@pytest.mark.kit
 def test_no_ngspice_on_the_path_fails_and_writes_no_report(tmp_path, monkeypatch):
     (tmp_path / "report.csv").write_text("stale")
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
@@ -244,6 +248,7 @@ def test_no_ngspice_on_the_path_fails_and_writes_no_report(tmp_path, monkeypatch
     assert (tmp_path / SLEEP_RISE.folder_name / f"{ISOBUFSRC}.sp").is_file()
 
 
+@pytest.mark.kit
 def test_table_under_the_run_misses(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CASES / "isobufsrc_4_rise.log")
     lines = []
@@ -255,6 +260,7 @@ def test_table_under_the_run_misses(tmp_path, monkeypatch):
     assert report[1].endswith(",85.400,87.820,-2.756,MISS")
 
 
+@pytest.mark.kit
 def test_table_within_the_limit_passes(tmp_path, monkeypatch):
     library = tmp_path / "close.lib"
     library.write_text(LIBRARY.read_text().replace("0.0854,", "0.0880,"))

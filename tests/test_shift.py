@@ -62,6 +62,7 @@ def test_implied_nit_by_hand():
 
 # OXIDE OF THE MODEL FILES
 
+@pytest.mark.kit
 def test_kit_oxide():
     found = oxide(kit_paths()["models"], "tt", HVT)
     assert (found.toxe, found.epsrox) == (4.23e-9, 3.9)

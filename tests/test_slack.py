@@ -183,6 +183,7 @@ def test_the_committed_pending_list_reads():
 
 # OPENSTA'S CELL_CHECK DERATES
 
+@pytest.mark.kit
 def test_opensta_scales_setup_by_the_late_and_hold_by_the_early_cell_check_derate():
     liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "cell_check.tcl")],

@@ -164,6 +164,7 @@ def test_a_latch_output_that_still_moves_does_not_settle(header):
 
 # OUTPUTS
 
+@pytest.mark.kit
 def test_a_device_that_the_netlist_does_not_hold_writes_nothing(tmp_path):
     netlists = cell_netlists([CELLS[PREFIX + "clkinvkapwr_2"]], tmp_path / "netlists")
     name = PREFIX + "clkinvkapwr_2"
@@ -178,6 +179,7 @@ def test_a_device_that_the_netlist_does_not_hold_writes_nothing(tmp_path):
 
 # RUNS OF NGSPICE
 
+@pytest.mark.kit
 def test_hand_calculations_of_duty_and_shift(tmp_path, header):
     names = [PREFIX + "clkinvkapwr_2", PREFIX + "clkbufkapwr_8", PREFIX + "isobufsrc_4"]
     cells = {name: CELLS[name] for name in names}
@@ -206,6 +208,7 @@ def test_hand_calculations_of_duty_and_shift(tmp_path, header):
     assert hand_shift_mv(0.1) == pytest.approx(6.13, abs=0.01)
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("name, netlist, message", [
     ("stress_broken_inverter", "broken_inverter.sp",
      "stress_broken_inverter state A=0 fails on its own: Fatal: Number of finger = 0"),

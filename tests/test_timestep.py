@@ -1,13 +1,18 @@
+import pytest
+
 from hidrift.characterize.measure import point_tables
 from hidrift.characterize.session import run_session
 from tests.conftest import inverter_session
+
+pytestmark = pytest.mark.kit
 
 
 def delays(tmp_path, step_cut):
     session = inverter_session(slews=(0.122474,), loads=(0.0140627,), checks=((0.2, 0.02),), step_cut=step_cut)
     summary = run_session(session, tmp_path / f"cut{step_cut}")
     plan = session.cells[0]
-    return point_tables(summary.values, plan.key, plan.variants[0], "grid", 0.122474, 0.0140627, 1.8)
+    return point_tables(summary.values, plan.key, plan.variants[0], "grid", 0.122474, 0.0140627, 1.8,
+                        session.header.ramp_share)
 
 
 def test_delay_moves_less_than_0p2_ps_when_the_step_is_cut_tenfold(tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from hidrift.aging.derates import ARC_KEYS, SCALE_KINDS, _text, read_tables
+from hidrift.characterize.provenance import ProvenanceError, provenance_text, recorded_provenance
 from hidrift.liberty.operations import CELL_FILE_LIMIT, OperationError, edit, merge, scale
 from hidrift.liberty.parser import parse_file
 from hidrift.liberty.tables import Table
@@ -174,9 +175,10 @@ def same_as_session(aged, direct, where):
                                                    "aged session's")
 
 
-def session_facts(direct_folder, fresh_folder, profile_text):
+def session_facts(direct_folder, fresh_folder, profile_text, shown=str):
     """session.json of the aged library: the aged session's facts, its netlists among them, with the fresh
-    library it was scaled from."""
+    library it was scaled from. The fresh and the aged session must have been simulated with the same
+    ngspice on the same kit files."""
     path = Path(direct_folder) / "session.json"
     try:
         facts = json.loads(path.read_text())
@@ -184,5 +186,12 @@ def session_facts(direct_folder, fresh_folder, profile_text):
         raise AgedLibraryError(f"{path}: {error}") from None
     if not isinstance(facts, dict) or "netlists" not in facts:
         raise AgedLibraryError(f"{path}: no record of the session's netlists")
-    facts.update(profile=profile_text, scaled_from=str(fresh_folder))
+    try:
+        aged, fresh = recorded_provenance(path), recorded_provenance(Path(fresh_folder) / "session.json")
+    except ProvenanceError as error:
+        raise AgedLibraryError(str(error)) from None
+    if aged != fresh:
+        raise AgedLibraryError(f"{path}: the aged session was simulated with {provenance_text(aged)} The fresh "
+                               f"library {shown(fresh_folder)} was simulated with {provenance_text(fresh)}")
+    facts.update(profile=profile_text, scaled_from=shown(fresh_folder))
     return facts

@@ -90,6 +90,24 @@ DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 PULSE_TYPES = ("min_pulse_width",)
 
+# KEYS
+
+# Every key that the loader reads, by level; a level refuses any other key. The role keys are keys of
+# the cell level, kept apart because each belongs to one role. doc/cells.md describes each key.
+FILE_KEYS = ("cell",)
+CELL_KEYS = ("name", "netlist", "ports", "latch", "pin", "pg_pin", "arc")
+ROLE_KEYS = (
+    "always_on", "is_isolation_cell", "isolation_cell_enable_pin", "isolation_cell_data_pin",
+    "is_level_shifter", "level_shifter_type", "level_shifter_data_pin", "input_signal_level",
+)
+LATCH_KEYS = ("state", "data_in", "enable")
+PIN_KEYS = ("name", "direction", "related_power_pin", "related_ground_pin", "function", "power_down_function",
+            "clock")
+PG_PIN_KEYS = ("name", "pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+ARC_KEYS = ("pin", "related_pin", "timing_type", "timing_sense", "when", "related_output_pin")
+KEYS = {"file": FILE_KEYS, "cell": CELL_KEYS, "role": ROLE_KEYS, "latch": LATCH_KEYS, "pin": PIN_KEYS,
+        "pg_pin": PG_PIN_KEYS, "arc": ARC_KEYS}
+
 KIT_VIEWS = {
     "spice": "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
     "cdl": "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl",
@@ -107,15 +125,21 @@ def expression_names(text: str) -> set[str]:
 # LOADER
 
 class _Table:
-    """One TOML table read key by key, so that leftovers can be refused."""
+    """One TOML table read key by key against the keys of its level, so that leftovers can be refused."""
 
-    def __init__(self, data, where: str):
+    def __init__(self, data, where: str, keys):
         if not isinstance(data, dict):
             raise CellError(f"{where}: expected a table")
         self.data = dict(data)
         self.where = where
+        self.keys = keys
+        self.read = set()
 
     def take(self, key, kind, required=True, default=None):
+        # A key outside its level's list is a fault of the loader, not of the cells file
+        if key not in self.keys:
+            raise RuntimeError(f"the loader reads key '{key}', which its level's list does not hold")
+        self.read.add(key)
         if key not in self.data:
             if required:
                 raise CellError(f"{self.where}: missing key '{key}'")
@@ -140,6 +164,10 @@ class _Table:
         return value
 
     def done(self):
+        unread = [key for key in self.keys if key not in self.read]
+        if unread:
+            raise RuntimeError(f"the loader never reads key {', '.join(repr(key) for key in unread)} of its "
+                               f"level's list")
         if self.data:
             keys = ", ".join(f"'{k}'" for k in self.data)
             raise CellError(f"{self.where}: unknown key {keys}")
@@ -157,7 +185,7 @@ def load_cells(path="cells/lpflow.toml") -> dict[str, Cell]:
     except tomllib.TOMLDecodeError as e:
         raise CellError(f"{path}: not valid TOML: {e}") from None
 
-    top = _Table(data, str(path))
+    top = _Table(data, str(path), FILE_KEYS)
     entries = top.take("cell", "tables")
     top.done()
     if not entries:
@@ -175,7 +203,7 @@ def load_cells(path="cells/lpflow.toml") -> dict[str, Cell]:
 
 
 def _read_cell(entry, where) -> Cell:
-    t = _Table(entry, where)
+    t = _Table(entry, where, CELL_KEYS + ROLE_KEYS)
     name = t.take("name", str)
     netlist = t.choice("netlist", NETLISTS)
     ports = t.take("ports", list)
@@ -207,7 +235,7 @@ def _read_cell(entry, where) -> Cell:
     # PG PINS
     pg_pins = {}
     for i, e in enumerate(pg_entries):
-        p = _Table(e, f"{where}: pg_pin {e.get('name', i + 1)}")
+        p = _Table(e, f"{where}: pg_pin {e.get('name', i + 1)}", PG_PIN_KEYS)
         pg = PgPin(
             name=p.take("name", str),
             pg_type=p.choice("pg_type", PG_TYPES),
@@ -228,7 +256,7 @@ def _read_cell(entry, where) -> Cell:
     pins = {}
     for i, e in enumerate(pin_entries):
         pwhere = f"{where}: pin {e.get('name', i + 1)}"
-        p = _Table(e, pwhere)
+        p = _Table(e, pwhere, PIN_KEYS)
         pin_name = p.take("name", str)
         direction = p.choice("direction", DIRECTIONS)
         output = direction == "output"
@@ -262,7 +290,7 @@ def _read_cell(entry, where) -> Cell:
     # LATCH
     latch = None
     if latch_data is not None:
-        lt = _Table(latch_data, f"{where}: latch")
+        lt = _Table(latch_data, f"{where}: latch", LATCH_KEYS)
         state = lt.take("state", list)
         latch = Latch(tuple(state), lt.take("data_in", str), lt.take("enable", str))
         lt.done()
@@ -321,7 +349,7 @@ def _read_cell(entry, where) -> Cell:
 
 
 def _read_arc(entry, where, pins, inputs, outputs) -> Arc:
-    t = _Table(entry, where)
+    t = _Table(entry, where, ARC_KEYS)
     kinds = DELAY_TYPES + CONSTRAINT_TYPES + PULSE_TYPES
     arc = Arc(
         pin=t.take("pin", str),

@@ -14,6 +14,7 @@ from hidrift.characterize.header import rails, read_kit_constraints
 from hidrift.characterize.liberty_cell import LIBRARY_PREFIX, cell_group, library_header
 from hidrift.characterize.measure import TABLE_KINDS, cell_result
 from hidrift.characterize.points import session_midpoints, study_midpoints, unseen_points
+from hidrift.characterize.provenance import provenance, provenance_text
 from hidrift.characterize.recorded import netlist_record
 from hidrift.characterize.session import CellPlan, SessionPlan, make_variants, run_session
 from hidrift.liberty.operations import CELL_FILE_LIMIT, merge
@@ -310,6 +311,8 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     session = inputs.session(grids, checks, by_lib=True)
     folder = Path(run_root) / run_name
 
+    made_from = provenance(corner_name, inputs.cells.values())
+
     # A failed run must leave no library of an earlier run behind for signoff to judge
     out = Path(lib_root) / run_name
     for stale in [*out.glob("*.lib"), *out.glob("cells/*.lib"), out / "checkpoints.csv", out / "session.json"]:
@@ -321,8 +324,10 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
         raise FlowError(f"a netlist of {', '.join(names)} changed while the session ran")
     if inputs.models.record() != models:
         raise FlowError(f"the kit's model files of section {inputs.models.section} changed while the session ran")
+    if provenance(corner_name, inputs.cells.values()) != made_from:
+        raise FlowError("the kit's Liberty, netlist or model entry file, or ngspice, changed while the session ran")
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    made = f" Made by `{command}`." if command else ""
+    made = (f" Made by `{command}`." if command else "") + " " + provenance_text(made_from)
     if profile is None:
         header = library_header(inputs.header, inputs.corner, results, shown(folder), note=made)
     else:
@@ -359,9 +364,12 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
         writer.writerows(rows)
     facts = {"corner": corner_name, "name": run_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "source_seconds": summary.source_seconds,
-             "transients": summary.transients, "library": shown(library_path),
-             "profile": shown(profile.path) if profile else None, "netlists": record, "models": models}
+             "transients": summary.transients, "input_offset": max(result.input_offset for result in results),
+             "library": shown(library_path),
+             "profile": shown(profile.path) if profile else None, "provenance": made_from, "netlists": record,
+             "models": models}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {run_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
-        f"model load {summary.load_seconds:.1f} s")
+        f"model load {summary.load_seconds:.1f} s, input crossings within {facts['input_offset']:.2g} of the ramp "
+        "of their computed times")
     return library_path, summary

@@ -3,11 +3,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from hidrift.characterize.session import DELAYS, SETTLING, number_text, spice_name
+from hidrift.characterize.session import DELAYS, SETTLING, input_edges, number_text, spice_name
 from hidrift.spice.results import Key
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SETTLED_SHARE = 0.02          # an output within 2% of the swing of its rail has settled
+INPUT_SHARE = 0.01            # an input crossing within a hundredth of the ramp of its computed time
 SECONDS_PER_NS = 1e-9
 FARADS_PER_PF = 1e-12
 
@@ -35,6 +36,7 @@ class CellResult:
     arcs: dict = field(default_factory=dict)          # (related_pin, pin) -> ArcTables
     capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
     constraints: dict = field(default_factory=dict)   # timing_type -> ConstraintTables
+    input_offset: float = 0.0                         # largest input crossing off its computed time, in ramps
 
 
 def largest_entry(entries, error=None, what="side state"):
@@ -58,19 +60,29 @@ def slowest(values):
     return value, index
 
 
-def _value(values, plan_key, variant, group, slew, load, quantity):
-    key = Key(plan_key, variant.key, group, number_text(slew), number_text(load), quantity)
+def _value(values, plan_key, variant, pointset, slew, load, quantity):
+    key = Key(plan_key, variant.key, pointset, number_text(slew), number_text(load), quantity)
     try:
         return values[key]
     except KeyError:
         raise MeasureError(f"{key.point()} {quantity}: no value") from None
 
 
-def point_tables(values, plan_key, variant, group, slew, load, swing):
-    """Delays and transitions of one point of one variant, in ns, after checking that the output started
-    each edge at one rail and settled at the other."""
-    get = lambda quantity: _value(values, plan_key, variant, group, slew, load, quantity)
-    where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {group} slew {slew:g} load {load:g}"
+def point_tables(values, plan_key, variant, pointset, slew, load, swing, ramp_share):
+    """Delays and transitions of one point of one variant, in ns, after checking that the active input
+    crossed its threshold when the deck computed it would, and that the output started each edge at one
+    rail and settled at the other. ramp_share is the share of the swing that one library slew spans."""
+    get = lambda quantity: _value(values, plan_key, variant, pointset, slew, load, quantity)
+    where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {pointset} slew {slew:g} load {load:g}"
+    ramp = slew * SECONDS_PER_NS / ramp_share
+    offsets = []
+    for edge in input_edges(variant):
+        measured, computed = get(f"input_{edge}_measured"), get(f"input_{edge}_computed")
+        offsets.append(abs(measured - computed) / ramp)
+        if offsets[-1] > INPUT_SHARE:
+            raise MeasureError(f"{where}: input {variant.related_pin} {edge} crossed its threshold at "
+                               f"{measured / SECONDS_PER_NS:.6g} ns, not at the computed {computed / SECONDS_PER_NS:.6g} ns "
+                               f"(more than a hundredth of the {ramp / SECONDS_PER_NS:.4g} ns ramp apart)")
     rails = {"v_before_rise": 0.0, "v_after_rise": swing, "v_before_fall": swing, "v_after_fall": 0.0}
     for quantity in SETTLING:
         level = get(quantity)
@@ -78,6 +90,7 @@ def point_tables(values, plan_key, variant, group, slew, load, swing):
             raise MeasureError(f"{where}: output at {level:.4g} V for {quantity}, not settled at {rails[quantity]:g} V")
     rise, fall = DELAYS["rising_edge" if variant.kind == "rising_edge" else variant.sense]
     result = {
+        "input_offset": max(offsets),
         "cell_rise": get(rise) / SECONDS_PER_NS,
         "cell_fall": get(fall) / SECONDS_PER_NS,
         "rise_transition": get("rise_transition") / SECONDS_PER_NS,
@@ -124,13 +137,17 @@ def cell_result(values, plan, header):
             arc.checks[kind] = []
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                states = [point_tables(values, plan.key, v, "grid", slew, load, swing) for v in variants]
+                states = [point_tables(values, plan.key, v, "grid", slew, load, swing, header.ramp_share)
+                          for v in variants]
                 for kind in TABLE_KINDS:
                     arc.tables[kind][i, j] = slowest([state[kind] for state in states])[0]
+                result.input_offset = max([result.input_offset] + [state["input_offset"] for state in states])
         for slew, load in first.checks:
-            states = [point_tables(values, plan.key, v, "check", slew, load, swing) for v in variants]
+            states = [point_tables(values, plan.key, v, "check", slew, load, swing, header.ramp_share)
+                      for v in variants]
             for kind in TABLE_KINDS:
                 arc.checks[kind].append((slew, load, slowest([state[kind] for state in states])[0]))
+            result.input_offset = max([result.input_offset] + [state["input_offset"] for state in states])
         result.arcs[(related, pin)] = arc
 
         level = swing_of(related)

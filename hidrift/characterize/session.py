@@ -59,11 +59,12 @@ class Variant:
 
     def quantities(self, inputs):
         delays = DELAYS["rising_edge" if self.kind == "rising_edge" else self.sense]
+        crossings = [f"input_{edge}_{how}" for edge in input_edges(self) for how in ("measured", "computed")]
         if self.kind == "rising_edge":
             charges = [f"charge_{window}_{spice_name(self.related_pin)}" for window in EDGE_CHARGE_WINDOWS]
         else:
             charges = [f"charge_{window}_{spice_name(pin)}" for pin in inputs for window in CHARGE_WINDOWS]
-        return list(delays + TRANSITIONS + SETTLING) + charges
+        return list(delays + TRANSITIONS + SETTLING) + crossings + charges
 
 
 @dataclass
@@ -91,10 +92,16 @@ class SessionPlan:
         for plan in self.cells:
             for variant in plan.variants:
                 names = variant.quantities(plan.cell.inputs)
-                for group, slew, load in variant.points():
+                for pointset, slew, load in variant.points():
                     for quantity in names:
-                        keys.append(Key(plan.key, variant.key, group, number_text(slew), number_text(load), quantity))
+                        keys.append(Key(plan.key, variant.key, pointset, number_text(slew), number_text(load), quantity))
         return keys
+
+
+def input_edges(variant):
+    """The edges of the active input whose threshold crossing a point measures: both, or of a latch's enable,
+    its opening edge with the data high and with the data low."""
+    return ("rise", "rise2") if variant.kind == "rising_edge" else ("rise", "fall")
 
 
 def number_text(value):

@@ -18,13 +18,13 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$")
 class Key:
     cell: str
     arc: str
-    group: str
+    pointset: str           # "grid" or "check": the point set the result belongs to
     slew: str
     load: str
     quantity: str
 
     def point(self):
-        return f"{self.cell} {self.arc} {self.group} slew {self.slew} load {self.load}"
+        return f"{self.cell} {self.arc} {self.pointset} slew {self.slew} load {self.load}"
 
 
 @dataclass
@@ -55,7 +55,7 @@ def read_session(log_text, expected, source="session.log"):
     pending_mark = None
     lookup = {}
     for key in expected:
-        lookup.setdefault((key.cell, key.arc, key.group, key.quantity), []).append(key)
+        lookup.setdefault((key.cell, key.arc, key.pointset, key.quantity), []).append(key)
 
     for number, line in enumerate(log_text.splitlines(), start=1):
         stripped = line.strip()
@@ -65,10 +65,10 @@ def read_session(log_text, expected, source="session.log"):
             if len(words) == 7:
                 words.append("")
             if len(words) != 8:
-                problems.append(f"{where}: result line is not 'RESULT cell arc group slew load quantity value': {stripped!r}")
+                problems.append(f"{where}: result line is not 'RESULT cell arc pointset slew load quantity value': {stripped!r}")
                 continue
-            _, cell, arc, group, slew, load, quantity, value_text = words
-            candidates = lookup.get((cell, arc, group, quantity), [])
+            _, cell, arc, pointset, slew, load, quantity, value_text = words
+            candidates = lookup.get((cell, arc, pointset, quantity), [])
             match = [key for key in candidates if _same(slew, float(key.slew)) and _same(load, float(key.load))] \
                 if _number(slew) and _number(load) else []
             if not match:

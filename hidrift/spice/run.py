@@ -4,6 +4,18 @@ import subprocess
 from pathlib import Path
 
 
+class MissingToolError(RuntimeError):
+    pass
+
+
+def require_tools(*names):
+    """Raise MissingToolError naming the first of the tools that is not on the path. A command calls this
+    before it reads, writes or removes anything, so that a missing tool leaves no run half done."""
+    for name in names:
+        if shutil.which(name) is None:
+            raise MissingToolError(f"{name} is not on the path")
+
+
 def clear_folder(folder):
     """The run folder, made if missing, with the files of an earlier run removed."""
     folder = Path(folder)

@@ -100,6 +100,7 @@ less than 0.2 ps.
 | quantity | measured as |
 |---|---|
 | cell_rise, cell_fall | from the input's crossing of input_threshold_pct (computed from the ramp) to the output's crossing of output_threshold_pct, in the transient of the input edge that moves the output that way (the input fall for a negative_unate arc's output rise) |
+| input crossing | the active input's own crossing of input_threshold_pct, measured in each transient (for a latch's enable arc, the opening edge), which must lie within a hundredth of the ramp of the computed time, or the point fails |
 | rise_transition, fall_transition | output time between the slew thresholds, times slew_derate_from_library |
 | settling | the output lies within 2% of the swing of its starting rail when the input edge starts and of the other rail at the end, or the point fails |
 | pin capacitance | charge delivered by the input's source over the ramp (0% to 100% of its swing) divided by the swing, at the smallest slew and load index, for rise and fall; `capacitance` is their mean |
@@ -129,6 +130,10 @@ Each input is driven between 0 V and the voltage of its related_power_pin, and t
 the voltage of its own. For the level shifter these are LOWLVPWR and VPWR, both 1.8 V at tt_025C_1v80
 by the kit header's voltage_map.
 
+Each result line of the log names the cell, the arc's variant, the point set (`grid` or `check`), the
+slew, the load, the quantity and its value. The measured input crossing catches a PWL source that an
+`alter` did not set, which would otherwise shift every delay of the point unnoticed.
+
 The reader of the session log (hidrift/spice/results.py) expects every line of the session's plan. A
 missing line, a line without a value (a failed `meas`), a value that is not a finite number, a line
 given twice or not planned, and any error line of ngspice fail the run and name the point. No table is
@@ -138,7 +143,11 @@ benches (the model load) and the number of transients.
 While ngspice runs, the reader counts the points whose first result line or constraint step has come,
 and prints a line at every 5% of the session's points with the cell being run. session.json beside the
 library records the wall time, each bench's source time, the transient count and every netlist the
-session simulated with its sha256. The capacitance and constraint benches and the timed paths simulate
+session simulated with its sha256. It also records the provenance of the numbers: the version that
+`ngspice -v` gives, and each kit file that the numbers come from (the corner's Liberty file, whose header
+the library keeps, the SPICE or CDL netlist file of the cells, and the model entry file
+libs.tech/combined/sky130.lib.spice), by its name under `$PDK_ROOT` and its sha256. A session refuses to
+write its library when one of them changed while it ran. The capacitance and constraint benches and the timed paths simulate
 exactly those files, and refuse one that is missing or has changed since the session ran.
 
 ## Grids and check points
@@ -363,7 +372,10 @@ capacitance bench's falling edges, each 2 ns after its rise, came within 0.0054 
 
 Each cell is written to build/lib/CORNER/cells/CELL.lib as a whole library (our header and the cell)
 and the cells are joined under the same header into build/lib/CORNER/hidrift_lpflow_CORNER.lib. The
-first line of each file says that hidrift generated it. The header adds one lu_table_template for each
+first line of each file says that hidrift generated it, names the command, and gives the provenance of
+session.json (the ngspice version and each kit file with its sha256), so a rebuild on another kit or
+simulator shows in the first lines. The aged library gives the same line, and `hidrift age library`
+refuses a fresh library and an aged session of different provenance. The header adds one lu_table_template for each
 grid shape in use (hidrift_delay_N1xN2), because the refined grids no longer fit the kit's 7×7
 templates. The latch's constraints use hidrift_constraint_3x3 (related_pin_transition,
 constrained_pin_transition) and its pulse width hidrift_pulse_3 (related_pin_transition). Each
