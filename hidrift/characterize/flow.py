@@ -365,9 +365,8 @@ def characterize(corner_name, names, grids_path, lib_root, run_root, log=print, 
     facts = {"corner": corner_name, "name": run_name, "cells": names, "wall_seconds": round(summary.wall_seconds, 1),
              "load_seconds": round(summary.load_seconds, 1), "source_seconds": summary.source_seconds,
              "transients": summary.transients, "input_offset": max(result.input_offset for result in results),
-             "library": shown(library_path),
-             "profile": shown(profile.path) if profile else None, "provenance": made_from, "netlists": record,
-             "models": models}
+             "library": shown(library_path), "profile": shown(profile.path) if profile else None,
+             "provenance": made_from, "netlists": record, "models": models}
     (out / "session.json").write_text(json.dumps(facts, indent=2) + "\n")
     log(f"session {run_name}: {summary.transients} transients, wall {summary.wall_seconds:.1f} s, "
         f"model load {summary.load_seconds:.1f} s, input crossings within {facts['input_offset']:.2g} of the ramp "

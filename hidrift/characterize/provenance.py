@@ -1,11 +1,10 @@
-import json
 import re
 import subprocess
 from pathlib import Path
 
 from hidrift.characterize.cells import kit_view
 from hidrift.characterize.corner import kit_liberty, kit_paths
-from hidrift.characterize.recorded import file_sha256
+from hidrift.characterize.recorded import RecordError, file_sha256, read_session_record
 from hidrift.spice.models import kit_name
 
 VERSION_LINE = re.compile(r"^\*\* (ngspice-\S+) : Circuit level simulation program\s*$", re.MULTILINE)
@@ -49,12 +48,12 @@ def provenance(corner_name, cells):
 
 def provenance_text(record, source="provenance"):
     """The record as the first line of a library gives it."""
-    check(record, source)
+    check_record(record, source)
     files = "; ".join(f"{entry['role']} {entry['path']} sha256 {entry['sha256']}" for entry in record["kit"])
     return f"Simulated with {record['ngspice']} on kit files: {files}."
 
 
-def check(record, source):
+def check_record(record, source):
     if not isinstance(record, dict) or not isinstance(record.get("ngspice"), str) or not record["ngspice"]:
         raise ProvenanceError(f"{source}: no ngspice version recorded")
     entries = record.get("kit")
@@ -71,15 +70,12 @@ def check(record, source):
 
 def recorded_provenance(session_path):
     """The provenance that a session.json records, refused where missing or garbled."""
-    session_path = Path(session_path)
     try:
-        facts = json.loads(session_path.read_text())
-    except FileNotFoundError:
-        raise ProvenanceError(f"{session_path}: the session file is missing") from None
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise ProvenanceError(f"{session_path}: the session file is not JSON ({error})") from None
+        facts = read_session_record(session_path, "the ngspice version and the kit files of its numbers")
+    except RecordError as error:
+        raise ProvenanceError(str(error)) from None
     record = facts.get("provenance") if isinstance(facts, dict) else None
     if record is None:
         raise ProvenanceError(f"{session_path}: the session records no provenance")
-    check(record, str(session_path))
+    check_record(record, str(session_path))
     return record

@@ -47,7 +47,7 @@ def _recorded_path(session_path, name, entry, root):
     return path
 
 
-def _session(session_path, asked):
+def read_session_record(session_path, asked):
     try:
         return json.loads(Path(session_path).read_text())
     except FileNotFoundError:
@@ -64,7 +64,7 @@ def recorded_netlists(session_path, names):
     session_path = Path(session_path)
     names = list(dict.fromkeys(names))
     asked = ", ".join(names) or "no cell"
-    session = _session(session_path, f"the netlists of {asked}")
+    session = read_session_record(session_path, f"the netlists of {asked}")
     record = session.get("netlists") if isinstance(session, dict) else None
     if not isinstance(record, dict):
         raise RecordError(f"{session_path}: the session records no netlists, so the netlists of {asked} "
@@ -80,7 +80,7 @@ def recorded_netlists(session_path, names):
 def recorded_models(session_path, models):
     """The header of the flat model copy, written first where there is none; a copy made from other kit files
     than the session read is refused, so that a bench and the session it checks simulate the same models."""
-    session = _session(session_path, "the models it read")
+    session = read_session_record(session_path, "the models it read")
     record = session.get("models") if isinstance(session, dict) else None
     if (not isinstance(record, dict) or not isinstance(record.get("entry"), str)
             or not isinstance(record.get("section"), str) or not isinstance(record.get("files"), dict)

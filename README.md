@@ -132,6 +132,9 @@ it refuses.
 | Yosys | reading and mapping onto the libraries |
 | signoff | the project's sign-off of the written libraries |
 
+A hidrift command looks for each tool that it needs (ngspice, sta or yosys) before it reads or writes
+anything, and stops with one line such as "ngspice is not on the path" when one is missing.
+
 Only a last line of `SIGNOFF PASS` from signoff is signed off. `SIGNOFF OPEN` means that every failing
 item stands on signoff/pending, which CI prints.
 

@@ -347,6 +347,29 @@ test of tests/test_models.py, which loads the kit with `.lib` six times on purpo
 tests now run transients rather than loads: the time-step study of the latch's setup takes 59 s, the
 constraint bench's bisection 29 s and the capacitance bench of the latch about 20 s a test.
 
+## Input crossings, provenance and the tests without the kit
+
+Run: `.ci/run` in a clean clone of commit b13a7eb on the development machine on 2026-12-21, held to two
+cores with taskset and an empty HOME. It ended green in 1524 s of wall time, and its 35 steps sum to
+2827 s, against 1439 s and 2691 s for the run of commit 0d22dad before it on the same machine and day.
+Both signoff runs ended SIGNOFF PASS, and the kit medians (13.524572% fresh and 13.154970% aged,
+22.031423% and 22.924947% for the latch's constraints) were those of the run before.
+
+| figure | fresh session | aged session |
+|---|---|---|
+| largest measured input crossing off its computed time, over every grid and check point and both edges | 0.0006 of the ramp | 0.0006 of the ramp |
+| bound | 0.01 of the ramp | 0.01 of the ramp |
+| wall time, model load | 855.9 s, 55.9 s | 888.7 s, 54.9 s |
+
+The new measurements moved no table value. `make rebuild` on the tree of that commit wrote the twelve
+committed cell files of lib/hd/ again, and each differs from the one before only in its first line, which
+now gives the provenance. The ageing report sample came out unchanged.
+
+The step `test` ran 1347 tests in 389 s (335 s for 1240 tests in the run of 9a9e783). Of the added
+tests, the session that checks the recorded provenance takes about 40 s. The new step `test-nokit` ran
+the 1247 tests not marked `kit` with PDK_ROOT unset and only sh and python3 on the path in 36 s, and
+passed. The other 100 tests carry the mark.
+
 ## Check points
 
 Run: `make check-points` on the library of the session above. Each point's table value, interpolated
