@@ -73,7 +73,8 @@ def point_tables(values, plan_key, variant, pointset, slew, load, swing, ramp_sh
     crossed its threshold when the deck computed it would, and that the output started each edge at one
     rail and settled at the other. ramp_share is the share of the swing that one library slew spans."""
     get = lambda quantity: _value(values, plan_key, variant, pointset, slew, load, quantity)
-    where = f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {pointset} slew {slew:g} load {load:g}"
+    where = (f"{variant.cell} {variant.related_pin}->{variant.pin} state {variant.state} {pointset} "
+             f"slew {slew:g} load {load:g}")
     ramp = slew * SECONDS_PER_NS / ramp_share
     offsets = []
     for edge in input_edges(variant):
@@ -81,8 +82,9 @@ def point_tables(values, plan_key, variant, pointset, slew, load, swing, ramp_sh
         offsets.append(abs(measured - computed) / ramp)
         if offsets[-1] > INPUT_SHARE:
             raise MeasureError(f"{where}: input {variant.related_pin} {edge} crossed its threshold at "
-                               f"{measured / SECONDS_PER_NS:.6g} ns, not at the computed {computed / SECONDS_PER_NS:.6g} ns "
-                               f"(more than a hundredth of the {ramp / SECONDS_PER_NS:.4g} ns ramp apart)")
+                               f"{measured / SECONDS_PER_NS:.6g} ns, not at the computed "
+                               f"{computed / SECONDS_PER_NS:.6g} ns (more than a hundredth of the "
+                               f"{ramp / SECONDS_PER_NS:.4g} ns ramp apart)")
     rails = {"v_before_rise": 0.0, "v_after_rise": swing, "v_before_fall": swing, "v_after_fall": 0.0}
     for quantity in SETTLING:
         level = get(quantity)

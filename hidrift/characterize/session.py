@@ -94,7 +94,8 @@ class SessionPlan:
                 names = variant.quantities(plan.cell.inputs)
                 for pointset, slew, load in variant.points():
                     for quantity in names:
-                        keys.append(Key(plan.key, variant.key, pointset, number_text(slew), number_text(load), quantity))
+                        keys.append(Key(plan.key, variant.key, pointset, number_text(slew), number_text(load),
+                                        quantity))
         return keys
 
 

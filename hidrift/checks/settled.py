@@ -167,7 +167,8 @@ def settled_deck(point, cell, sense, header, corner, models, netlist):
         ("slew_upper", point.pin, "slew_upper_threshold_pct", output_edge))}
     text = render("settled_edge.sp", cell=cell.name, arc=f"{point.related_pin}->{point.pin}", kind=point.kind,
                   slew=f"{point.slew_ns:.9g}", load=f"{point.load_pf:.9g}", corner=corner.name,
-                  models=models.include(corner.process), netlist=netlist, temp=f"{corner.temp:g}", supplies="\n".join(supplies),
+                  models=models.include(corner.process), netlist=netlist, temp=f"{corner.temp:g}",
+                  supplies="\n".join(supplies),
                   inputs="\n".join(inputs), output=spice_name(point.pin), input=node, input_edge=input_edge,
                   output_edge=output_edge, ports=" ".join(spice_name(port) for port in cell.ports),
                   t0=f"{START_NS:.9g}", ramp=f"{ramp_ns:.9g}", step=f"{STEP_NS:.9g}", tstop=f"{tstop:.9g}",

@@ -65,7 +65,8 @@ def read_session(log_text, expected, source="session.log"):
             if len(words) == 7:
                 words.append("")
             if len(words) != 8:
-                problems.append(f"{where}: result line is not 'RESULT cell arc pointset slew load quantity value': {stripped!r}")
+                problems.append(f"{where}: result line is not 'RESULT cell arc pointset slew load quantity value': "
+                                f"{stripped!r}")
                 continue
             _, cell, arc, pointset, slew, load, quantity, value_text = words
             candidates = lookup.get((cell, arc, pointset, quantity), [])
